@@ -1,0 +1,80 @@
+# ------------------------------------------------------------------------
+# Makefile
+# Views, netlists, layouts and sign-off of the mirrors
+# ------------------------------------------------------------------------
+
+DESIGNS   := rgc_mirror_10u
+SIGNOFF   ?= signoff
+TCLSH     ?= tclsh
+
+export PDK := ihp-sg13g2
+TECH       := $(PDK_ROOT)/$(PDK)/libs.tech
+MAGICRC    := $(TECH)/magic/ihp-sg13g2.magicrc
+XSCHEMRC   := $(TECH)/xschem/xschemrc
+
+TOOL       := tool/rgcsize $(wildcard tool/*.tcl)
+
+.PHONY: all emit netlist gds signoff views check clean
+.DELETE_ON_ERROR:
+
+all: signoff
+
+# ---------------------------------------------------------------- emit
+
+build/views/%/stamp: designs/%.tcl designs/%/sizes.tcl $(TOOL)
+	$(TCLSH) tool/rgcsize emit $*
+	touch $@
+
+emit: $(DESIGNS:%=build/views/%/stamp)
+
+# ---------------------------------------------------------------- netlist
+
+build/netlist/%.spice: build/views/%/stamp
+	@mkdir -p build/netlist $(HOME)/.xschem
+	cp $(XSCHEMRC) build/netlist/xschemrc
+	cd build/views/$* && xschem -n -s -q -x --rcfile ../../netlist/xschemrc \
+	    --tcl 'set undo_type memory; set top_subckt 1' \
+	    -o ../../netlist --netlist_filename $*.spice $*.sch
+	@if grep -q 'IS MISSING' $@; then echo "xschem left out a device of $*" >&2; rm -f $@; exit 1; fi
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@" >&2; rm -f $@; exit 1; }
+
+netlist: $(DESIGNS:%=build/netlist/%.spice)
+
+# ---------------------------------------------------------------- layout
+
+build/gds/%.gds: build/views/%/stamp
+	@mkdir -p build/gds/$*
+	cd build/gds/$* && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    ../../views/$*/layout.tcl < /dev/null > magic.log 2>&1 \
+	    || { tail -n 30 magic.log; exit 1; }
+	test -s build/gds/$*/$*.gds
+	cp build/gds/$*/$*.gds $@
+
+gds: $(DESIGNS:%=build/gds/%.gds)
+
+# ---------------------------------------------------------------- sign-off
+
+signoff: netlist gds
+	@for design in $(DESIGNS); do \
+	    $(SIGNOFF) run signoff/$$design.toml || exit 1; \
+	done
+
+# ---------------------------------------------------------------- views
+
+views: emit
+	@for design in $(DESIGNS); do \
+	    built=build/views/$$design; \
+	    mkdir -p xschem benches/$$design layout designs/$$design; \
+	    cp $$built/$$design.sch $$built/$$design.sym xschem/; \
+	    cp $$built/benches/*.sp benches/$$design/; \
+	    cp $$built/layout.tcl layout/$$design.tcl; \
+	    cp $$built/sizes.tcl designs/$$design/sizes.tcl; \
+	done
+
+# ---------------------------------------------------------------- tests
+
+check:
+	$(TCLSH) tests/all.tcl
+
+clean:
+	rm -rf build
