@@ -12,10 +12,9 @@ namespace eval rgc {
     variable wf_min   0.15
     variable wf_max   10.0
 
-    # cap_cmim generator and MIM.g
-    variable cap_side_min 1.14
+    # cap_cmim generator, um
+    variable cap_side_min 2.0
     variable cap_side_max 30.0
-    variable cap_area_max 5625.0
 
     variable design_keys {
         name kit i_ref_ua i_aux_ua i_os_ua i_bias_ua
@@ -169,7 +168,6 @@ proc rgc::load_sizes {path {design {}}} {
     variable wf_max
     variable cap_side_min
     variable cap_side_max
-    variable cap_area_max
 
     set sizes [read_dict_file $path sizes]
     set where "sizes file $path"
@@ -205,7 +203,6 @@ proc rgc::load_sizes {path {design {}}} {
     set w [number [dict get $cap w] "$where: cos w" $cap_side_min $cap_side_max]
     set l [number [dict get $cap l] "$where: cos l" $cap_side_min $cap_side_max]
     count [dict get $cap units] "$where: cos units"
-    number [expr {$w * $l}] "$where: cos unit area" 0 $cap_area_max
 
     # M_BIAS is built from M_REF's finger
     set ref  [dict get $sizes ref]
