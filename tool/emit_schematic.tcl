@@ -156,7 +156,9 @@ proc rgc::symbol_text {design} {
     append text "V {}\nS {}\nE {}\n"
 
     # body and pin stubs
-    append text "B 4 -60 -60 60 60 {}\n"
+    foreach {x1 y1 x2 y2} {-60 -60 60 -60  60 -60 60 60  60 60 -60 60  -60 60 -60 -60} {
+        append text "L 4 $x1 $y1 $x2 $y2 {}\n"
+    }
     set places {IN {-80 -20 left} OUT {80 -20 right} VDD {0 -80 top} VSS {0 80 bottom}}
     foreach pin [dict keys $cell_pins] {
         lassign [dict get $places $pin] x y side
