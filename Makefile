@@ -33,10 +33,10 @@ build/netlist/%.spice: build/views/%/stamp
 	@mkdir -p build/netlist $(HOME)/.xschem
 	cp $(XSCHEMRC) build/netlist/xschemrc
 	cd build/views/$* && xschem -n -s -q -x --rcfile ../../netlist/xschemrc \
-	    --tcl 'set undo_type memory; set top_subckt 1' \
+	    --tcl 'set undo_type memory; set top_is_subckt 1' \
 	    -o ../../netlist --netlist_filename $*.spice $*.sch
 	@if grep -q 'IS MISSING' $@; then echo "xschem left out a device of $*" >&2; rm -f $@; exit 1; fi
-	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@" >&2; rm -f $@; exit 1; }
+	@grep -q "^\.subckt $* IN OUT VDD VSS$$" $@ || { echo "no subcircuit $* in $@" >&2; rm -f $@; exit 1; }
 
 netlist: $(DESIGNS:%=build/netlist/%.spice)
 

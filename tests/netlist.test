@@ -103,7 +103,7 @@ proc xschem_netlist {dir cell} {
     cd $dir
     set status [catch {
         exec env PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $rc \
-            --tcl {set undo_type memory; set top_subckt 1} \
+            --tcl {set undo_type memory; set top_is_subckt 1} \
             -o $dir --netlist_filename $cell.spice $cell.sch 2>@1
     } output]
     cd $here

@@ -1,8 +1,263 @@
 # ------------------------------------------------------------------------
 # emit_benches.tcl
-# placeholder
+# ngspice testbenches of the mirror
 # ------------------------------------------------------------------------
 
+namespace eval rgc {
+    variable benches {op dc ac tran startup}
+
+    # bench conditions
+    variable bench_vout       0.6
+    variable bench_vstep      0.01
+    variable edge_ns          1
+    variable step_us          1
+    variable step_window_us   5
+    variable ramp_us          1
+    variable startup_stop_us  20
+
+    # pmos mirror that feeds IN in the startup bench
+    variable feed_l           2
+    variable feed_ua_per_um   1.0
+}
+
 proc rgc::emit_benches {design sizes dir} {
-    return {}
+    variable benches
+    set files {}
+    foreach bench $benches {
+        set file benches/$bench.sp
+        write_file [file join $dir $file] [bench_$bench $design]
+        lappend files $file
+    }
+    return $files
+}
+
+# ------------------------------------------------------------------------
+# Common parts
+
+# Netlist and control-section forms of values in micro units
+proc rgc::micro {value} {
+    return [format %g $value]u
+}
+
+proc rgc::micro_value {value} {
+    return [format %g $value]e-6
+}
+
+proc rgc::bench_head {design bench title} {
+    set text "[dict get $design name] $title\n"
+    foreach line [banner_lines $design $bench.sp] {
+        append text "* $line\n"
+    }
+    return $text
+}
+
+# Text with @KEY@ fields filled in
+proc rgc::fill {template fields} {
+    set map {}
+    dict for {key value} $fields {
+        lappend map @$key@ $value
+    }
+    return [string map $map $template]
+}
+
+proc rgc::bench_fields {design} {
+    variable bench_vout
+    set i_ref [dict get $design i_ref_ua]
+    return [dict create \
+        CELL     [dict get $design name] \
+        IREF     [micro $i_ref] \
+        IREF_V   [micro_value $i_ref] \
+        IHALF    [micro [expr {$i_ref / 2.0}]] \
+        ISTEP_V  [micro_value [expr {$i_ref / 2.0}]] \
+        VOUT     $bench_vout]
+}
+
+# ------------------------------------------------------------------------
+# Operating point
+
+proc rgc::bench_op {design} {
+    set text [bench_head $design op "operating point testbench"]
+    append text [fill {
+vdd   vdd 0   {vdd}
+iref  vdd in  @IREF@
+vout  out 0   @VOUT@
+xdut  in out vdd 0 @CELL@
+
+.control
+op
+let vds_ref_mv     = 1e3 * v(xdut.x)
+let idd_ua         = -1e6 * i(vdd)
+let iout_ratio_pct = -100 * i(vout) / @IREF_V@
+let vin_mv         = 1e3 * v(in)
+print vds_ref_mv idd_ua iout_ratio_pct vin_mv
+.endc
+
+.end
+} [bench_fields $design]]
+    return $text
+}
+
+# ------------------------------------------------------------------------
+# Output sweep
+
+proc rgc::bench_dc {design} {
+    variable bench_vstep
+    set fields [bench_fields $design]
+    dict set fields VMIN  [dict get $design vout_min]
+    dict set fields VSTEP $bench_vstep
+
+    set text [bench_head $design dc "output sweep testbench"]
+    append text [fill {
+* The sweep ends at the corner supply, which the control section reads
+* through csparam.
+.csparam vsupply = {vdd}
+
+vdd   vdd 0   {vdd}
+iref  vdd in  @IREF@
+vout  out 0   @VOUT@
+xdut  in out vdd 0 @CELL@
+
+.control
+dc vout @VMIN@ $&vsupply @VSTEP@
+let iout           = -i(vout)
+let iout_error_pct = 100 * vecmax(abs(iout - @IREF_V@)) / @IREF_V@
+print iout_error_pct
+.endc
+
+.end
+} $fields]
+    return $text
+}
+
+# ------------------------------------------------------------------------
+# Output resistance
+
+proc rgc::bench_ac {design} {
+    set text [bench_head $design ac "output resistance testbench"]
+    append text [fill {
+vdd   vdd 0   {vdd}
+iref  vdd in  @IREF@
+vout  out 0   dc @VOUT@ ac 1
+xdut  in out vdd 0 @CELL@
+
+.control
+ac lin 1 1 1
+let rout_mohm = 1e-6 / mag(i(vout))
+print rout_mohm
+.endc
+
+.end
+} [bench_fields $design]]
+    return $text
+}
+
+# ------------------------------------------------------------------------
+# Reference step
+
+proc rgc::bench_tran {design} {
+    variable edge_ns
+    variable step_us
+    variable step_window_us
+    set fields [bench_fields $design]
+    dict set fields EDGE    [format %g $edge_ns]n
+    dict set fields TSTEP   [micro $step_us]
+    dict set fields TSTEP_V [micro_value $step_us]
+    dict set fields TSTOP   [micro [expr {$step_us + $step_window_us}]]
+
+    set text [bench_head $design tran "reference step testbench"]
+    append text [fill {
+vdd   vdd 0   {vdd}
+iref  vdd in  pulse(@IHALF@ @IREF@ @TSTEP@ @EDGE@ @EDGE@ 1 2)
+vout  out 0   @VOUT@
+xdut  in out vdd 0 @CELL@
+
+.control
+tran 1n @TSTOP@ 0 1n
+let iout = -i(vout)
+
+* settling, from the last sample outside the 1 % band
+let outside   = abs(iout - @IREF_V@) gt (0.01 * @IREF_V@)
+let settle_ns = 1e9 * (vecmax(time * outside) - @TSTEP_V@)
+
+* overshoot over the final value, in percent of the step
+let final         = iout[length(iout) - 1]
+let overshoot_pct = 100 * (vecmax(iout) - final) / @ISTEP_V@
+print settle_ns overshoot_pct
+.endc
+
+.end
+} $fields]
+    return $text
+}
+
+# ------------------------------------------------------------------------
+# Start-up
+
+proc rgc::bench_startup {design} {
+    variable edge_ns
+    variable step_us
+    variable step_window_us
+    variable ramp_us
+    variable startup_stop_us
+    variable feed_l
+    variable feed_ua_per_um
+    variable wf_max
+
+    # feed mirror width follows the reference current
+    set width [expr {[dict get $design i_ref_ua] / $feed_ua_per_um}]
+    set fingers [expr {int(ceil($width / $wf_max))}]
+
+    set fields [bench_fields $design]
+    dict set fields EDGE     [format %g $edge_ns]n
+    dict set fields RAMP     [micro $ramp_us]
+    dict set fields TSTEP    [micro $step_us]
+    dict set fields TSTOP    [micro $startup_stop_us]
+    dict set fields TTURNON  [micro [expr {$step_us + $step_window_us}]]
+    dict set fields TSTOP_US $startup_stop_us
+    dict set fields FEED     "w=[micro $width] l=[micro $feed_l] ng=$fingers m=1"
+
+    set text [bench_head $design startup "start-up testbench"]
+    append text [fill {
+* The first run ramps VDD with the reference on. The second starts with
+* VDD up and the reference off, after alterparam sets both start values.
+.param vdd_start = 0
+.param iref_start = @IREF@
+.csparam vsupply = {vdd}
+
+vdd     vdd 0   pwl(0 {vdd_start} @RAMP@ {vdd})
+iref    pg  0   pulse({iref_start} @IREF@ @TSTEP@ @EDGE@ @EDGE@ 1 2)
+xmpref  pg  pg vdd vdd sg13_lv_pmos @FEED@
+xmpout  in  pg vdd vdd sg13_lv_pmos @FEED@
+vout    out 0   @VOUT@
+xdut    in out vdd 0 @CELL@
+
+.control
+tran 10n @TSTOP@ 0 10n
+let iout       = -i(vout)
+let final      = iout[length(iout) - 1]
+let outside    = abs(iout - final) gt (0.01 * final)
+let startup_us = 1e6 * vecmax(time * outside)
+
+* A mirror that never starts settles at once on zero current, so a final
+* current under half of I_REF is reported as the whole run.
+if final lt (0.5 * @IREF_V@)
+  let startup_us = @TSTOP_US@
+end
+print startup_us
+
+alterparam vdd_start = $&vsupply
+alterparam iref_start = 0
+reset
+tran 1n @TTURNON@ 0 1n
+let iout                 = -i(vout)
+let turnon_overshoot_pct = 100 * (vecmax(iout) - @IREF_V@) / @IREF_V@
+if turnon_overshoot_pct lt 0
+  let turnon_overshoot_pct = 0
+end
+print turnon_overshoot_pct
+.endc
+
+.end
+} $fields]
+    return $text
 }

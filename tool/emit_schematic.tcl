@@ -54,7 +54,6 @@ proc rgc::emit_schematic {design sizes dir} {
 }
 
 proc rgc::schematic_text {design sizes} {
-    variable kit_symbols
     variable schematic_rows
     variable cell_pins
 
@@ -62,11 +61,15 @@ proc rgc::schematic_text {design sizes} {
     set text [xschem_header $design $name.sch]
     append text "G {}\nK {}\nV {}\nS {}\nE {}\n"
 
+    # xschem saves wires ahead of instances, so the same order is kept here
+    set wires {}
+    set symbols {}
+
     # cell pins
     set y 0
     dict for {pin entry} $cell_pins {
         set symbol [lindex $entry 0]
-        append text "C {$symbol} -300 $y 0 0 {name=p_[string tolower $pin] lab=$pin}\n"
+        append symbols "C {$symbol} -300 $y 0 0 {name=p_[string tolower $pin] lab=$pin}\n"
         incr y 40
     }
 
@@ -88,15 +91,18 @@ proc rgc::schematic_text {design sizes} {
         if {![dict exists $rows $role]} continue
         set x 0
         foreach device [dict get $rows $role] {
-            append text [device_text $device $x $y]
+            lassign [device_text $device $x $y] device_wires device_symbols
+            append wires $device_wires
+            append symbols $device_symbols
             incr x $pitch_x
         }
         incr y $pitch_y
     }
-    return $text
+    return $text$wires$symbols
 }
 
-# One kit device with a short stub and a net label on every terminal
+# One kit device with a short stub and a net label on every terminal,
+# returned as its wires and its symbols
 proc rgc::device_text {device x y} {
     variable kit_symbols
 
@@ -115,10 +121,10 @@ proc rgc::device_text {device x y} {
     }
     append properties "m=1\n"
     append properties "spiceprefix=X\n"
-    set text "C {$symbol} $x $y 0 0 {$properties}\n"
+    set symbols "C {$symbol} $x $y 0 0 {$properties}\n"
+    set wires {}
 
-    set terminals [dict keys $offsets]
-    foreach terminal $terminals net [dict get $device pins] {
+    foreach terminal [dict keys $offsets] net [dict get $device pins] {
         lassign [dict get $offsets $terminal] dx dy
         set pin_x [expr {$x + $dx}]
         set pin_y [expr {$y + $dy}]
@@ -137,10 +143,12 @@ proc rgc::device_text {device x y} {
             set end_y [expr {$pin_y + ($dy < 0 ? -20 : 20)}]
             set flip 1
         }
-        append text "N $pin_x $pin_y $end_x $end_y {lab=$net}\n"
-        append text "C {devices/lab_pin.sym} $end_x $end_y 0 $flip {name=l_[string tolower [dict get $device name]]_$terminal lab=$net}\n"
+        set ends [lsort -integer -index 0 [lsort -integer -index 1 \
+            [list [list $pin_x $pin_y] [list $end_x $end_y]]]]
+        append wires "N [join [concat {*}$ends]] {lab=$net}\n"
+        append symbols "C {devices/lab_pin.sym} $end_x $end_y 0 $flip {name=l_[string tolower [dict get $device name]]_$terminal lab=$net}\n"
     }
-    return $text
+    return [list $wires $symbols]
 }
 
 # ------------------------------------------------------------------------
@@ -156,19 +164,22 @@ proc rgc::symbol_text {design} {
     append text "V {}\nS {}\nE {}\n"
 
     # body and pin stubs
-    foreach {x1 y1 x2 y2} {-60 -60 60 -60  60 -60 60 60  60 60 -60 60  -60 60 -60 -60} {
+    foreach {x1 y1 x2 y2} {
+        -60 -60  60 -60
+         60 -60  60  60
+        -60  60  60  60
+        -60 -60 -60  60
+        -80 -20 -60 -20
+         60 -20  80 -20
+          0 -80   0 -60
+          0  60   0  80
+    } {
         append text "L 4 $x1 $y1 $x2 $y2 {}\n"
     }
-    set places {IN {-80 -20 left} OUT {80 -20 right} VDD {0 -80 top} VSS {0 80 bottom}}
-    foreach pin [dict keys $cell_pins] {
-        lassign [dict get $places $pin] x y side
-        set direction [lindex [dict get $cell_pins $pin] 1]
-        switch -- $side {
-            left   { append text "L 4 $x $y -60 $y {}\n" }
-            right  { append text "L 4 60 $y $x $y {}\n" }
-            top    { append text "L 4 $x $y $x -60 {}\n" }
-            bottom { append text "L 4 $x 60 $x $y {}\n" }
-        }
+    set places {IN {-80 -20} OUT {80 -20} VDD {0 -80} VSS {0 80}}
+    dict for {pin entry} $cell_pins {
+        lassign [dict get $places $pin] x y
+        set direction [lindex $entry 1]
         set x1 [expr {$x - 2.5}]
         set y1 [expr {$y - 2.5}]
         set x2 [expr {$x + 2.5}]
