@@ -30,7 +30,9 @@ test design-1.2 {device list of the case} -body {
     lsort $names
 } -result [lsort {M_REF M_CASR M_BR M_OSR_1 M_OSR_2 M_PAR M_PSR C_OSR_1 C_OSR_2
                   M_OUT M_CASO M_BO M_OSO_1 M_OSO_2 M_PAO M_PSO C_OSO_1 C_OSO_2
-                  M_BIAS_1 M_BIAS_2 M_BIAS_3 M_BIAS_4 M_BIAS_5 M_BIAS_6 M_PD}]
+                  M_BIAS_1 M_BIAS_2 M_BIAS_3 M_BIAS_4 M_BIAS_5 M_BIAS_6 M_PD
+                  M_PUR_1 M_PUR_2 M_PUR_3 M_PUR_4 M_PUR_5 M_PUR_6 M_PUR_7 M_PUR_8
+                  M_PUO_1 M_PUO_2 M_PUO_3 M_PUO_4 M_PUO_5 M_PUO_6 M_PUO_7 M_PUO_8}]
 
 test design-1.3 {stacks chain from drain to source} -body {
     set chain {}
@@ -46,7 +48,7 @@ test design-1.4 {the two halves hold the same devices} -body {
     set halves {}
     foreach device [rgc::instances [load_texts $design_text $sizes_text]] {
         set name [dict get $device name]
-        if {[regexp {^(M_CAS|M_B|M_OS|M_PA|M_PS|C_OS)([RO])(_\d+)?$} $name - base half index]} {
+        if {[regexp {^(M_CAS|M_B|M_OS|M_PA|M_PS|M_PU|C_OS)([RO])(_\d+)?$} $name - base half index]} {
             dict lappend halves $half "$base$index [dict get $device w] [dict get $device l]"
         }
     }

@@ -35,6 +35,7 @@ namespace eval rgc {
         pd   pmos
         pa   pmos
         ps   pmos
+        pu   pmos
     }
     variable fet_keys {w l nf stack}
     variable cap_keys {w l units}
@@ -235,6 +236,7 @@ proc rgc::instances {sizes} {
         lappend list {*}[stack $sizes os   M_OS$upper   $gb    $gb  $node VSS]
         lappend list {*}[stack $sizes pa   M_PA$upper   $gate  pb   VDD   VDD]
         lappend list {*}[stack $sizes ps   M_PS$upper   $gb    pb   VDD   VDD]
+        lappend list {*}[stack $sizes pu   M_PU$upper   $gate  VSS  VDD   VDD]
 
         set cap [dict get $sizes cos]
         for {set unit 1} {$unit <= [dict get $cap units]} {incr unit} {

@@ -14,6 +14,8 @@ namespace eval rgc {
     variable step_window_us   5
     variable ramp_us          1
     variable startup_stop_us  20
+    variable turnon_step_us   10
+    variable turnon_window_us 10
 
     # pmos mirror that feeds IN in the startup bench
     variable feed_l           2
@@ -167,7 +169,7 @@ proc rgc::bench_tran {design} {
     set text [bench_head $design tran "reference step testbench"]
     append text [fill {
 vdd   vdd 0   {vdd}
-iref  vdd in  pulse(@IHALF@ @IREF@ @TSTEP@ @EDGE@ @EDGE@ 1 2)
+iref  vdd in  dc @IHALF@ pulse(@IHALF@ @IREF@ @TSTEP@ @EDGE@ @EDGE@ 1 2)
 vout  out 0   @VOUT@
 xdut  in out vdd 0 @CELL@
 
@@ -199,6 +201,8 @@ proc rgc::bench_startup {design} {
     variable step_window_us
     variable ramp_us
     variable startup_stop_us
+    variable turnon_step_us
+    variable turnon_window_us
     variable feed_l
     variable feed_ua_per_um
     variable wf_max
@@ -210,22 +214,23 @@ proc rgc::bench_startup {design} {
     set fields [bench_fields $design]
     dict set fields EDGE     [format %g $edge_ns]n
     dict set fields RAMP     [micro $ramp_us]
-    dict set fields TSTEP    [micro $step_us]
+    dict set fields TSTEP    [micro $turnon_step_us]
+    dict set fields TSTEP_V  [micro_value $turnon_step_us]
     dict set fields TSTOP    [micro $startup_stop_us]
-    dict set fields TTURNON  [micro [expr {$step_us + $step_window_us}]]
+    dict set fields TTURNON  [micro [expr {$turnon_step_us + $turnon_window_us}]]
     dict set fields TSTOP_US $startup_stop_us
     dict set fields FEED     "w=[micro $width] l=[micro $feed_l] ng=$fingers m=1"
 
     set text [bench_head $design startup "start-up testbench"]
     append text [fill {
-* The first run ramps VDD with the reference on. The second starts with
-* VDD up and the reference off, after alterparam sets both start values.
-.param vdd_start = 0
+* Both runs ramp VDD from 0. The first has the reference on throughout.
+* In the second the reference is off until the step, so the mirror sits
+* in its zero-current state with VDD up when I_REF turns on. Starting
+* from VDD = 0 avoids an operating point of that floating state.
 .param iref_start = @IREF@
-.csparam vsupply = {vdd}
 
-vdd     vdd 0   pwl(0 {vdd_start} @RAMP@ {vdd})
-iref    pg  0   pulse({iref_start} @IREF@ @TSTEP@ @EDGE@ @EDGE@ 1 2)
+vdd     vdd 0   pwl(0 0 @RAMP@ {vdd})
+iref    pg  0   dc {iref_start} pulse({iref_start} @IREF@ @TSTEP@ @EDGE@ @EDGE@ 1 2)
 xmpref  pg  pg vdd vdd sg13_lv_pmos @FEED@
 xmpout  in  pg vdd vdd sg13_lv_pmos @FEED@
 vout    out 0   @VOUT@
@@ -245,12 +250,12 @@ if final lt (0.5 * @IREF_V@)
 end
 print startup_us
 
-alterparam vdd_start = $&vsupply
 alterparam iref_start = 0
 reset
 tran 1n @TTURNON@ 0 1n
 let iout                 = -i(vout)
-let turnon_overshoot_pct = 100 * (vecmax(iout) - @IREF_V@) / @IREF_V@
+let after                = time ge @TSTEP_V@
+let turnon_overshoot_pct = 100 * (vecmax(iout * after) - @IREF_V@) / @IREF_V@
 if turnon_overshoot_pct lt 0
   let turnon_overshoot_pct = 0
 end

@@ -11,11 +11,12 @@ kit     ihp-sg13g2
 origin  hand
 
 ref     {w 26.0  l 6.0   nf 4   stack 1}
-cas     {w 35.0  l 1.0   nf 4   stack 1}
+cas     {w 61.25 l 1.75  nf 7   stack 1}
 b       {w 5.2   l 6.0   nf 1   stack 1}
 os      {w 5.0   l 6.0   nf 1   stack 2}
 bias    {w 6.5   l 6.0   nf 1   stack 6}
-pd      {w 20.0  l 1.0   nf 10  stack 1}
-pa      {w 80.0  l 1.0   nf 40  stack 1}
-ps      {w 2.0   l 1.0   nf 1   stack 1}
+pd      {w 20.0  l 2.5   nf 10  stack 1}
+pa      {w 80.0  l 2.5   nf 40  stack 1}
+ps      {w 2.0   l 2.5   nf 1   stack 1}
+pu      {w 0.15  l 10.0  nf 1   stack 8}
 cos     {w 20.0  l 20.0  units 2}

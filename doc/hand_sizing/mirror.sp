@@ -4,9 +4,9 @@
 * ------------------------------------------------------------------------
 
 .subckt mirror in out vdd vss
-+ wref=26u nref=4 lref=6u wcas=35u ncas=4 lcas=1u wb=5.2u lb=6u
++ wref=26u nref=4 lref=6u wcas=61.25u ncas=7 lcas=1.75u wb=5.2u lb=6u
 + wos=5u los=6u wbias=6.5u lbias=6u
-+ wpd=20u npd=10 wpa=80u npa=40 wps=2u nps=1 lp=1u wc=20u
++ wpd=20u npd=10 wpa=80u npa=40 wps=2u nps=1 lp=2.5u wc=20u wpu=0.15u lpu=10u
 
 * matched pair and cascodes
 xmref  x   in  vss vss sg13_lv_nmos w={wref} l={lref} ng={nref}
@@ -38,4 +38,22 @@ xmpar gcr pb vdd vdd sg13_lv_pmos w={wpa} l={lp} ng={npa}
 xmpao gco pb vdd vdd sg13_lv_pmos w={wpa} l={lp} ng={npa}
 xmpsr gbr pb vdd vdd sg13_lv_pmos w={wps} l={lp} ng={nps}
 xmpso gbo pb vdd vdd sg13_lv_pmos w={wps} l={lp} ng={nps}
+
+* cascode gate pull-ups
+xmpur1 gcr vss pur_1 vdd sg13_lv_pmos w={wpu} l={lpu} ng=1
+xmpur2 pur_1 vss pur_2 vdd sg13_lv_pmos w={wpu} l={lpu} ng=1
+xmpur3 pur_2 vss pur_3 vdd sg13_lv_pmos w={wpu} l={lpu} ng=1
+xmpur4 pur_3 vss pur_4 vdd sg13_lv_pmos w={wpu} l={lpu} ng=1
+xmpur5 pur_4 vss pur_5 vdd sg13_lv_pmos w={wpu} l={lpu} ng=1
+xmpur6 pur_5 vss pur_6 vdd sg13_lv_pmos w={wpu} l={lpu} ng=1
+xmpur7 pur_6 vss pur_7 vdd sg13_lv_pmos w={wpu} l={lpu} ng=1
+xmpur8 pur_7 vss vdd vdd sg13_lv_pmos w={wpu} l={lpu} ng=1
+xmpuo1 gco vss puo_1 vdd sg13_lv_pmos w={wpu} l={lpu} ng=1
+xmpuo2 puo_1 vss puo_2 vdd sg13_lv_pmos w={wpu} l={lpu} ng=1
+xmpuo3 puo_2 vss puo_3 vdd sg13_lv_pmos w={wpu} l={lpu} ng=1
+xmpuo4 puo_3 vss puo_4 vdd sg13_lv_pmos w={wpu} l={lpu} ng=1
+xmpuo5 puo_4 vss puo_5 vdd sg13_lv_pmos w={wpu} l={lpu} ng=1
+xmpuo6 puo_5 vss puo_6 vdd sg13_lv_pmos w={wpu} l={lpu} ng=1
+xmpuo7 puo_6 vss puo_7 vdd sg13_lv_pmos w={wpu} l={lpu} ng=1
+xmpuo8 puo_7 vss vdd vdd sg13_lv_pmos w={wpu} l={lpu} ng=1
 .ends
