@@ -9,26 +9,32 @@ The sizes of designs/rgc_mirror_10u/sizes.tcl were chosen by hand from
 ngspice operating points, DC sweeps, AC and step runs of a parameterised copy
 of the mirror (doc/hand_sizing/mirror.sp). The script
 doc/hand_sizing/corners.sh runs it at the five sign-off corners, with the
-kit's corner libraries and cap_typ, on the schematic without parasitics. The
+kit's corner libraries and cap_typ, on the schematic without parasitics, and
+doc/hand_sizing/turnon.sh runs the turn-on from the zero-current state. The
 chosen sizes are listed below, widths as totals over the fingers.
 
-======== ============== ========= ======== ======== ==========================
+======== ============== ========= ======== ======== ==============================
 device   W (um)         L (um)    fingers  stack    reason
-======== ============== ========= ======== ======== ==========================
+======== ============== ========= ======== ======== ==============================
 M_REF    26             6         4        1        gm/ID 13 at tt, W L = 156 um2
 M_OUT    26             6         4        1        equal to M_REF
-M_CAS    35             1         4        1        W/L = 35, weak inversion
+M_CAS    61.25          1.75      7        1        W/L = 35, weak inversion
 M_B      5.2            6         1        1        W_REF I_AUX / I_REF, eq. (11)
 M_OS     5              6         1        2        V_DS(REF) near V_DSAT(REF)
 M_BIAS   6.5            6         1        6        M_REF's finger, I_BIAS 0.5 uA
-M_PD     20             1         10       1        unit finger of 2 um
-M_PA     80             1         40       1        I_AUX = 4 I_BIAS
-M_PS     2              1         1        1        I_OS = I_BIAS / 10
+M_PD     20             2.5       10       1        unit finger of 2 um
+M_PA     80             2.5       40       1        I_AUX = 4 I_BIAS
+M_PS     2              2.5       1        1        I_OS = I_BIAS / 10
+M_PU     0.15           10        1        8        cascode gate pull-up, 35 nA to 132 nA
 C_OS     20 x 20        two units                   1.2 pF, seven times C_GG(B)
-======== ============== ========= ======== ======== ==========================
+======== ============== ========= ======== ======== ==============================
+
+The pull-ups M_PUR and M_PUO (gate at VSS, from VDD to gcr and gco) are a
+change of the architecture, made for the turn-on of section 2.3 and reviewed
+as recorded in doc/design_review.rst.
 
 The table below gives the chosen sizes at each corner, from
-``PDK=ihp-sg13g2 doc/hand_sizing/corners.sh`` at commit b440140. The
+``PDK=ihp-sg13g2 doc/hand_sizing/corners.sh`` at commit 40b9182. The
 columns are V_DS(REF), V_GS(REF) - V_TH(REF), their difference, V_OS, gm/ID
 of M_REF, the supply current with I_REF, the largest I_OUT error for V_OUT
 from 0.35 V to VDD, R_OUT at 1 Hz and the overshoot after a 5 uA to 10 uA
@@ -38,16 +44,16 @@ step, as a share of the step.
 corner   V_DS    V_DSAT   track    V_OS   gm/ID  I_DD    error   R_OUT   overshoot
          (mV)    (mV)     (mV)     (mV)   (1/V)  (uA)    (%)     (MOhm)  (%)
 ======== ======= ======== ======== ====== ====== ======= ======= ======= ========
-tt       118.6   115.1    3.5      172.8  12.98  14.39   0.126   63.0    3.97
-ss_hot   156.0   151.5    4.5      124.1  9.52   14.33   0.144   52.2    4.74
-ff_cold  95.1    95.4     -0.4     191.0  16.41  14.50   0.122   70.7    3.97
-ss_cold  94.9    99.5     -4.5     256.2  15.81  14.39   0.101   64.3    4.56
-ff_hot   149.6   146.5    3.1      65.8   9.70   14.43   0.219   45.9    6.79
+tt       120.9   114.7    6.2      172.6  13.06  14.49   0.100   79.6    2.58
+ss_hot   157.6   151.2    6.4      123.9  9.56   14.36   0.119   63.6    3.58
+ff_cold  98.2    94.9     3.3      190.9  16.58  14.69   0.092   94.2    2.14
+ss_cold  96.6    99.2     -2.6     256.1  15.90  14.47   0.080   80.6    2.95
+ff_hot   151.3   146.1    5.2      65.3   9.74   14.47   0.193   54.8    5.61
 ======== ======= ======== ======== ====== ====== ======= ======= ======= ========
 
 Every figure meets its design target of the architecture's budget table at
-every corner. V_DS(REF) stays 35 mV above the 60 mV limit and 44 mV below the
-200 mV limit. The tt figure of 118.6 mV lies inside the 110 mV to 150 mV
+every corner. V_DS(REF) stays 36 mV above the 60 mV limit and 42 mV below the
+200 mV limit. The tt figure of 120.9 mV lies inside the 110 mV to 150 mV
 target.
 
 2 Runs that chose the sizes
@@ -59,8 +65,9 @@ target.
 V_OS sets V_DS(REF) = V_GS(B) - V_OS, so the width of the M_OS stack moves
 V_DS(REF) against V_DSAT(REF). The first trial used the review's two stacked
 3 um by 6 um segments. The runs below used
-``doc/hand_sizing/corners.sh "wos=3u"`` (and 5u, 8u) at commit b440140, with
-every other size as in section 1.
+``doc/hand_sizing/corners.sh "wos=3u"`` (and 5u, 8u) at commit b440140,
+before the cascodes, the pmos lengths and the pull-ups of section 1 were
+changed (cascodes 35 um by 1 um, pmos L = 1 um, no pull-ups).
 
 ======= =========================== =============== ============== ==============
 W_OS    V_DS(REF) over corners      worst tracking  R_OUT worst    I_OUT error
@@ -83,7 +90,8 @@ tracking within 5 mV at every corner.
 The overshoot after the 5 uA to 10 uA step falls as C_OS grows against the
 input capacitance of M_B (C_GG about 0.16 pF at tt, C_GD near 0.04 fF from
 the model's operating point). Each value below is the largest of the five
-corners, at ff_hot, from ``doc/hand_sizing/corners.sh "wc=..."``.
+corners, at ff_hot, from ``doc/hand_sizing/corners.sh "wc=..."`` at commit
+b440140 (sizes as in section 2.1).
 
 ============== ============== ===================
 unit side      C_OS a half    overshoot at ff_hot
@@ -98,13 +106,50 @@ The 20 um unit leaves 3 % of margin to the 10 % limit for the parasitics
 of the layout, at 800 um2 of MIM a half, far below the MIM.g limit of
 5625 um2 for one device.
 
-2.3 Supply and bias
+2.3 Turn-on from the zero-current state
+---------------------------------------
+
+With VDD ramped up while the reference is off, no current flows anywhere
+and the cascode gates gcr and gco float near 0.19 V, so M_CASR is off when
+I_REF turns on. I_REF then charges IN to about 0.65 V before M_BIAS pulls pb
+down and I_AUX lifts the cascode gates, and M_OUT, whose gate is IN, conducts
+several times I_REF for a few hundred ns. Larger cascodes and longer pmos
+slowed the cascode gates and traded this turn-on overshoot against the step
+overshoot of section 2.2, with results that changed by an order of magnitude
+between neighbouring sizes. The pull-ups M_PU keep gcr and gco near VDD in
+the zero state, so the cascodes conduct and IN is clamped by M_REF from the
+start.
+
+The table below gives the largest turn-on overshoot over the five corners,
+from ``doc/hand_sizing/turnon.sh "PARAMS"`` at commit 40b9182 (pu_gate=1.5
+turns the pull-ups off), and the largest step overshoot from corners.sh with
+the same parameters.
+
+================================ ========= ====================== ==================
+cascode (W / L, um), pmos L      pull-ups  turn-on worst (%)      step worst (%)
+================================ ========= ====================== ==================
+35 / 1, 1 um                     off       23.32 at ss_cold       6.79 at ff_hot
+52.5 / 1.5, 2 um                 off       562.89 at ss_cold      6.39 at ff_hot
+61.25 / 1.75, 2.5 um             off       810.55 at ss_cold      6.22 at ff_hot
+70 / 2, 2.5 um                   off       903.54 at ss_cold      6.79 at ff_hot
+35 / 1, 1 um                     on        7.55 at ss_hot         5.99 at ff_hot
+61.25 / 1.75, 2.5 um (chosen)    on        5.91 at ff_cold        5.61 at ff_hot
+================================ ========= ====================== ==================
+
+With the pull-ups, the chosen sizes give 3.37 % to 5.91 % over the corners,
+and I_OUT lies within 0.21 uA of 10 uA 10 us after the step. Each pull-up
+carries 35 nA to 132 nA in normal operation (ss_hot lowest, ff_cold
+highest), which M_B sinks beside I_AUX, and V_X moves by about 2 mV.
+
+2.4 Supply and bias
 -------------------
 
-Six stacked segments of M_REF's finger give I_BIAS from 0.50 uA to 0.52 uA
-over the corners in these runs, and the supply current stays between
-14.33 uA and 14.50 uA, below the 15.2 uA sizing limit. The pmos devices use
-L = 1 um, where V_SD of M_PA stays above 0.66 V at every corner.
+Six stacked segments of M_REF's finger give I_BIAS from 0.461 uA to
+0.471 uA over the corners in operating points of mirror.sp at commit
+40b9182, and the supply current stays between 14.36 uA and 14.69 uA, below
+the 15.2 uA sizing limit. The pmos devices use L = 2.5 um,
+which slows the bias node pb at turn-on and gives the pmos copies more
+output resistance.
 
 3 Convergence
 =============
@@ -113,4 +158,6 @@ At ss_cold the operating point failed to converge when I_REF was given as a
 pulse source with no DC value: gmin stepping failed and ngspice fell back to
 a transient operating point, which also failed. With a DC value on the
 source, source stepping converged. The benches therefore give every source a
-DC value.
+DC value, and the turn-on run of the startup bench starts from VDD = 0
+rather than from an operating point of the zero-current state, where every
+node floats.

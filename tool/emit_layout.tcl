@@ -26,8 +26,15 @@ proc rgc::layout_params {device fingers} {
             l [layout_number [dict get $device l]]]
     }
     set finger [expr {double([dict get $device w]) / [dict get $device nf]}]
-    return [list w [layout_number $finger] l [layout_number [dict get $device l]] \
+    set params [list w [layout_number $finger] l [layout_number [dict get $device l]] \
         nf $fingers botc 0]
+
+    # On fingers narrower than 0.25 um the full-length gate contact comes
+    # within M1.b of the diffusion contacts, so it is cut to the middle half.
+    if {$finger < 0.25} {
+        lappend params polycov 50 viagate 50
+    }
+    return $params
 }
 
 proc rgc::layout_pins {device} {
@@ -173,8 +180,10 @@ proc rgc::layout_floorplan {sizes} {
     lappend rows [list nmos $row]
 
     # pmos: M_PD in the middle of the first row, then M_PA and M_PS parts
-    # outwards, a new row where the widest row so far ends
-    foreach role {pd pa ps} {
+    # outwards, a new row where the widest row so far ends. Pull-ups with
+    # wide segments join the M_PS parts.
+    set chained [expr {[dict get $sizes pu nf] == 1}]
+    foreach role {pd pa ps pu} {
         set parts($role,r) {}
         set parts($role,o) {}
         foreach name [lsort -dictionary [dict get $roles $role]] {
@@ -193,17 +202,29 @@ proc rgc::layout_floorplan {sizes} {
     set width [layout_row_width $row]
     set first [concat [lrange $parts(pa,r) 0 0] $row [lrange $parts(pa,o) 0 0]]
     set limit [expr {max($limit, [layout_row_width $first])}]
-    foreach unit_r [concat $parts(pa,r) $parts(ps,r)] unit_o [concat $parts(pa,o) $parts(ps,o)] {
+    if {$chained} {
+        set parts(pu,r) {}
+        set parts(pu,o) {}
+    }
+    set pmos {}
+    foreach unit_r [concat $parts(pa,r) $parts(ps,r) $parts(pu,r)] \
+            unit_o [concat $parts(pa,o) $parts(ps,o) $parts(pu,o)] {
         set pair [expr {2 * ([layout_row_width [list $unit_r]] + 0.6)}]
         if {[llength $row] && $width + $pair > $limit + 1e-6} {
-            lappend rows [list pmos $row]
+            lappend pmos [list pmos $row]
             set row {}
             set width -0.6
         }
         set row [concat [list $unit_r] $row [list $unit_o]]
         set width [expr {$width + $pair}]
     }
-    lappend rows [list pmos $row]
+    lappend pmos [list pmos $row]
+
+    # Pull-up chains below the bias rows, nearest the cascode gates
+    if {$chained} {
+        set pmos [concat [layout_chain_rows $named $roles $limit] $pmos]
+    }
+    lappend rows {*}$pmos
 
     # MIM units, first unit of each half next to the axis
     set caps_r {}
@@ -216,18 +237,74 @@ proc rgc::layout_floorplan {sizes} {
         }
     }
 
+    # Nets that reach a terminal, in order
+    set nets {}
+    foreach unit [concat {*}[lmap row $rows {lindex $row 1}] $caps_r $caps_o] {
+        dict for {role net} [lindex $unit 3] {
+            foreach net [expr {$role eq "chain" ? $net : [list $net]}] {
+                if {$net ne "-" && $net ni $nets} {
+                    lappend nets $net
+                }
+            }
+        }
+    }
+
     # Nets of the two halves, paired for mirrored tracks and trunks
     set pairs {}
     foreach name_r $half_r name_o $half_o {
         if {![dict exists $named $name_o]} continue
         foreach net_r [dict get $named $name_r pins] net_o [dict get $named $name_o pins] {
-            if {$net_r ne $net_o && [lsearch -exact $pairs $net_r] < 0} {
+            if {$net_r ne $net_o && [lsearch -exact $pairs $net_r] < 0
+                    && $net_r in $nets && $net_o in $nets} {
                 lappend pairs $net_r $net_o
             }
         }
     }
 
-    return [dict create rows $rows caps [list $caps_r $caps_o] pairs $pairs]
+    return [dict create rows $rows caps [list $caps_r $caps_o] pairs $pairs \
+        nets $nets]
+}
+
+# Pull-up stacks of single fingers are drawn as chains, cells whose
+# segments share diffusion, so only the ends of a chain are wired. Each
+# row holds one chain of each half, as long as fits within limit, and the
+# chains run back and forth so consecutive ones meet at the same end.
+proc rgc::layout_chain_rows {named roles limit} {
+    set names [lsort -dictionary [dict get $roles pu]]
+    set left  [lsearch -all -inline -regexp $names {^M_PUR}]
+    set right [lsearch -all -inline -regexp $names {^M_PUO}]
+    set first [dict get $named [lindex $left 0]]
+    set pitch [expr {[dict get $first l] + 0.44}]
+    set most  [expr {max(1, int((($limit - 0.6) / 2.0 - 0.92) / $pitch))}]
+    set count [llength $left]
+    set chains [expr {($count + $most - 1) / $most}]
+
+    set rows {}
+    set start 0
+    for {set chain 1} {$chain <= $chains} {incr chain} {
+        set length [expr {$count / $chains + ($chain <= $count % $chains)}]
+        set end [expr {$start + $length - 1}]
+        set flip [expr {$chain % 2}]
+        set row {}
+        foreach list [list $left $right] side {R O} {
+            set segments [lrange $list $start $end]
+            set top    [dict get $named [lindex $segments 0]]
+            set bottom [dict get $named [lindex $segments end]]
+            set columns [list [lindex [dict get $top pins] 0]]
+            foreach name [lrange $segments 1 end] {
+                lappend columns -
+            }
+            lappend columns [lindex [dict get $bottom pins] 2]
+            set unit [layout_unit M_PU${side}_C$chain $top $length $flip]
+            lset unit 3 [list D [lindex $columns 0] G [lindex [dict get $top pins] 1] \
+                S [lindex $columns end] chain $columns]
+            lappend row $unit
+            set flip [expr {!$flip}]
+        }
+        lappend rows [list pmos $row]
+        set start [expr {$end + 1}]
+    }
+    return $rows
 }
 
 # ------------------------------------------------------------------------
@@ -273,19 +350,11 @@ proc rgc::emit_layout {design sizes dir} {
     }
     lappend body "lay::pin IN" "lay::pin OUT"
 
-    lappend body {} "# Placement and taps" "lay::plan" "lay::taps"
+    lappend body {} "# Placement and taps" "lay::plan" "lay::pads" "lay::taps"
 
     # Every net but the feedback nets
     lappend body {} "# Wires"
-    set nets {}
-    foreach device [instances $sizes] {
-        foreach net [dict get $device pins] {
-            if {$net ni $nets} {
-                lappend nets $net
-            }
-        }
-    }
-    foreach net [lsort -dictionary $nets] {
+    foreach net [lsort -dictionary [dict get $plan nets]] {
         if {$net in {gcr gco}} continue
         lappend body "lay::wire $net"
     }
@@ -487,19 +556,31 @@ proc lay::kindof {name} {
     return [dict get $kinds [dict get $units $name kind]]
 }
 
-# Terminals of a placed unit: net, x, y and direction, in um
+# Terminals of a placed unit: net, x, y and direction, in um. A chain
+# names the net of every source and drain column, and - for a column that
+# only joins two segments of a series stack and is not wired.
 proc lay::terminals {name} {
     variable units
     set unit [dict get $units $name]
     set kind [kindof $name]
     set width [dict get $kind width]
+    set chain {}
+    if {[dict exists $unit pins chain]} {
+        set chain [dict get $unit pins chain]
+    }
+    set column 0
     set list {}
     foreach term [dict get $kind terms] {
         lassign $term role dx dy direction
+        set net [dict get $unit pins $role]
+        if {$chain ne {} && $direction eq "down"} {
+            set net [lindex $chain $column]
+            incr column
+        }
         if {[dict get $unit flip]} {
             set dx [expr {$width - $dx}]
         }
-        lappend list [list [dict get $unit pins $role] \
+        lappend list [list $net \
             [expr {[dict get $unit x] + $dx}] [expr {[dict get $unit y] + $dy}] \
             $direction]
     }
@@ -653,7 +734,7 @@ proc lay::plan {} {
         foreach name [dict get $row units] {
             foreach term [terminals $name] {
                 lassign $term net x y direction
-                if {$net eq $tap} continue
+                if {$net in [list $tap -]} continue
                 set channel $index,[expr {$direction eq "down" ? "b" : "t"}]
                 dict lappend places $net $channel
                 dict lappend xs $channel,$net $x
@@ -672,6 +753,15 @@ proc lay::plan {} {
     }
     foreach net $pins {
         dict lappend places $net pin
+    }
+
+    # A tap net used in the other area, such as VSS on pmos gates, gets a
+    # trunk to its own ring
+    foreach type [lsort -unique [lmap row $rows {dict get $row type}]] {
+        set net [tap_net $type]
+        if {[dict exists $places $net]} {
+            dict lappend places $net ring
+        }
     }
 
     # A net in more than one channel gets a Metal4 trunk. Trunks of a
@@ -879,6 +969,29 @@ proc lay::plan {} {
 }
 
 # ------------------------------------------------------------------------
+# Contact pads
+
+# The generator's source and drain pads on fingers narrower than 0.5 um
+# are under the M1.d and M2.d areas. Metal1 is grown downwards on every
+# column, and Metal2 on the unwired columns of a chain.
+proc lay::pads {} {
+    variable units
+    variable via_size
+    dict for {name unit} $units {
+        lassign [dict get $unit kind] model params
+        if {$model eq "cap_cmim" || [dict get $params w] >= 0.5} continue
+        foreach term [terminals $name] {
+            lassign $term net x y direction
+            if {$direction ne "down"} continue
+            rect m1 [expr {$x - 0.15}] [expr {$y - 0.3}] [expr {$x + 0.15}] [expr {$y + 0.105}]
+            if {$net eq "-"} {
+                vwire m2 $x [expr {$y - 0.65}] [expr {$y + 0.145}] $via_size
+            }
+        }
+    }
+}
+
+# ------------------------------------------------------------------------
 # Taps and wells
 
 proc lay::strip {type x1 x2 y} {
@@ -968,6 +1081,7 @@ proc lay::wire {net} {
     variable cap_edge
     variable tab_width
     variable topvia_size
+    variable strip_height
 
     set found 0
     set index 0
@@ -1000,13 +1114,39 @@ proc lay::wire {net} {
             }
 
             # The generator leaves the gate contacts of short fingers closer
-            # than M1.b, so Metal1 joins them.
-            if {[llength $gates] > 1} {
+            # than M1.b, so Metal1 joins them. Cut gate contacts are far
+            # apart, and a join there would pass the diffusion contacts.
+            set params [lindex [dict get $units $name kind] 1]
+            if {[llength $gates] > 1 && ![dict exists $params polycov]} {
                 hwire m1 $gate_y [tcl::mathfunc::min {*}$gates] \
                     [tcl::mathfunc::max {*}$gates] 0.2 0.21
             }
         }
         incr index
+    }
+
+    # Ring landing of a tap net from the other area, on the strip of its
+    # own area that faces the tracks
+    set ring {}
+    if {[dict exists $trunks $net]} {
+        set tracks {}
+        dict for {channel data} $channels {
+            if {$channel ne "cap" && [dict exists $data y $net]} {
+                lappend tracks [dict get $data y $net]
+            }
+        }
+        dict for {type data} $areas {
+            if {[tap_net $type] ne $net || ![llength $tracks]} continue
+            set strips [lsort -real [dict get $data strips]]
+            if {[tcl::mathfunc::min {*}$tracks] > [dict get $data top]} {
+                set ty [expr {[lindex $strips end] + $strip_height / 2.0}]
+            } else {
+                set ty [expr {[lindex $strips 0] + $strip_height / 2.0}]
+            }
+            set ring [list [dict get $trunks $net] $ty]
+            dict lappend landings $ty [dict get $trunks $net]
+            lappend stops $ty
+        }
     }
 
     # Strip landings that come close are joined into one via row, because
@@ -1025,6 +1165,13 @@ proc lay::wire {net} {
         }
         hwire m2 $ty $first $last $via_size 0.3
         hwire via1 $ty $first $last $via_size
+    }
+    if {$ring ne {}} {
+        lassign $ring x ty
+        square m2 $x $ty 0.4
+        square via2 $x $ty $via_size
+        square m3 $x $ty 0.4
+        square via3 $x $ty $via_size
     }
 
     # Tracks and their trunk vias
