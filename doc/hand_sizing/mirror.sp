@@ -6,7 +6,7 @@
 .subckt mirror in out vdd vss
 + wref=26u nref=4 lref=6u wcas=61.25u ncas=7 lcas=1.75u wb=5.2u lb=6u
 + wos=5u los=6u wbias=6.5u lbias=6u
-+ wpd=20u npd=10 wpa=80u npa=40 wps=2u nps=1 lp=2.5u wc=20u wpu=0.15u lpu=10u pu_gate=0
++ wpd=20u npd=10 wpa=80u npa=40 wps=8u nps=4 lp=2.5u wc=20u wpu=0.15u lpu=10u pu_gate=0
 
 * matched pair and cascodes
 xmref  x   in  vss vss sg13_lv_nmos w={wref} l={lref} ng={nref}
@@ -36,8 +36,14 @@ xmb6 bias_5 in vss    vss sg13_lv_nmos w={wbias} l={lbias} ng=1
 xmpd  pb  pb vdd vdd sg13_lv_pmos w={wpd} l={lp} ng={npd}
 xmpar gcr pb vdd vdd sg13_lv_pmos w={wpa} l={lp} ng={npa}
 xmpao gco pb vdd vdd sg13_lv_pmos w={wpa} l={lp} ng={npa}
-xmpsr gbr pb vdd vdd sg13_lv_pmos w={wps} l={lp} ng={nps}
-xmpso gbo pb vdd vdd sg13_lv_pmos w={wps} l={lp} ng={nps}
+xmpsr1 gbr pb psr_1 vdd sg13_lv_pmos w={wps} l={lp} ng={nps}
+xmpsr2 psr_1 pb psr_2 vdd sg13_lv_pmos w={wps} l={lp} ng={nps}
+xmpsr3 psr_2 pb psr_3 vdd sg13_lv_pmos w={wps} l={lp} ng={nps}
+xmpsr4 psr_3 pb vdd vdd sg13_lv_pmos w={wps} l={lp} ng={nps}
+xmpso1 gbo pb pso_1 vdd sg13_lv_pmos w={wps} l={lp} ng={nps}
+xmpso2 pso_1 pb pso_2 vdd sg13_lv_pmos w={wps} l={lp} ng={nps}
+xmpso3 pso_2 pb pso_3 vdd sg13_lv_pmos w={wps} l={lp} ng={nps}
+xmpso4 pso_3 pb vdd vdd sg13_lv_pmos w={wps} l={lp} ng={nps}
 
 * cascode gate pull-ups; pu_gate=1.5 turns them off for comparison runs
 vpug pug vss {pu_gate}
