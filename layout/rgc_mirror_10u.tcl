@@ -159,19 +159,31 @@ proc lay::kindof {name} {
     return [dict get $kinds [dict get $units $name kind]]
 }
 
-# Terminals of a placed unit: net, x, y and direction, in um
+# Terminals of a placed unit: net, x, y and direction, in um. A chain
+# names the net of every source and drain column, and - for a column that
+# only joins two segments of a series stack and is not wired.
 proc lay::terminals {name} {
     variable units
     set unit [dict get $units $name]
     set kind [kindof $name]
     set width [dict get $kind width]
+    set chain {}
+    if {[dict exists $unit pins chain]} {
+        set chain [dict get $unit pins chain]
+    }
+    set column 0
     set list {}
     foreach term [dict get $kind terms] {
         lassign $term role dx dy direction
+        set net [dict get $unit pins $role]
+        if {$chain ne {} && $direction eq "down"} {
+            set net [lindex $chain $column]
+            incr column
+        }
         if {[dict get $unit flip]} {
             set dx [expr {$width - $dx}]
         }
-        lappend list [list [dict get $unit pins $role]  [expr {[dict get $unit x] + $dx}] [expr {[dict get $unit y] + $dy}]  $direction]
+        lappend list [list $net  [expr {[dict get $unit x] + $dx}] [expr {[dict get $unit y] + $dy}]  $direction]
     }
     return $list
 }
@@ -323,7 +335,7 @@ proc lay::plan {} {
         foreach name [dict get $row units] {
             foreach term [terminals $name] {
                 lassign $term net x y direction
-                if {$net eq $tap} continue
+                if {$net in [list $tap -]} continue
                 set channel $index,[expr {$direction eq "down" ? "b" : "t"}]
                 dict lappend places $net $channel
                 dict lappend xs $channel,$net $x
@@ -342,6 +354,15 @@ proc lay::plan {} {
     }
     foreach net $pins {
         dict lappend places $net pin
+    }
+
+    # A tap net used in the other area, such as VSS on pmos gates, gets a
+    # trunk to its own ring
+    foreach type [lsort -unique [lmap row $rows {dict get $row type}]] {
+        set net [tap_net $type]
+        if {[dict exists $places $net]} {
+            dict lappend places $net ring
+        }
     }
 
     # A net in more than one channel gets a Metal4 trunk. Trunks of a
@@ -548,6 +569,29 @@ proc lay::plan {} {
 }
 
 # ------------------------------------------------------------------------
+# Contact pads
+
+# The generator's source and drain pads on fingers narrower than 0.5 um
+# are under the M1.d and M2.d areas. Metal1 is grown downwards on every
+# column, and Metal2 on the unwired columns of a chain.
+proc lay::pads {} {
+    variable units
+    variable via_size
+    dict for {name unit} $units {
+        lassign [dict get $unit kind] model params
+        if {$model eq "cap_cmim" || [dict get $params w] >= 0.5} continue
+        foreach term [terminals $name] {
+            lassign $term net x y direction
+            if {$direction ne "down"} continue
+            rect m1 [expr {$x - 0.15}] [expr {$y - 0.3}] [expr {$x + 0.15}] [expr {$y + 0.105}]
+            if {$net eq "-"} {
+                vwire m2 $x [expr {$y - 0.65}] [expr {$y + 0.145}] $via_size
+            }
+        }
+    }
+}
+
+# ------------------------------------------------------------------------
 # Taps and wells
 
 proc lay::strip {type x1 x2 y} {
@@ -636,6 +680,7 @@ proc lay::wire {net} {
     variable cap_edge
     variable tab_width
     variable topvia_size
+    variable strip_height
 
     set found 0
     set index 0
@@ -668,12 +713,39 @@ proc lay::wire {net} {
             }
 
             # The generator leaves the gate contacts of short fingers closer
-            # than M1.b, so Metal1 joins them.
-            if {[llength $gates] > 1} {
+            # than M1.b, so Metal1 joins them. On fingers narrower than
+            # 0.4 um the join would pass within M1.b of the diffusion
+            # contacts, and it is left out.
+            set params [lindex [dict get $units $name kind] 1]
+            if {[llength $gates] > 1 && [dict get $params w] >= 0.4} {
                 hwire m1 $gate_y [tcl::mathfunc::min {*}$gates]  [tcl::mathfunc::max {*}$gates] 0.2 0.21
             }
         }
         incr index
+    }
+
+    # Ring landing of a tap net from the other area, on the strip of its
+    # own area that faces the tracks
+    set ring {}
+    if {[dict exists $trunks $net]} {
+        set tracks {}
+        dict for {channel data} $channels {
+            if {$channel ne "cap" && [dict exists $data y $net]} {
+                lappend tracks [dict get $data y $net]
+            }
+        }
+        dict for {type data} $areas {
+            if {[tap_net $type] ne $net || ![llength $tracks]} continue
+            set strips [lsort -real [dict get $data strips]]
+            if {[tcl::mathfunc::min {*}$tracks] > [dict get $data top]} {
+                set ty [expr {[lindex $strips end] + $strip_height / 2.0}]
+            } else {
+                set ty [expr {[lindex $strips 0] + $strip_height / 2.0}]
+            }
+            set ring [list [dict get $trunks $net] $ty]
+            dict lappend landings $ty [dict get $trunks $net]
+            lappend stops $ty
+        }
     }
 
     # Strip landings that come close are joined into one via row, because
@@ -692,6 +764,13 @@ proc lay::wire {net} {
         }
         hwire m2 $ty $first $last $via_size 0.3
         hwire via1 $ty $first $last $via_size
+    }
+    if {$ring ne {}} {
+        lassign $ring x ty
+        square m2 $x $ty 0.4
+        square via2 $x $ty $via_size
+        square m3 $x $ty 0.4
+        square via3 $x $ty $via_size
     }
 
     # Tracks and their trunk vias
@@ -811,19 +890,33 @@ proc lay::main {} {
     lay::unit M_BIAS_4 sg13_lv_nmos {w 6.5 l 6 nf 1 botc 0} {D bias_3 G IN S bias_4} 0
     lay::unit M_BIAS_5 sg13_lv_nmos {w 6.5 l 6 nf 1 botc 0} {D bias_4 G IN S bias_5} 0
     lay::unit M_BIAS_6 sg13_lv_nmos {w 6.5 l 6 nf 1 botc 0} {D bias_5 G IN S VSS} 0
-    lay::unit M_CASR sg13_lv_nmos {w 8.75 l 1 nf 4 botc 0} {D IN G gcr S x} 0
+    lay::unit M_CASR sg13_lv_nmos {w 8.75 l 1.75 nf 7 botc 0} {D IN G gcr S x} 0
     lay::unit M_DUMMY_5 sg13_lv_nmos {w 5.2 l 6 nf 1 botc 0} {D VSS G VSS S VSS} 0
     lay::unit M_BR_F1 sg13_lv_nmos {w 5.2 l 6 nf 1 botc 0} {D gcr G gbr S VSS} 0
     lay::unit M_BO_F1 sg13_lv_nmos {w 5.2 l 6 nf 1 botc 0} {D gco G gbo S VSS} 1
     lay::unit M_DUMMY_6 sg13_lv_nmos {w 5.2 l 6 nf 1 botc 0} {D VSS G VSS S VSS} 0
-    lay::unit M_CASO sg13_lv_nmos {w 8.75 l 1 nf 4 botc 0} {D OUT G gco S y} 1
-    lay::unit M_PAR_P1 sg13_lv_pmos {w 2 l 1 nf 20 botc 0} {D gcr G pb S VDD} 0
-    lay::unit M_PD sg13_lv_pmos {w 2 l 1 nf 10 botc 0} {D pb G pb S VDD} 0
-    lay::unit M_PAO_P1 sg13_lv_pmos {w 2 l 1 nf 20 botc 0} {D gco G pb S VDD} 1
-    lay::unit M_PSR sg13_lv_pmos {w 2 l 1 nf 1 botc 0} {D gbr G pb S VDD} 0
-    lay::unit M_PAR_P2 sg13_lv_pmos {w 2 l 1 nf 20 botc 0} {D gcr G pb S VDD} 0
-    lay::unit M_PAO_P2 sg13_lv_pmos {w 2 l 1 nf 20 botc 0} {D gco G pb S VDD} 1
-    lay::unit M_PSO sg13_lv_pmos {w 2 l 1 nf 1 botc 0} {D gbo G pb S VDD} 1
+    lay::unit M_CASO sg13_lv_nmos {w 8.75 l 1.75 nf 7 botc 0} {D OUT G gco S y} 1
+    lay::unit M_PUR_C1 sg13_lv_pmos {w 0.15 l 10 nf 4 botc 0 polycov 50 viagate 50} {D gcr G VSS S pur_4 chain {gcr - - - pur_4}} 1
+    lay::unit M_PUO_C1 sg13_lv_pmos {w 0.15 l 10 nf 4 botc 0 polycov 50 viagate 50} {D gco G VSS S puo_4 chain {gco - - - puo_4}} 0
+    lay::unit M_PUR_C2 sg13_lv_pmos {w 0.15 l 10 nf 4 botc 0 polycov 50 viagate 50} {D pur_4 G VSS S VDD chain {pur_4 - - - VDD}} 0
+    lay::unit M_PUO_C2 sg13_lv_pmos {w 0.15 l 10 nf 4 botc 0 polycov 50 viagate 50} {D puo_4 G VSS S VDD chain {puo_4 - - - VDD}} 1
+    lay::unit M_PAR_P1 sg13_lv_pmos {w 2 l 2.5 nf 10 botc 0} {D gcr G pb S VDD} 0
+    lay::unit M_PD sg13_lv_pmos {w 2 l 2.5 nf 10 botc 0} {D pb G pb S VDD} 0
+    lay::unit M_PAO_P1 sg13_lv_pmos {w 2 l 2.5 nf 10 botc 0} {D gco G pb S VDD} 1
+    lay::unit M_PAR_P2 sg13_lv_pmos {w 2 l 2.5 nf 10 botc 0} {D gcr G pb S VDD} 0
+    lay::unit M_PAO_P2 sg13_lv_pmos {w 2 l 2.5 nf 10 botc 0} {D gco G pb S VDD} 1
+    lay::unit M_PAR_P3 sg13_lv_pmos {w 2 l 2.5 nf 10 botc 0} {D gcr G pb S VDD} 0
+    lay::unit M_PAO_P3 sg13_lv_pmos {w 2 l 2.5 nf 10 botc 0} {D gco G pb S VDD} 1
+    lay::unit M_PSR_1 sg13_lv_pmos {w 2 l 2.5 nf 4 botc 0} {D gbr G pb S psr_1} 0
+    lay::unit M_PAR_P4 sg13_lv_pmos {w 2 l 2.5 nf 10 botc 0} {D gcr G pb S VDD} 0
+    lay::unit M_PAO_P4 sg13_lv_pmos {w 2 l 2.5 nf 10 botc 0} {D gco G pb S VDD} 1
+    lay::unit M_PSO_1 sg13_lv_pmos {w 2 l 2.5 nf 4 botc 0} {D gbo G pb S pso_1} 1
+    lay::unit M_PSR_4 sg13_lv_pmos {w 2 l 2.5 nf 4 botc 0} {D psr_3 G pb S VDD} 0
+    lay::unit M_PSR_3 sg13_lv_pmos {w 2 l 2.5 nf 4 botc 0} {D psr_2 G pb S psr_3} 0
+    lay::unit M_PSR_2 sg13_lv_pmos {w 2 l 2.5 nf 4 botc 0} {D psr_1 G pb S psr_2} 0
+    lay::unit M_PSO_2 sg13_lv_pmos {w 2 l 2.5 nf 4 botc 0} {D pso_1 G pb S pso_2} 1
+    lay::unit M_PSO_3 sg13_lv_pmos {w 2 l 2.5 nf 4 botc 0} {D pso_2 G pb S pso_3} 1
+    lay::unit M_PSO_4 sg13_lv_pmos {w 2 l 2.5 nf 4 botc 0} {D pso_3 G pb S VDD} 1
     lay::unit C_OSR_1 cap_cmim {w 20 l 20} {PLUS gbr MINUS x} 0
     lay::unit C_OSR_2 cap_cmim {w 20 l 20} {PLUS gbr MINUS x} 0
     lay::unit C_OSO_1 cap_cmim {w 20 l 20} {PLUS gbo MINUS y} 1
@@ -833,8 +926,13 @@ proc lay::main {} {
     lay::row nmos {M_DUMMY_1 M_REF_F1 M_OUT_F1 M_OUT_F2 M_REF_F2 M_REF_F3 M_OUT_F3 M_OUT_F4 M_REF_F4 M_DUMMY_2}
     lay::row nmos {M_BIAS_1 M_BIAS_2 M_BIAS_3 M_DUMMY_3 M_OSR_1 M_OSO_2 M_OSR_2 M_OSO_1 M_DUMMY_4 M_BIAS_4 M_BIAS_5 M_BIAS_6}
     lay::row nmos {M_CASR M_DUMMY_5 M_BR_F1 M_BO_F1 M_DUMMY_6 M_CASO}
+    lay::row pmos {M_PUR_C1 M_PUO_C1}
+    lay::row pmos {M_PUR_C2 M_PUO_C2}
     lay::row pmos {M_PAR_P1 M_PD M_PAO_P1}
-    lay::row pmos {M_PSR M_PAR_P2 M_PAO_P2 M_PSO}
+    lay::row pmos {M_PAR_P2 M_PAO_P2}
+    lay::row pmos {M_PAR_P3 M_PAO_P3}
+    lay::row pmos {M_PSR_1 M_PAR_P4 M_PAO_P4 M_PSO_1}
+    lay::row pmos {M_PSR_4 M_PSR_3 M_PSR_2 M_PSO_2 M_PSO_3 M_PSO_4}
     lay::caprow {C_OSR_1 C_OSR_2} {C_OSO_1 C_OSO_2}
 
     # Mirrored nets and pins
@@ -843,11 +941,16 @@ proc lay::main {} {
     lay::pair x y
     lay::pair gbr gbo
     lay::pair osr_1 oso_1
+    lay::pair psr_1 pso_1
+    lay::pair psr_2 pso_2
+    lay::pair psr_3 pso_3
+    lay::pair pur_4 puo_4
     lay::pin IN
     lay::pin OUT
 
     # Placement and taps
     lay::plan
+    lay::pads
     lay::taps
 
     # Wires
@@ -863,6 +966,14 @@ proc lay::main {} {
     lay::wire osr_1
     lay::wire OUT
     lay::wire pb
+    lay::wire pso_1
+    lay::wire pso_2
+    lay::wire pso_3
+    lay::wire psr_1
+    lay::wire psr_2
+    lay::wire psr_3
+    lay::wire puo_4
+    lay::wire pur_4
     lay::wire VDD
     lay::wire VSS
     lay::wire x

@@ -16,6 +16,7 @@ namespace eval rgc {
     variable startup_stop_us  20
     variable turnon_step_us   10
     variable turnon_window_us 10
+    variable early_wait_us    0.2
 
     # pmos mirror that feeds IN in the startup bench
     variable feed_l           2
@@ -203,6 +204,7 @@ proc rgc::bench_startup {design} {
     variable startup_stop_us
     variable turnon_step_us
     variable turnon_window_us
+    variable early_wait_us
     variable feed_l
     variable feed_ua_per_um
     variable wf_max
@@ -219,18 +221,24 @@ proc rgc::bench_startup {design} {
     dict set fields TSTOP    [micro $startup_stop_us]
     dict set fields TTURNON  [micro [expr {$turnon_step_us + $turnon_window_us}]]
     dict set fields TSTOP_US $startup_stop_us
+    set early [expr {$ramp_us + $early_wait_us}]
+    dict set fields TEARLY   [micro $early]
+    dict set fields TEARLY_V [micro_value $early]
+    dict set fields TEARLYEND [micro [expr {$early + $turnon_window_us}]]
     dict set fields FEED     "w=[micro $width] l=[micro $feed_l] ng=$fingers m=1"
 
     set text [bench_head $design startup "start-up testbench"]
     append text [fill {
-* Both runs ramp VDD from 0. The first has the reference on throughout.
-* In the second the reference is off until the step, so the mirror sits
-* in its zero-current state with VDD up when I_REF turns on. Starting
-* from VDD = 0 avoids an operating point of that floating state.
+* Every run ramps VDD from 0. The first has the reference on throughout.
+* In the second the reference is off until @TSTEP@, so the mirror sits in
+* its zero-current state with VDD up when I_REF turns on. The third turns
+* I_REF on shortly after the ramp, before that state has settled. Starting
+* from VDD = 0 avoids an operating point of the floating zero state.
 .param iref_start = @IREF@
+.param iref_delay = @TSTEP@
 
 vdd     vdd 0   pwl(0 0 @RAMP@ {vdd})
-iref    pg  0   dc {iref_start} pulse({iref_start} @IREF@ @TSTEP@ @EDGE@ @EDGE@ 1 2)
+iref    pg  0   dc {iref_start} pulse({iref_start} @IREF@ {iref_delay} @EDGE@ @EDGE@ 1 2)
 xmpref  pg  pg vdd vdd sg13_lv_pmos @FEED@
 xmpout  in  pg vdd vdd sg13_lv_pmos @FEED@
 vout    out 0   @VOUT@
@@ -248,7 +256,11 @@ let startup_us = 1e6 * vecmax(time * outside)
 if final lt (0.5 * @IREF_V@)
   let startup_us = @TSTOP_US@
 end
-print startup_us
+let rampon_overshoot_pct = 100 * (vecmax(iout) - @IREF_V@) / @IREF_V@
+if rampon_overshoot_pct lt 0
+  let rampon_overshoot_pct = 0
+end
+print startup_us rampon_overshoot_pct
 
 alterparam iref_start = 0
 reset
@@ -260,6 +272,17 @@ if turnon_overshoot_pct lt 0
   let turnon_overshoot_pct = 0
 end
 print turnon_overshoot_pct
+
+alterparam iref_delay = @TEARLY@
+reset
+tran 1n @TEARLYEND@ 0 1n
+let iout                       = -i(vout)
+let after                      = time ge @TEARLY_V@
+let early_turnon_overshoot_pct = 100 * (vecmax(iout * after) - @IREF_V@) / @IREF_V@
+if early_turnon_overshoot_pct lt 0
+  let early_turnon_overshoot_pct = 0
+end
+print early_turnon_overshoot_pct
 .endc
 
 .end

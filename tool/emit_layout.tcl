@@ -180,8 +180,8 @@ proc rgc::layout_floorplan {sizes} {
     lappend rows [list nmos $row]
 
     # pmos: M_PD in the middle of the first row, then M_PA and M_PS parts
-    # outwards, a new row where the widest row so far ends. Pull-ups with
-    # wide segments join the M_PS parts.
+    # outwards, a new row where the widest row so far ends. Pull-ups of
+    # more than one finger a segment follow the M_PS parts.
     set chained [expr {[dict get $sizes pu nf] == 1}]
     foreach role {pd pa ps pu} {
         set parts($role,r) {}
@@ -237,14 +237,17 @@ proc rgc::layout_floorplan {sizes} {
         }
     }
 
-    # Nets that reach a terminal, in order
+    # Nets that reach a terminal
     set nets {}
     foreach unit [concat {*}[lmap row $rows {lindex $row 1}] $caps_r $caps_o] {
-        dict for {role net} [lindex $unit 3] {
-            foreach net [expr {$role eq "chain" ? $net : [list $net]}] {
-                if {$net ne "-" && $net ni $nets} {
-                    lappend nets $net
-                }
+        set pins [lindex $unit 3]
+        set list [dict values [dict remove $pins chain]]
+        if {[dict exists $pins chain]} {
+            lappend list {*}[dict get $pins chain]
+        }
+        foreach net $list {
+            if {$net ne "-" && $net ni $nets} {
+                lappend nets $net
             }
         }
     }
@@ -269,6 +272,7 @@ proc rgc::layout_floorplan {sizes} {
 # segments share diffusion, so only the ends of a chain are wired. Each
 # row holds one chain of each half, as long as fits within limit, and the
 # chains run back and forth so consecutive ones meet at the same end.
+# The generator's pitch on narrow fingers is L plus 0.44 um.
 proc rgc::layout_chain_rows {named roles limit} {
     set names [lsort -dictionary [dict get $roles pu]]
     set left  [lsearch -all -inline -regexp $names {^M_PUR}]
@@ -359,10 +363,10 @@ proc rgc::emit_layout {design sizes dir} {
         lappend body "lay::wire $net"
     }
 
-    # Feedback wire gcr, from the M_PAR and M_BR drains to the M_CASR gate
+    # Feedback wire gcr, from the M_PAR, M_PUR and M_BR drains to the M_CASR gate
     lappend body {} "# Feedback wire gcr" "lay::wire gcr"
 
-    # Feedback wire gco, from the M_PAO and M_BO drains to the M_CASO gate
+    # Feedback wire gco, from the M_PAO, M_PUO and M_BO drains to the M_CASO gate
     lappend body {} "# Feedback wire gco" "lay::wire gco"
 
     lappend body {} "# Pins" "lay::supply_pin VSS nmos" "lay::supply_pin VDD pmos"
@@ -1114,10 +1118,11 @@ proc lay::wire {net} {
             }
 
             # The generator leaves the gate contacts of short fingers closer
-            # than M1.b, so Metal1 joins them. Cut gate contacts are far
-            # apart, and a join there would pass the diffusion contacts.
+            # than M1.b, so Metal1 joins them. On fingers narrower than
+            # 0.4 um the join would pass within M1.b of the diffusion
+            # contacts, and it is left out.
             set params [lindex [dict get $units $name kind] 1]
-            if {[llength $gates] > 1 && ![dict exists $params polycov]} {
+            if {[llength $gates] > 1 && [dict get $params w] >= 0.4} {
                 hwire m1 $gate_y [tcl::mathfunc::min {*}$gates] \
                     [tcl::mathfunc::max {*}$gates] 0.2 0.21
             }

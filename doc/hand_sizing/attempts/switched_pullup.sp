@@ -1,0 +1,74 @@
+* ------------------------------------------------------------------------
+* switched_pullup.sp
+* Start-up attempt: cascode gate pull-ups switched by k
+* ------------------------------------------------------------------------
+
+.subckt mirror in out vdd vss
++ wref=26u nref=4 lref=6u wcas=61.25u ncas=7 lcas=1.75u wb=5.2u lb=6u
++ wos=5u los=6u wbias=6.5u lbias=6u
++ wpd=20u npd=10 wpa=80u npa=40 wps=8u nps=4 lp=2.5u wc=20u wpu=0.15u lpu=10u pu_gate=1.5
+
+* matched pair and cascodes
+xmref  x   in  vss vss sg13_lv_nmos w={wref} l={lref} ng={nref}
+xmout  y   in  vss vss sg13_lv_nmos w={wref} l={lref} ng={nref}
+xmcasr in  gcr x   vss sg13_lv_nmos w={wcas} l={lcas} ng={ncas}
+xmcaso out gco y   vss sg13_lv_nmos w={wcas} l={lcas} ng={ncas}
+
+* loop amplifiers and offset generators
+xmbr   gcr   gbr vss   vss sg13_lv_nmos w={wb} l={lb} ng=1
+xmbo   gco   gbo vss   vss sg13_lv_nmos w={wb} l={lb} ng=1
+xmosr1 gbr   gbr osr_1 vss sg13_lv_nmos w={wos} l={los} ng=1
+xmosr2 osr_1 gbr x     vss sg13_lv_nmos w={wos} l={los} ng=1
+xmoso1 gbo   gbo oso_1 vss sg13_lv_nmos w={wos} l={los} ng=1
+xmoso2 oso_1 gbo y     vss sg13_lv_nmos w={wos} l={los} ng=1
+xcosr1 gbr x cap_cmim w={wc} l={wc}
+xcosr2 gbr x cap_cmim w={wc} l={wc}
+xcoso1 gbo y cap_cmim w={wc} l={wc}
+xcoso2 gbo y cap_cmim w={wc} l={wc}
+
+* bias
+xmb1 pb     in bias_1 vss sg13_lv_nmos w={wbias} l={lbias} ng=1
+xmb2 bias_1 in bias_2 vss sg13_lv_nmos w={wbias} l={lbias} ng=1
+xmb3 bias_2 in bias_3 vss sg13_lv_nmos w={wbias} l={lbias} ng=1
+xmb4 bias_3 in bias_4 vss sg13_lv_nmos w={wbias} l={lbias} ng=1
+xmb5 bias_4 in bias_5 vss sg13_lv_nmos w={wbias} l={lbias} ng=1
+xmb6 bias_5 in vss    vss sg13_lv_nmos w={wbias} l={lbias} ng=1
+xmpd  pb  pb vdd vdd sg13_lv_pmos w={wpd} l={lp} ng={npd}
+xmpar gcr pb vdd vdd sg13_lv_pmos w={wpa} l={lp} ng={npa}
+xmpao gco pb vdd vdd sg13_lv_pmos w={wpa} l={lp} ng={npa}
+xmpsr1 gbr pb psr_1 vdd sg13_lv_pmos w={wps} l={lp} ng={nps}
+xmpsr2 psr_1 pb psr_2 vdd sg13_lv_pmos w={wps} l={lp} ng={nps}
+xmpsr3 psr_2 pb psr_3 vdd sg13_lv_pmos w={wps} l={lp} ng={nps}
+xmpsr4 psr_3 pb vdd vdd sg13_lv_pmos w={wps} l={lp} ng={nps}
+xmpso1 gbo pb pso_1 vdd sg13_lv_pmos w={wps} l={lp} ng={nps}
+xmpso2 pso_1 pb pso_2 vdd sg13_lv_pmos w={wps} l={lp} ng={nps}
+xmpso3 pso_2 pb pso_3 vdd sg13_lv_pmos w={wps} l={lp} ng={nps}
+xmpso4 pso_3 pb vdd vdd sg13_lv_pmos w={wps} l={lp} ng={nps}
+
+* cascode gate pull-ups; pu_gate=1.5 turns them off for comparison runs
+vpug pug vss {pu_gate}
+xmpur1 gcr pug pur_1 vdd sg13_lv_pmos w={wpu} l={lpu} ng=1
+xmpur2 pur_1 pug pur_2 vdd sg13_lv_pmos w={wpu} l={lpu} ng=1
+xmpur3 pur_2 pug pur_3 vdd sg13_lv_pmos w={wpu} l={lpu} ng=1
+xmpur4 pur_3 pug pur_4 vdd sg13_lv_pmos w={wpu} l={lpu} ng=1
+xmpur5 pur_4 pug pur_5 vdd sg13_lv_pmos w={wpu} l={lpu} ng=1
+xmpur6 pur_5 pug pur_6 vdd sg13_lv_pmos w={wpu} l={lpu} ng=1
+xmpur7 pur_6 pug pur_7 vdd sg13_lv_pmos w={wpu} l={lpu} ng=1
+xmpur8 pur_7 pug vdd vdd sg13_lv_pmos w={wpu} l={lpu} ng=1
+xmpuo1 gco pug puo_1 vdd sg13_lv_pmos w={wpu} l={lpu} ng=1
+xmpuo2 puo_1 pug puo_2 vdd sg13_lv_pmos w={wpu} l={lpu} ng=1
+xmpuo3 puo_2 pug puo_3 vdd sg13_lv_pmos w={wpu} l={lpu} ng=1
+xmpuo4 puo_3 pug puo_4 vdd sg13_lv_pmos w={wpu} l={lpu} ng=1
+xmpuo5 puo_4 pug puo_5 vdd sg13_lv_pmos w={wpu} l={lpu} ng=1
+xmpuo6 puo_5 pug puo_6 vdd sg13_lv_pmos w={wpu} l={lpu} ng=1
+xmpuo7 puo_6 pug puo_7 vdd sg13_lv_pmos w={wpu} l={lpu} ng=1
+xmpuo8 puo_7 pug vdd vdd sg13_lv_pmos w={wpu} l={lpu} ng=1
+
+* pull-ups M_PUR and M_PUO held off by pu_gate=1.5; k is pulled low by
+* M_KD while IN is high and up by M_K once the bias conducts
+xmk  k pb vdd vdd sg13_lv_pmos w=8u l=2.5u ng=4
+xmkd1 k in kd_1 vss sg13_lv_nmos w=0.5u l=6u ng=1
+xmkd2 kd_1 in vss vss sg13_lv_nmos w=0.5u l=6u ng=1
+xmswr gcr k vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
+xmswo gco k vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
+.ends

@@ -1,0 +1,137 @@
+# ------------------------------------------------------------------------
+# benches.test
+# Testbench measurements run on ideal stand-in cells
+# ------------------------------------------------------------------------
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set standins [file join $cases benches]
+
+# ---------------------------------------------------------------- emitted decks
+
+set design_text [slurp [file join $cases emit case_mirror.tcl]]
+set sizes_text  [slurp [file join $cases emit case_sizes.tcl]]
+set emitted     [case_tree case_mirror $design_text $sizes_text]
+run_tool $emitted emit case_mirror
+
+# Runs a scratch copy of BENCH with what signoff adds below its title line
+# and returns {status output figures}. The startup bench feeds IN from a
+# kit pmos mirror, which is replaced by an ideal stand-in.
+proc run_bench {bench cell} {
+    require_tool ngspice
+    set deck [file join $::emitted build views case_mirror benches $bench.sp]
+    set lines [split [slurp $deck] \n]
+
+    set includes [list $cell]
+    if {$bench eq {startup}} {
+        set includes [list feed_pmos.sp $cell]
+    }
+    set head [list [lindex $lines 0] {.param vdd=1.2}]
+    foreach name $includes {
+        lappend head ".include [file join $::standins $name]"
+    }
+    set dir [scratch]
+    spill [file join $dir $bench.sp] [join [concat $head [lrange $lines 1 end]] \n]
+
+    set here [pwd]
+    cd $dir
+    set status [catch {exec ngspice -b $bench.sp 2>@1} output]
+    cd $here
+
+    set figures {}
+    foreach {- name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
+        dict set figures $name $value
+    }
+    return [list $status $output $figures]
+}
+
+# Figures of a run that miss their hand values
+proc misses {bench cell expected} {
+    set figures [lindex [run_bench $bench $cell] 2]
+    set wrong {}
+    foreach {name value tolerance} $expected {
+        if {![dict exists $figures $name]} {
+            lappend wrong "$name not printed"
+            continue
+        }
+        set printed [dict get $figures $name]
+        if {![string is double -strict $printed] || abs($printed - $value) > $tolerance} {
+            lappend wrong "$name = $printed, hand value $value"
+        }
+    }
+    return $wrong
+}
+
+# ---------------------------------------------------------------- hand values
+
+#   no.  bench    stand-in                  figure                hand    tolerance
+set runs {
+    1.1  op       linear_high.sp           {vds_ref_mv            200     0.01
+                                            idd_ua                15      0.01
+                                            iout_ratio_pct        101     0.01
+                                            vin_mv                500     0.01}
+    1.2  op       linear_low.sp            {iout_ratio_pct        99      0.01}
+
+    2.1  dc       linear_high.sp           {iout_error_pct        1.15    0.005}
+    2.2  dc       linear_low.sp            {iout_error_pct        1.10    0.005}
+
+    3.1  ac       linear_high.sp           {rout_mohm             40      0.01}
+    3.2  ac       linear_low.sp            {rout_mohm             25      0.01}
+
+    4.1  tran     step_one_peak.sp         {settle_ns             294     1.5
+                                            overshoot_pct         20      0.05}
+    4.2  tran     step_larger_first.sp     {settle_ns             1283.3  1.5
+                                            overshoot_pct         20      0.05}
+    4.3  tran     step_larger_second.sp    {settle_ns             1287.5  1.5
+                                            overshoot_pct         16      0.05}
+    4.4  tran     step_dip_inside.sp       {settle_ns             290     1.5}
+    4.5  tran     step_dip_outside.sp      {settle_ns             3000    1.5}
+
+    5.1  startup  start_plain.sp           {startup_us            3       0.015
+                                            turnon_overshoot_pct  0       0.05}
+    5.2  startup  start_larger_first.sp    {startup_us            7.0875  0.015}
+    5.3  startup  start_larger_second.sp   {startup_us            7.0967  0.015}
+    5.4  startup  start_dip_inside.sp      {startup_us            3       0.015}
+    5.5  startup  start_dip_outside.sp     {startup_us            8.0033  0.015}
+    5.6  startup  start_below_half.sp      {startup_us            20      0.001
+                                            turnon_overshoot_pct  0       0.05}
+    5.7  startup  start_above_half.sp      {startup_us            3       0.015
+                                            turnon_overshoot_pct  0       0.05}
+    5.8  startup  turnon_larger_first.sp   {turnon_overshoot_pct  25      0.05}
+    5.9  startup  turnon_larger_second.sp  {turnon_overshoot_pct  15      0.05}
+    5.10 startup  rampon_peak.sp           {rampon_overshoot_pct        30  0.05
+                                            turnon_overshoot_pct        0   0.05
+                                            early_turnon_overshoot_pct  30  0.05}
+    5.11 startup  early_larger_first.sp    {rampon_overshoot_pct        25  0.05
+                                            early_turnon_overshoot_pct  25  0.05}
+    5.12 startup  early_larger_second.sp   {rampon_overshoot_pct        15  0.05
+                                            early_turnon_overshoot_pct  15  0.05}
+    5.13 startup  start_plain.sp           {rampon_overshoot_pct        0   0.05
+                                            early_turnon_overshoot_pct  0   0.05}
+}
+
+foreach {number bench cell expected} $runs {
+    test benches-$number "$bench bench on [file rootname $cell]" -body {
+        misses $bench $cell $expected
+    } -result {}
+}
+
+# ---------------------------------------------------------------- missing cell
+
+# A run without the cell must stop on an error and print no figure
+set number 0
+foreach cell {no_such_cell.sp no_cell.sp} {
+    foreach bench {op dc ac tran startup} {
+        test benches-6.[incr number] "$bench bench with [file rootname $cell] prints nothing" -body {
+            lassign [run_bench $bench $cell] status output figures
+            list [expr {$status != 0 && [regexp -nocase {error} $output]}] $figures
+        } -result {1 {}}
+    }
+}
+
+test benches-6.[incr number] {an absent inner node voids vds_ref_mv} -body {
+    lassign [run_bench op no_inner_node.sp] status output figures
+    list [regexp -nocase {error} $output] [dict exists $figures vds_ref_mv]
+} -result {1 0}
+
+cleanupTests

@@ -1,0 +1,4 @@
+* ------------------------------------------------------------------------
+* no_cell.sp
+* Stand-in file that defines no cell
+* ------------------------------------------------------------------------
