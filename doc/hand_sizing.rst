@@ -24,7 +24,7 @@ M_OS     5              6         1        2        V_DS(REF) near V_DSAT(REF)
 M_BIAS   6.5            6         1        6        M_REF's finger, I_BIAS 0.5 uA
 M_PD     20             2.5       10       1        unit finger of 2 um
 M_PA     80             2.5       40       1        I_AUX = 4 I_BIAS
-M_PS     2              2.5       1        1        I_OS = I_BIAS / 10
+M_PS     8              2.5       4        4        I_OS = I_BIAS / 10, 80 um2
 M_PU     0.15           10        1        8        cascode gate pull-up, 35 nA to 132 nA
 C_OS     20 x 20        two units                   1.2 pF, seven times C_GG(B)
 ======== ============== ========= ======== ======== ==============================
@@ -34,7 +34,7 @@ change of the architecture, made for the turn-on of section 2.3 and reviewed
 as recorded in doc/design_review.rst.
 
 The table below gives the chosen sizes at each corner, from
-``PDK=ihp-sg13g2 doc/hand_sizing/corners.sh`` at commit 40b9182. The
+``PDK=ihp-sg13g2 doc/hand_sizing/corners.sh`` at commit a422475. The
 columns are V_DS(REF), V_GS(REF) - V_TH(REF), their difference, V_OS, gm/ID
 of M_REF, the supply current with I_REF, the largest I_OUT error for V_OUT
 from 0.35 V to VDD, R_OUT at 1 Hz and the overshoot after a 5 uA to 10 uA
@@ -44,17 +44,25 @@ step, as a share of the step.
 corner   V_DS    V_DSAT   track    V_OS   gm/ID  I_DD    error   R_OUT   overshoot
          (mV)    (mV)     (mV)     (mV)   (1/V)  (uA)    (%)     (MOhm)  (%)
 ======== ======= ======== ======== ====== ====== ======= ======= ======= ========
-tt       120.9   114.7    6.2      172.6  13.06  14.49   0.100   79.6    2.58
-ss_hot   157.6   151.2    6.4      123.9  9.56   14.36   0.119   63.6    3.58
-ff_cold  98.2    94.9     3.3      190.9  16.58  14.69   0.092   94.2    2.14
-ss_cold  96.6    99.2     -2.6     256.1  15.90  14.47   0.080   80.6    2.95
-ff_hot   151.3   146.1    5.2      65.3   9.74   14.47   0.193   54.8    5.61
+tt       121.4   114.6    6.7      172.1  13.08  14.48   0.099   80.8    2.24
+ss_hot   157.3   151.3    6.0      124.2  9.55   14.36   0.120   63.1    3.20
+ff_cold  99.0    94.8     4.1      190.0  16.62  14.68   0.089   97.2    1.85
+ss_cold  97.2    99.0     -1.9     255.3  15.94  14.45   0.078   82.7    2.52
+ff_hot   151.0   146.2    4.8      65.8   9.73   14.47   0.195   54.3    4.98
 ======== ======= ======== ======== ====== ====== ======= ======= ======= ========
 
 Every figure meets its design target of the architecture's budget table at
-every corner. V_DS(REF) stays 36 mV above the 60 mV limit and 42 mV below the
-200 mV limit. The tt figure of 120.9 mV lies inside the 110 mV to 150 mV
+every corner. V_DS(REF) stays 37 mV above the 60 mV limit and 42 mV below the
+200 mV limit. The tt figure of 121.4 mV lies inside the 110 mV to 150 mV
 target.
+
+A Monte Carlo of 100 samples at tt with the kit's mismatch models
+(``doc/hand_sizing/mismatch.sh 100`` at commit a422475) gives a sigma of
+0.603 % for 100 I_OUT / I_REF and 1.236 mV for V_X - V_Y. M_PS was a single
+2 um finger before (I_OS mismatch moved V_OS directly), which gave 0.640 %
+and 1.483 mV in the same run at commit 40b9182. The pair term of M_REF and
+M_OUT alone is about 0.55 %, so the 0.6 % target is met with almost no
+margin.
 
 2 Runs that chose the sizes
 ===========================
@@ -141,7 +149,42 @@ and I_OUT lies within 0.21 uA of 10 uA 10 us after the step. Each pull-up
 carries 35 nA to 132 nA in normal operation (ss_hot lowest, ff_cold
 highest), which M_B sinks beside I_AUX, and V_X moves by about 2 mV.
 
-2.4 Supply and bias
+2.4 Power-up in other orders
+----------------------------
+
+The pull-ups lift gcr at about 30 mV/us at ss_hot, so the turn-on of
+section 2.3 holds only when the zero state has lasted several microseconds.
+When the reference is already on during the VDD ramp, or turns on soon
+after it, IN follows VDD up to about 0.65 V before the bias pmos conduct,
+because the reference loop closes only through M_CASR. When the cascode
+gates then rise, M_OUT conducts several times I_REF until IN has been
+discharged. The table below gives the peak of I_OUT above 10 uA in percent,
+from ``doc/hand_sizing/startup_cases.sh`` at commit a422475 on mirror.sp.
+
+============== ======== ======== ======== ======== ========
+case           tt       ss_hot   ff_cold  ss_cold  ff_hot
+============== ======== ======== ======== ======== ========
+ramp_1us_on    434.7    217.0    627.0    675.7    108.8
+ramp_10ns_on   162.0    141.2    51.8     879.9    74.7
+ramp_10us_on   1.2      0.7      25.6     28.9     1.5
+wait_0.2us     3.9      71.2     5.9      352.0    29.2
+wait_9us       3.9      5.0      5.9      4.1      3.7
+============== ======== ======== ======== ======== ========
+
+A pull-up switched by the bias state was tried
+(doc/hand_sizing/attempts/switched_pullup.sp, the fixed pull-ups held off):
+node k is pulled low by an nmos stack on IN and up by a pmos copy of the
+bias, and gates a 1 um by 0.5 um pmos from VDD to each cascode gate. From
+``doc/hand_sizing/startup_cases.sh attempts/switched_pullup.sp`` at the same
+commit it gave 26.7 % to 173.0 % for the 1 us ramp with the reference on,
+and 68.2 % to 323.9 % even after a 9 us wait, so it was not kept. A trickle
+pull-down on pb (an nmos stack with its gate at VDD, or a pmos stack from pb
+to VSS) was tried in scratch runs that were not kept, and its current could
+not be held within a few percent of I_BIAS over the corners. The power-up cases stay open in signoff/pending as
+the own rows rampon_overshoot and early_turnon_overshoot of the startup
+bench.
+
+2.5 Supply and bias
 -------------------
 
 Six stacked segments of M_REF's finger give I_BIAS from 0.461 uA to
