@@ -63,3 +63,83 @@ R9   low      C_OS sized from C_GG alone misses    C_OS covers C_GG + (1 + A) C_
                                                                                         drawn by the kit's generator, and DRC runs
                                                                                         on them.
 ==== ======== ==================================== ==================================== ============================================
+
+2 Cascode gate pull-ups
+=======================
+
+2.1 Change
+----------
+
+The startup bench turns I_REF on from the zero-current state, with VDD
+already up. In that state no I_AUX flows, the cascode gates float near
+0.19 V and M_CASR is off, so I_REF charged IN to about 0.65 V before the bias
+conducted, and M_OUT then carried up to 5.6 times I_REF (464 % at ss_cold on
+the extracted layout, 3 % to 815 % over the corners and sizes on the
+schematic). Two pull-ups were added, M_PUR from VDD to gcr and M_PUO from
+VDD to gco, each a stack of eight pmos segments of 0.15 um by 10 um with the
+gate at VSS. At the same time, and without a change of topology, the
+cascodes became 61.25 um by 1.75 um, every bias pmos took L = 2.5 um, and
+M_PS became a stack of four 8 um segments. The runs are recorded in
+doc/hand_sizing.rst, sections 2.3 and 2.4.
+
+2.2 Findings
+------------
+
+The change was reviewed in three independent passes, each given the
+specification, the architecture and the change, and each hunting one kind
+of failure by reading, hand calculation and ngspice runs of
+doc/hand_sizing/mirror.sp. Their findings, and what was done with each, are
+listed below.
+
+==== ======== ==================================== ==================================== ============================================
+id   severity failing case                         disposition                          test or run here
+==== ======== ==================================== ==================================== ============================================
+L1   high     With the reference on during the     Not fixed. A pull-up switched by     Own row rampon_overshoot of the startup
+              VDD ramp, IN follows VDD to about    the bias state was tried and made    bench at every corner, open in
+              0.65 V before the bias starts, and   other cases worse (doc/hand_sizing   signoff/pending with its figure. A start-up
+              I_OUT peaks at 109 % to 676 % above  section 2.4). The pull-ups do not    path that closes the reference loop at low
+              10 uA for a 1 us ramp. The pull-ups  help here.                           VDD is left for later work.
+              change this by less than 6 %.
+L2   high     The pull-up lifts gcr by about       Not fixed. The startup bench waits   Own rows turnon_overshoot (9 us wait, met)
+              30 mV/us at ss_hot, so I_REF         9 us before the step for the row     and early_turnon_overshoot (0.2 us wait,
+              turned on 0.2 us after the ramp      turnon_overshoot and 0.2 us for the  open in signoff/pending with its figure).
+              still gives 71 % at ss_hot and       new row early_turnon_overshoot.
+              352 % at ss_cold.
+L3   medium   The gco pull-up never lifts gco in   Kept, so the two halves carry the    Symmetry of the device list is tested in
+              the zero state, because current      same current into M_B in normal      design.test (design-1.4). The text of
+              leaking from OUT keeps M_BO on. Only operation. Without M_PUO the offset  section 2.1 names gcr alone.
+              the gcr pull-up acts at turn-on.     between the halves would move I_OUT.
+L4   low      The pull-up carries 35 nA at         Text corrected to 35 nA to 132 nA.   doc/hand_sizing.rst, section 1.
+              ss_hot, below the 52 nA first
+              stated.
+O1   medium   M_B sinks I_AUX plus the pull-up     Accepted for the hand sizes. The     Spec rows vds_ref and supply at every corner
+              current, so eq. (11) is off by       predictor must model the pull-ups    after extraction. Pending row
+              1.9 % to 6.8 % and V_DS(REF) rises   (also B3).                           sizing:pullup_model for the predictor.
+              by 1.4 mV to 3.0 mV.
+O2   low      The pull-up current is fixed and     Accepted. The rows are specified at  None in this repository. Named in
+              does not scale with I_REF, so at     10 uA.                               signoff/pending under release:bias_tree.
+              2 uA it is 11 % to 35 % of I_AUX.
+O3   medium   With the pmos r_ds limited for AC    Not fixed here. The limited-r_ds     Pending row study:crossings.
+              only, R_OUT is 27 MOhm to 51 MOhm,   study belongs to the crossing study.
+              below the 40 MOhm target at four
+              corners (the 20 MOhm limit holds).
+              Not caused by the pull-ups.
+O4   low      Monte Carlo sigma 0.660 % against    M_PS made a stack of four 8 um       Spec row mismatch, 30 samples at tt after
+B2            the 0.6 % target (limit 1 %), and    segments, which gave 0.603 % and     extraction. doc/hand_sizing.rst section 1
+              sigma(V_X - V_Y) 1.48 mV to 1.68 mV  1.24 mV over 100 samples. M_REF was  gives the 100-sample run.
+              against its 1.2 mV budget.           not enlarged.
+B1   medium   M_PS, a single 2 um by 2.5 um        Fixed as in O4.                      As O4.
+              finger, set 1.14 mV of
+              sigma(V_X - V_Y) through I_OS.
+O5   low      M_CASR leaves saturation at the hot  None needed, because the I_OUT       Spec row iout_error at every corner after
+              corners (V_DS 72 mV against a vdss   error stays at 0.195 % or less.      extraction.
+              of 153 mV at ff_hot).
+B3   medium   A predictor that leaves out the      The predictor of the next stage      Pending row sizing:pullup_model.
+              pull-up current loses up to 3 mV of  must include the pull-ups in its
+              the 5 mV prediction target, and the  Newton solve and in W_B.
+              supply table has no pull-up row.
+B4   medium   In the 100 uA copy a fixed pull-up   The pull-up of the 100 uA mirror     Pending row rgc_mirror_100u:*.
+              is 0.2 % to 0.7 % of I_AUX and       must scale with I_REF (for example
+              lifts a ten times wider cascode      ten stacks a half).
+              gate about ten times slower.
+==== ======== ==================================== ==================================== ============================================

@@ -60,9 +60,9 @@ A Monte Carlo of 100 samples at tt with the kit's mismatch models
 (``doc/hand_sizing/mismatch.sh 100`` at commit a422475) gives a sigma of
 0.603 % for 100 I_OUT / I_REF and 1.236 mV for V_X - V_Y. M_PS was a single
 2 um finger before (I_OS mismatch moved V_OS directly), which gave 0.640 %
-and 1.483 mV in the same run at commit 40b9182. The pair term of M_REF and
-M_OUT alone is about 0.55 %, so the 0.6 % target is met with almost no
-margin.
+and 1.483 mV with the same script on mirror.sp of commit 40b9182. The pair
+term of M_REF and M_OUT alone is about 0.55 %, so the 0.6 % target is met
+with almost no margin.
 
 2 Runs that chose the sizes
 ===========================
