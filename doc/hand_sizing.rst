@@ -204,3 +204,28 @@ source, source stepping converged. The benches therefore give every source a
 DC value, and the turn-on run of the startup bench starts from VDD = 0
 rather than from an operating point of the zero-current state, where every
 node floats.
+
+4 Cross-check with the sign-off benches
+=======================================
+
+The hand runs use their own decks, so they were compared once with the
+emitted testbenches on the schematic netlist at tt, from
+``signoff sim signoff/rgc_mirror_10u.toml BENCH --schematic --corner tt
+--samples 0`` at commit 9e1a463. The table below lists both.
+
+===================================== ============== ===================
+figure                                hand run       emitted testbench
+===================================== ============== ===================
+V_DS(REF) (mV)                        121.4          121.38
+I_DD (uA)                             14.48          14.482
+I_OUT error, 0.35 V to VDD (%)        0.099          0.09852
+R_OUT (MOhm)                          80.8           80.801
+step overshoot (%)                    2.24           2.1583
+turn-on after 9 us (%)                3.86           3.8533
+turn-on after 0.2 us (%)              3.9            3.8989
+1 us ramp with the reference on (%)   434.7          426.05
+===================================== ============== ===================
+
+The operating-point, DC and AC figures agree to the printed digits. The
+transient figures differ by up to 4 %, because the hand runs use a 2 ns
+time step and the step and start-up testbenches 1 ns and 10 ns.
