@@ -13,7 +13,10 @@ capacitor C_OS, sets V_OS near the threshold of M_B. With W_REF / W_B = I_REF / 
 at equal length, the loop holds V_DS of M_REF and M_OUT near their saturation voltage,
 which gives the output its swing down to 0.35 V. The auxiliary and offset currents come
 from a pmos mirror biased by M_BIAS, a stack of M_REF's finger on the mirror gate, so the
-block is a two-pin current copier that starts without a start-up circuit.
+block is a two-pin current copier. Two weak pmos pull-ups hold the cascode gates high
+while no current flows, so the reference loop is closed when I_REF turns on from zero.
+The mirror does not yet limit its output current while VDD ramps with the reference
+already on (see section 4).
 
 The block has the pins below.
 
@@ -28,7 +31,7 @@ The mirrors are listed below.
 
 | cell | I_REF | I_AUX | I_OS | sizes | state |
 |------|-------|-------|------|-------|-------|
-| rgc_mirror_10u  | 10 uA  | 2 uA  | 50 nA | hand-written (doc/hand_sizing.rst) | laid out, signed off through `signoff run` in CI |
+| rgc_mirror_10u  | 10 uA  | 2 uA  | 50 nA | hand-written (doc/hand_sizing.rst) | laid out, SIGNOFF OPEN in CI (section 4) |
 | rgc_mirror_100u | 100 uA | 20 uA | 0.5 uA | not sized yet | listed in signoff/pending |
 
 The specification and the corners are in signoff/NAME.limits.toml, copied unchanged
@@ -72,4 +75,31 @@ SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed st
 signoff/pending, and CI accepts it; SIGNOFF FAIL stops `make`.
 
 CI runs .ci/run, which installs what is missing, runs `make` and then `make check`,
-prints signoff/pending and ends with the line "N passed, N failed".
+prints signoff/pending and ends with the line "N passed, N failed". At commit 9e1a463,
+.ci/run on a clean clone with an empty HOME took 63 s on this machine's 8 cores and
+176 s with `taskset -c 0,1` on two cores.
+
+## 4 Results
+
+The figures below are the worst over the five corners after extraction, from the
+report.json of `signoff run signoff/rgc_mirror_10u.toml` in the two-core CI run of
+commit 9e1a463. The mismatch row is the sigma of 30 samples at tt.
+
+| row | limit | worst | where | state |
+|-----|-------|-------|-------|-------|
+| iout_error | at most 1 % | 0.194 % | ff_hot | met |
+| rout | at least 20 MOhm | 54.4 MOhm | ff_hot | met |
+| mismatch | at most 1 % | 0.460 % | tt | met |
+| vds_ref | 60 mV to 200 mV | 97.2 mV to 157.3 mV | ss_cold, ss_hot | met |
+| supply | at most 16 uA | 14.68 uA | ff_cold | met |
+| overshoot (own) | at most 10 % | 4.90 % | ff_hot | met |
+| turnon_overshoot (own), 9 us after VDD | at most 10 % | 5.44 % | ff_cold | met |
+| startup (own) | at most 10 us | 2.88 us | ss_hot | met |
+| early_turnon_overshoot (own), 0.2 us after VDD | at most 10 % | 17.9 % | ss_hot | open |
+| rampon_overshoot (own), reference on during the ramp | at most 10 % | 534 % | ff_cold | open |
+| vos_prediction, vds_ref_prediction, vdsat_tracking | 15 mV, 15 mV, 25 mV | not measured | | open, no predictor yet |
+| settling (stretch) | none | 268 ns at tt, 561 ns worst | | measured |
+
+DRC, LVS and PEX pass on the 95.96 um by 115.54 um layout, and both planted faults
+(the gco wire left out of the layout, a committed bench edited apart from its generator)
+are caught.
