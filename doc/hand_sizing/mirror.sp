@@ -6,7 +6,7 @@
 .subckt mirror in out vdd vss
 + wref=26u nref=4 lref=6u wcas=61.25u ncas=7 lcas=1.75u wb=5.2u lb=6u
 + wos=5u los=6u wbias=6.5u lbias=6u
-+ wpd=20u npd=10 wpa=80u npa=40 wps=8u nps=4 lp=2.5u wc=20u wpu=0.15u lpu=10u pu_gate=0
++ wpd=20u npd=10 wpa=80u npa=40 wps=8u nps=4 lp=2.5u wc=20u wgo=28u
 
 * matched pair and cascodes
 xmref  x   in  vss vss sg13_lv_nmos w={wref} l={lref} ng={nref}
@@ -45,22 +45,10 @@ xmpso2 pso_1 pb pso_2 vdd sg13_lv_pmos w={wps} l={lp} ng={nps}
 xmpso3 pso_2 pb pso_3 vdd sg13_lv_pmos w={wps} l={lp} ng={nps}
 xmpso4 pso_3 pb vdd vdd sg13_lv_pmos w={wps} l={lp} ng={nps}
 
-* cascode gate pull-ups; pu_gate=1.5 turns them off for comparison runs
-vpug pug vss {pu_gate}
-xmpur1 gcr pug pur_1 vdd sg13_lv_pmos w={wpu} l={lpu} ng=1
-xmpur2 pur_1 pug pur_2 vdd sg13_lv_pmos w={wpu} l={lpu} ng=1
-xmpur3 pur_2 pug pur_3 vdd sg13_lv_pmos w={wpu} l={lpu} ng=1
-xmpur4 pur_3 pug pur_4 vdd sg13_lv_pmos w={wpu} l={lpu} ng=1
-xmpur5 pur_4 pug pur_5 vdd sg13_lv_pmos w={wpu} l={lpu} ng=1
-xmpur6 pur_5 pug pur_6 vdd sg13_lv_pmos w={wpu} l={lpu} ng=1
-xmpur7 pur_6 pug pur_7 vdd sg13_lv_pmos w={wpu} l={lpu} ng=1
-xmpur8 pur_7 pug vdd vdd sg13_lv_pmos w={wpu} l={lpu} ng=1
-xmpuo1 gco pug puo_1 vdd sg13_lv_pmos w={wpu} l={lpu} ng=1
-xmpuo2 puo_1 pug puo_2 vdd sg13_lv_pmos w={wpu} l={lpu} ng=1
-xmpuo3 puo_2 pug puo_3 vdd sg13_lv_pmos w={wpu} l={lpu} ng=1
-xmpuo4 puo_3 pug puo_4 vdd sg13_lv_pmos w={wpu} l={lpu} ng=1
-xmpuo5 puo_4 pug puo_5 vdd sg13_lv_pmos w={wpu} l={lpu} ng=1
-xmpuo6 puo_5 pug puo_6 vdd sg13_lv_pmos w={wpu} l={lpu} ng=1
-xmpuo7 puo_6 pug puo_7 vdd sg13_lv_pmos w={wpu} l={lpu} ng=1
-xmpuo8 puo_7 pug vdd vdd sg13_lv_pmos w={wpu} l={lpu} ng=1
+* output cascode gate delay, units of cap_cmim
+xcgo1 gco vss cap_cmim w={wgo} l={wgo}
+xcgo2 gco vss cap_cmim w={wgo} l={wgo}
+xcgo3 gco vss cap_cmim w={wgo} l={wgo}
+xcgo4 gco vss cap_cmim w={wgo} l={wgo}
+xcgo5 gco vss cap_cmim w={wgo} l={wgo}
 .ends
