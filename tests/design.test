@@ -28,11 +28,20 @@ test design-1.2 {device list of the case} -body {
         lappend names [dict get $device name]
     }
     lsort $names
-} -result [lsort {M_REF M_CASR M_BR M_OSR_1 M_OSR_2 M_PAR M_PSR C_OSR_1 C_OSR_2
-                  M_OUT M_CASO M_BO M_OSO_1 M_OSO_2 M_PAO M_PSO C_OSO_1 C_OSO_2
+} -result [lsort {M_REF M_CASR M_BR M_OSR_1 M_OSR_2 M_PAR C_OSR_1 C_OSR_2
+                  M_OUT M_CASO M_BO M_OSO_1 M_OSO_2 M_PAO C_OSO_1 C_OSO_2
                   M_BIAS_1 M_BIAS_2 M_BIAS_3 M_BIAS_4 M_BIAS_5 M_BIAS_6 M_PD
-                  M_PUR_1 M_PUR_2 M_PUR_3 M_PUR_4 M_PUR_5 M_PUR_6 M_PUR_7 M_PUR_8
-                  M_PUO_1 M_PUO_2 M_PUO_3 M_PUO_4 M_PUO_5 M_PUO_6 M_PUO_7 M_PUO_8}]
+                  M_PSR M_PSO C_GO_1 C_GO_2 C_GO_3 C_GO_4 C_GO_5}]
+
+test design-1.5 {the gco capacitor sits on the output side alone} -body {
+    set pins {}
+    foreach device [rgc::instances [load_texts $design_text $sizes_text]] {
+        if {[dict get $device role] eq {cgo}} {
+            lappend pins [dict get $device pins]
+        }
+    }
+    lsort -unique $pins
+} -result {{gco VSS}}
 
 test design-1.3 {stacks chain from drain to source} -body {
     set chain {}
@@ -48,7 +57,7 @@ test design-1.4 {the two halves hold the same devices} -body {
     set halves {}
     foreach device [rgc::instances [load_texts $design_text $sizes_text]] {
         set name [dict get $device name]
-        if {[regexp {^(M_CAS|M_B|M_OS|M_PA|M_PS|M_PU|C_OS)([RO])(_\d+)?$} $name - base half index]} {
+        if {[regexp {^(M_CAS|M_B|M_OS|M_PA|M_PS|C_OS)([RO])(_\d+)?$} $name - base half index]} {
             dict lappend halves $half "$base$index [dict get $device w] [dict get $device l]"
         }
     }
@@ -68,7 +77,7 @@ foreach key $rgc::target_keys {
         load_texts [drop_key $design_text $key targets] $sizes_text
     } -returnCodes error -match glob -result "*targets has no key '$key'*"
 }
-foreach key [concat design kit [dict keys $rgc::roles] cos] {
+foreach key [concat design kit [dict keys $rgc::roles] cos cgo] {
     test design-2.[incr number] "sizes without $key fail" -body {
         load_texts $design_text [drop_key $sizes_text $key]
     } -returnCodes error -match glob -result "*has no key '$key'*"
@@ -80,10 +89,12 @@ foreach role [dict keys $rgc::roles] {
         } -returnCodes error -match glob -result "*$role has no key '$key'*"
     }
 }
-foreach key $rgc::cap_keys {
-    test design-2.[incr number] "sizes cos without $key fail" -body {
-        load_texts $design_text [drop_key $sizes_text $key cos]
-    } -returnCodes error -match glob -result "*cos has no key '$key'*"
+foreach cap {cos cgo} {
+    foreach key $rgc::cap_keys {
+        test design-2.[incr number] "sizes $cap without $key fail" -body {
+            load_texts $design_text [drop_key $sizes_text $key $cap]
+        } -returnCodes error -match glob -result "*$cap has no key '$key'*"
+    }
 }
 
 # ---------------------------------------------------------------- garbled and missing files
@@ -166,6 +177,16 @@ test design-5.10 {MIM unit just past 30 um fails} -body {
 test design-5.11 {bias finger unlike the ref finger fails} -body {
     limit_case {bias w} 6.6
 } -returnCodes error -match glob -result "*bias finger 6.6x6.0 differs from ref finger 6.5x6.0*"
+test design-5.14 {gco capacitor of 2 um passes} -body {
+    limit_case {cgo l} 2.0
+} -result ok
+test design-5.15 {gco capacitor just under 2 um fails} -body {
+    limit_case {cgo l} 1.99
+} -returnCodes error -match glob -result "*cgo l = 1.99 is below 2.0*"
+test design-5.16 {garbled gco capacitor fails} -body {
+    limit_case cgo {w 28.0 l}
+} -returnCodes error -match glob -result "*cgo is garbled*"
+
 test design-5.12 {vdd_min above vdd_max fails} -body {
     load_texts [set_key $design_text vdd_min 1.33] $sizes_text
 } -returnCodes error -match glob -result "*vdd_min is above vdd_max*"

@@ -35,7 +35,6 @@ namespace eval rgc {
         pd   pmos
         pa   pmos
         ps   pmos
-        pu   pmos
     }
     variable fet_keys {w l nf stack}
     variable cap_keys {w l units}
@@ -172,7 +171,7 @@ proc rgc::load_sizes {path {design {}}} {
 
     set sizes [read_dict_file $path sizes]
     set where "sizes file $path"
-    require $sizes [concat design kit [dict keys $roles] cos] $where
+    require $sizes [concat design kit [dict keys $roles] cos cgo] $where
     check_kit [dict get $sizes kit] $where
     if {$design ne {}} {
         if {[dict get $sizes design] ne [dict get $design name]} {
@@ -196,14 +195,16 @@ proc rgc::load_sizes {path {design {}}} {
         number [expr {$w / $nf}] "$where: $role finger width" $wf_min $wf_max
     }
 
-    set cap [dict get $sizes cos]
-    if {[catch {llength $cap} count] || $count % 2} {
-        fail "$where: cos is garbled"
+    foreach key {cos cgo} {
+        set cap [dict get $sizes $key]
+        if {[catch {llength $cap} count] || $count % 2} {
+            fail "$where: $key is garbled"
+        }
+        require $cap $cap_keys "$where: $key"
+        number [dict get $cap w] "$where: $key w" $cap_side_min $cap_side_max
+        number [dict get $cap l] "$where: $key l" $cap_side_min $cap_side_max
+        count [dict get $cap units] "$where: $key units"
     }
-    require $cap $cap_keys "$where: cos"
-    set w [number [dict get $cap w] "$where: cos w" $cap_side_min $cap_side_max]
-    set l [number [dict get $cap l] "$where: cos l" $cap_side_min $cap_side_max]
-    count [dict get $cap units] "$where: cos units"
 
     # M_BIAS is built from M_REF's finger
     set ref  [dict get $sizes ref]
@@ -236,7 +237,6 @@ proc rgc::instances {sizes} {
         lappend list {*}[stack $sizes os   M_OS$upper   $gb    $gb  $node VSS]
         lappend list {*}[stack $sizes pa   M_PA$upper   $gate  pb   VDD   VDD]
         lappend list {*}[stack $sizes ps   M_PS$upper   $gb    pb   VDD   VDD]
-        lappend list {*}[stack $sizes pu   M_PU$upper   $gate  VSS  VDD   VDD]
 
         set cap [dict get $sizes cos]
         for {set unit 1} {$unit <= [dict get $cap units]} {incr unit} {
@@ -245,6 +245,14 @@ proc rgc::instances {sizes} {
                 nf 1 role cos]
         }
     }
+    # The output cascode gate alone is slowed, so the reference loop closes
+    # before M_OUT conducts at power-up.
+    set cap [dict get $sizes cgo]
+    for {set unit 1} {$unit <= [dict get $cap units]} {incr unit} {
+        lappend list [dict create name C_GO_$unit model cap_cmim \
+            pins {gco VSS} w [dict get $cap w] l [dict get $cap l] nf 1 role cgo]
+    }
+
     lappend list {*}[stack $sizes bias M_BIAS pb IN VSS VSS]
     lappend list {*}[stack $sizes pd   M_PD   pb pb VDD VDD]
     return $list

@@ -14,7 +14,7 @@ namespace eval rgc {
     }
 
     # rows of the drawing, top to bottom
-    variable schematic_rows {pd pa ps pu cas b os cos ref bias}
+    variable schematic_rows {pd pa ps cas b os cos cgo ref bias}
 
     variable cell_pins {
         IN  {devices/ipin.sym  in}

@@ -15,5 +15,5 @@ bias    {w 6.5   l 6.0   nf 1   stack 6}
 pd      {w 20.0  l 1.0   nf 10  stack 1}
 pa      {w 80.0  l 1.0   nf 40  stack 1}
 ps      {w 2.0   l 1.0   nf 1   stack 1}
-pu      {w 0.15  l 10.0  nf 1   stack 8}
 cos     {w 20.0  l 20.0  units 2}
+cgo     {w 28.0  l 28.0  units 5}
