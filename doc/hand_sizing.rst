@@ -25,16 +25,16 @@ M_BIAS   6.5            6         1        6        M_REF's finger, I_BIAS 0.5 u
 M_PD     20             2.5       10       1        unit finger of 2 um
 M_PA     80             2.5       40       1        I_AUX = 4 I_BIAS
 M_PS     8              2.5       4        4        I_OS = I_BIAS / 10, 80 um2
-M_PU     0.15           10        1        8        cascode gate pull-up, 35 nA to 132 nA
-C_OS     20 x 20        two units                   1.2 pF, seven times C_GG(B)
+C_OS     20 x 20        two units                   1.2 pF a half, seven times C_GG(B)
+C_GO     28 x 28        five units                  5.9 pF on gco alone, section 2.3
 ======== ============== ========= ======== ======== ==============================
 
-The pull-ups M_PUR and M_PUO (gate at VSS, from VDD to gcr and gco) are a
-change of the architecture, made for the turn-on of section 2.3 and reviewed
-as recorded in doc/design_review.rst.
+C_GO, from the output cascode gate gco to VSS, is a change of the
+architecture, made for the power-up cases of section 2.3 and recorded with
+its review in doc/design_review.rst.
 
 The table below gives the chosen sizes at each corner, from
-``PDK=ihp-sg13g2 doc/hand_sizing/corners.sh`` at commit a422475. The
+``PDK=ihp-sg13g2 doc/hand_sizing/corners.sh`` at commit 3b801a1. The
 columns are V_DS(REF), V_GS(REF) - V_TH(REF), their difference, V_OS, gm/ID
 of M_REF, the supply current with I_REF, the largest I_OUT error for V_OUT
 from 0.35 V to VDD, R_OUT at 1 Hz and the overshoot after a 5 uA to 10 uA
@@ -44,21 +44,21 @@ step, as a share of the step.
 corner   V_DS    V_DSAT   track    V_OS   gm/ID  I_DD    error   R_OUT   overshoot
          (mV)    (mV)     (mV)     (mV)   (1/V)  (uA)    (%)     (MOhm)  (%)
 ======== ======= ======== ======== ====== ====== ======= ======= ======= ========
-tt       121.4   114.6    6.7      172.1  13.08  14.48   0.099   80.8    2.24
-ss_hot   157.3   151.3    6.0      124.2  9.55   14.36   0.120   63.1    3.20
-ff_cold  99.0    94.8     4.1      190.0  16.62  14.68   0.089   97.2    1.85
-ss_cold  97.2    99.0     -1.9     255.3  15.94  14.45   0.078   82.7    2.52
-ff_hot   151.0   146.2    4.8      65.8   9.73   14.47   0.195   54.3    4.98
+tt       119.3   115.0    4.3      172.0  13.00  14.36   0.105   75.7    1.17
+ss_hot   155.9   151.5    4.4      124.2  9.52   14.30   0.124   61.1    1.33
+ff_cold  95.9    95.3     0.6      189.9  16.45  14.45   0.101   86.2    1.08
+ss_cold  95.8    99.3     -3.5     255.3  15.86  14.36   0.083   78.5    1.16
+ff_hot   149.0   146.6    2.4      65.7   9.69   14.38   0.200   51.9    1.40
 ======== ======= ======== ======== ====== ====== ======= ======= ======= ========
 
 Every figure meets its design target of the architecture's budget table at
-every corner. V_DS(REF) stays 37 mV above the 60 mV limit and 42 mV below the
-200 mV limit. The tt figure of 121.4 mV lies inside the 110 mV to 150 mV
+every corner. V_DS(REF) stays 35 mV above the 60 mV limit and 44 mV below the
+200 mV limit. The tt figure of 119.3 mV lies inside the 110 mV to 150 mV
 target.
 
 A Monte Carlo of 100 samples at tt with the kit's mismatch models
-(``doc/hand_sizing/mismatch.sh 100`` at commit a422475) gives a sigma of
-0.603 % for 100 I_OUT / I_REF and 1.236 mV for V_X - V_Y. M_PS was a single
+(``doc/hand_sizing/mismatch.sh 100`` at commit 3b801a1) gives a sigma of
+0.602 % for 100 I_OUT / I_REF and 1.191 mV for V_X - V_Y. M_PS was a single
 2 um finger before (I_OS mismatch moved V_OS directly), which gave 0.640 %
 and 1.483 mV with the same script on mirror.sp of commit 40b9182. The pair
 term of M_REF and M_OUT alone is about 0.55 %, so the 0.6 % target is met
@@ -114,52 +114,25 @@ The 20 um unit leaves 3 % of margin to the 10 % limit for the parasitics
 of the layout, at 800 um2 of MIM a half, far below the MIM.g limit of
 5625 um2 for one device.
 
-2.3 Turn-on from the zero-current state
----------------------------------------
+2.3 Power-up and turn-on
+------------------------
 
-With VDD ramped up while the reference is off, no current flows anywhere
-and the cascode gates gcr and gco float near 0.19 V, so M_CASR is off when
-I_REF turns on. I_REF then charges IN to about 0.65 V before M_BIAS pulls pb
-down and I_AUX lifts the cascode gates, and M_OUT, whose gate is IN, conducts
-several times I_REF for a few hundred ns. Larger cascodes and longer pmos
-slowed the cascode gates and traded this turn-on overshoot against the step
-overshoot of section 2.2, with results that changed by an order of magnitude
-between neighbouring sizes. The pull-ups M_PU keep gcr and gco near VDD in
-the zero state, so the cascodes conduct and IN is clamped by M_REF from the
-start.
+When I_REF arrives before the bias has lifted the cascode gates, the
+reference loop is open: M_CASR is off, and I_REF charges IN up to about
+0.65 V. This happens with the reference on during the VDD ramp, or with
+I_REF turned on from the zero-current state, where no I_AUX flows and gcr
+and gco float near 0.19 V. When the bias then lifts both cascode gates at
+the same rate, M_OUT, whose gate is IN, conducts several times I_REF until
+the reference loop has discharged IN. C_GO slows gco alone, so the reference
+loop closes and IN settles before M_CASO conducts.
 
-The table below gives the largest turn-on overshoot over the five corners,
-from ``doc/hand_sizing/turnon.sh "PARAMS"`` at commit 40b9182 (pu_gate=1.5
-turns the pull-ups off), and the largest step overshoot from corners.sh with
-the same parameters.
-
-================================ ========= ====================== ==================
-cascode (W / L, um), pmos L      pull-ups  turn-on worst (%)      step worst (%)
-================================ ========= ====================== ==================
-35 / 1, 1 um                     off       23.32 at ss_cold       6.79 at ff_hot
-52.5 / 1.5, 2 um                 off       562.89 at ss_cold      6.39 at ff_hot
-61.25 / 1.75, 2.5 um             off       810.55 at ss_cold      6.22 at ff_hot
-70 / 2, 2.5 um                   off       903.54 at ss_cold      6.79 at ff_hot
-35 / 1, 1 um                     on        7.55 at ss_hot         5.99 at ff_hot
-61.25 / 1.75, 2.5 um (chosen)    on        5.91 at ff_cold        5.61 at ff_hot
-================================ ========= ====================== ==================
-
-With the pull-ups, the chosen sizes give 3.37 % to 5.91 % over the corners,
-and I_OUT lies within 0.21 uA of 10 uA 10 us after the step. Each pull-up
-carries 35 nA to 132 nA in normal operation (ss_hot lowest, ff_cold
-highest), which M_B sinks beside I_AUX, and V_X moves by about 2 mV.
-
-2.4 Power-up in other orders
-----------------------------
-
-The pull-ups lift gcr at about 30 mV/us at ss_hot, so the turn-on of
-section 2.3 holds only when the zero state has lasted several microseconds.
-When the reference is already on during the VDD ramp, or turns on soon
-after it, IN follows VDD up to about 0.65 V before the bias pmos conduct,
-because the reference loop closes only through M_CASR. When the cascode
-gates then rise, M_OUT conducts several times I_REF until IN has been
-discharged. The table below gives the peak of I_OUT above 10 uA in percent,
-from ``doc/hand_sizing/startup_cases.sh`` at commit a422475 on mirror.sp.
+The runs below used ``doc/hand_sizing/startup_cases.sh`` on the deck named
+in each table, at commit 3b801a1. Each case gives the peak of I_OUT above
+10 uA in percent. The ramp cases have the reference on from the start, and
+the wait cases turn I_REF on that long after a 1 us ramp. The first table is
+the design without C_GO or pull-ups (mirror.sp of commit 9e1a463 with its
+pull-ups held off, ``pu_gate=1.5``, the same as the chosen sizes otherwise):
+no ordering is safe except a long wait with the pull-ups on.
 
 ============== ======== ======== ======== ======== ========
 case           tt       ss_hot   ff_cold  ss_cold  ff_hot
@@ -171,18 +144,48 @@ wait_0.2us     3.9      71.2     5.9      352.0    29.2
 wait_9us       3.9      5.0      5.9      4.1      3.7
 ============== ======== ======== ======== ======== ========
 
-A pull-up switched by the bias state was tried
-(doc/hand_sizing/attempts/switched_pullup.sp, the fixed pull-ups held off):
-node k is pulled low by an nmos stack on IN and up by a pmos copy of the
-bias, and gates a 1 um by 0.5 um pmos from VDD to each cascode gate. From
-``doc/hand_sizing/startup_cases.sh attempts/switched_pullup.sp`` at the same
-commit it gave 26.7 % to 173.0 % for the 1 us ramp with the reference on,
-and 68.2 % to 323.9 % even after a 9 us wait, so it was not kept. A trickle
-pull-down on pb (an nmos stack with its gate at VDD, or a pmos stack from pb
-to VSS) was tried in scratch runs that were not kept, and its current could
-not be held within a few percent of I_BIAS over the corners. The power-up cases stay open in signoff/pending as
-the own rows rampon_overshoot and early_turnon_overshoot of the startup
-bench.
+The table above was taken with the pull-ups on, from mirror.sp of commit
+a422475. With C_GO in place of the pull-ups (mirror.sp of commit 3b801a1)
+every case stays below 2.3 %, as the table below shows.
+
+============== ======== ======== ======== ======== ========
+case           tt       ss_hot   ff_cold  ss_cold  ff_hot
+============== ======== ======== ======== ======== ========
+ramp_1us_on    1.4      1.2      2.1      0.7      2.2
+ramp_10ns_on   1.4      1.3      2.2      1.4      2.3
+ramp_10us_on   1.4      1.0      2.1      0.7      1.5
+wait_0.2us     1.4      1.2      2.2      1.6      2.2
+wait_9us       1.4      1.1      2.2      1.9      1.9
+============== ======== ======== ======== ======== ========
+
+2.4 Attempts before C_GO
+------------------------
+
+Three other fixes were tried before C_GO, and none was kept.
+
+1. Larger cascodes and longer bias pmos slowed both cascode gates and traded
+   the turn-on from the zero state against the step overshoot of section
+   2.2. From ``doc/hand_sizing/turnon.sh "PARAMS"`` at commit 40b9182 with
+   the pull-ups held off, the worst turn-on after a 9 us wait was 23.32 %
+   (cascode 35 um by 1 um, pmos L = 1 um), 562.89 % (52.5 by 1.5, L = 2 um),
+   810.55 % (61.25 by 1.75, L = 2.5 um) and 903.54 % (70 by 2, L = 2.5 um),
+   all at ss_cold.
+2. Weak pull-ups from VDD to gcr and gco (pmos stacks of eight 0.15 um by
+   10 um segments, gate at VSS) held the cascode gates high in the zero
+   state. They met the turn-on after a 9 us wait (5.91 % worst, table of
+   section 2.3) but lifted gcr at about 30 mV/us, so the other cases failed,
+   and their 35 nA to 132 nA upset eq. (11). The review of that change is
+   recorded in doc/design_review.rst, section 2.
+3. A pull-up switched by the bias state
+   (doc/hand_sizing/attempts/switched_pullup.sp) gave 26.7 % to 173.0 % for
+   the 1 us ramp with the reference on and 68.2 % to 323.9 % after a 9 us
+   wait, from ``doc/hand_sizing/startup_cases.sh
+   attempts/switched_pullup.sp`` at commit a422475.
+
+The same 5.9 pF on both cascode gates gave up to 917 % in a scratch run, so
+the asymmetry of C_GO is what makes the fix work. Smaller values were tried
+with startup_cases.sh in scratch runs: 2 pF left the 1 us ramp with the
+reference on at 31.6 % (ff_cold), and 4 pF at 9.2 %.
 
 2.5 Supply and bias
 -------------------

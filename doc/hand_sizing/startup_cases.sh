@@ -3,10 +3,11 @@
 # startup_cases.sh
 # Power-up and turn-on orders of a mirror deck
 # ------------------------------------------------------------------------
-# usage: startup_cases.sh [mirror deck, default mirror.sp here]
+# usage: startup_cases.sh [mirror deck, default mirror.sp here] ["param=value ..."]
 set -euo pipefail
 here=$(cd "$(dirname "$0")" && pwd)
 source_deck=${1:-$here/mirror.sp}
+params=${2:-}
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 export PDK=ihp-sg13g2
@@ -46,7 +47,7 @@ $reference
 xmpref pg  pg vdd vdd sg13_lv_pmos w=10u l=2u ng=1
 xmpout in  pg vdd vdd sg13_lv_pmos w=10u l=2u ng=1
 vout   out 0  0.6
-xdut   in out vdd 0 mirror
+xdut   in out vdd 0 mirror $params
 .control
 tran 2n ${stop}u 0 2n
 let iout  = -i(vout)
