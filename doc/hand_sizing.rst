@@ -126,27 +126,25 @@ the same rate, M_OUT, whose gate is IN, conducts several times I_REF until
 the reference loop has discharged IN. C_GO slows gco alone, so the reference
 loop closes and IN settles before M_CASO conducts.
 
-The runs below used ``doc/hand_sizing/startup_cases.sh`` on the deck named
-in each table, at commit 3b801a1. Each case gives the peak of I_OUT above
-10 uA in percent. The ramp cases have the reference on from the start, and
-the wait cases turn I_REF on that long after a 1 us ramp. The first table is
-the design without C_GO or pull-ups (mirror.sp of commit 9e1a463 with its
-pull-ups held off, ``pu_gate=1.5``, the same as the chosen sizes otherwise):
-no ordering is safe except a long wait with the pull-ups on.
+The runs below used ``doc/hand_sizing/startup_cases.sh mirror.sp PARAMS``
+at commit 65d80fe. Each case gives the peak of I_OUT above 10 uA in percent.
+The ramp cases have the reference on from the start, and the wait cases turn
+I_REF on that long after a 1 us ramp. With ``wgo=2u`` the five C_GO units
+shrink to 2 um by 2 um (30 fF in all), which stands for the design without
+C_GO. No ordering is then safe, as the table below shows.
 
 ============== ======== ======== ======== ======== ========
 case           tt       ss_hot   ff_cold  ss_cold  ff_hot
 ============== ======== ======== ======== ======== ========
-ramp_1us_on    434.7    217.0    627.0    675.7    108.8
-ramp_10ns_on   162.0    141.2    51.8     879.9    74.7
-ramp_10us_on   1.2      0.7      25.6     28.9     1.5
-wait_0.2us     3.9      71.2     5.9      352.0    29.2
-wait_9us       3.9      5.0      5.9      4.1      3.7
+ramp_1us_on    384.0    190.5    549.3    590.7    98.2
+ramp_10ns_on   150.7    121.7    132.2    784.6    66.0
+ramp_10us_on   1.2      0.7      11.3     11.5     1.5
+wait_0.2us     122.3    103.9    115.6    769.0    40.8
+wait_9us       202.8    38.4     75.0     750.9    15.0
 ============== ======== ======== ======== ======== ========
 
-The table above was taken with the pull-ups on, from mirror.sp of commit
-a422475. With C_GO in place of the pull-ups (mirror.sp of commit 3b801a1)
-every case stays below 2.3 %, as the table below shows.
+With the chosen C_GO of five 28 um units (no parameter), every case stays
+below 2.3 %, as the table below shows.
 
 ============== ======== ======== ======== ======== ========
 case           tt       ss_hot   ff_cold  ss_cold  ff_hot
@@ -157,6 +155,14 @@ ramp_10us_on   1.4      1.0      2.1      0.7      1.5
 wait_0.2us     1.4      1.2      2.2      1.6      2.2
 wait_9us       1.4      1.1      2.2      1.9      1.9
 ============== ======== ======== ======== ======== ========
+
+Smaller units leave the 1 us ramp with the reference on as the worst case:
+``wgo=16u`` (1.9 pF) gave 33.2 % at ff_cold and 42.3 % at ss_cold after a
+9 us wait, and ``wgo=23u`` (4.0 pF) gave 9.3 % at ff_cold, too close to the
+10 % limit before extraction. The same capacitor on both cascode gates
+(``doc/hand_sizing/startup_cases.sh attempts/both_gates.sp``, same commit)
+gave 183.3 % to 597.0 % for the 1 us ramp and up to 869.9 % after a 9 us
+wait, so the asymmetry of C_GO is what makes the fix work.
 
 2.4 Attempts before C_GO
 ------------------------
@@ -172,20 +178,18 @@ Three other fixes were tried before C_GO, and none was kept.
    all at ss_cold.
 2. Weak pull-ups from VDD to gcr and gco (pmos stacks of eight 0.15 um by
    10 um segments, gate at VSS) held the cascode gates high in the zero
-   state. They met the turn-on after a 9 us wait (5.91 % worst, table of
-   section 2.3) but lifted gcr at about 30 mV/us, so the other cases failed,
-   and their 35 nA to 132 nA upset eq. (11). The review of that change is
+   state. They met the turn-on after a 9 us wait (5.91 % worst from
+   ``doc/hand_sizing/turnon.sh`` at commit 40b9182) but lifted gcr at about
+   30 mV/us, so I_REF turned on 0.2 us after the ramp still gave 352.0 % at
+   ss_cold and the 1 us ramp with the reference on 675.7 %
+   (``doc/hand_sizing/startup_cases.sh`` at commit a422475). Their 35 nA to
+   132 nA also upset eq. (11). The review of that change is
    recorded in doc/design_review.rst, section 2.
 3. A pull-up switched by the bias state
    (doc/hand_sizing/attempts/switched_pullup.sp) gave 26.7 % to 173.0 % for
    the 1 us ramp with the reference on and 68.2 % to 323.9 % after a 9 us
    wait, from ``doc/hand_sizing/startup_cases.sh
    attempts/switched_pullup.sp`` at commit a422475.
-
-The same 5.9 pF on both cascode gates gave up to 917 % in a scratch run, so
-the asymmetry of C_GO is what makes the fix work. Smaller values were tried
-with startup_cases.sh in scratch runs: 2 pF left the 1 us ramp with the
-reference on at 31.6 % (ff_cold), and 4 pF at 9.2 %.
 
 2.5 Supply and bias
 -------------------

@@ -180,10 +180,8 @@ proc rgc::layout_floorplan {sizes} {
     lappend rows [list nmos $row]
 
     # pmos: M_PD in the middle of the first row, then M_PA and M_PS parts
-    # outwards, a new row where the widest row so far ends. Pull-ups of
-    # more than one finger a segment follow the M_PS parts.
-    set chained [expr {[dict get $sizes pu nf] == 1}]
-    foreach role {pd pa ps pu} {
+    # outwards, a new row where the widest row so far ends
+    foreach role {pd pa ps} {
         set parts($role,r) {}
         set parts($role,o) {}
         foreach name [lsort -dictionary [dict get $roles $role]] {
@@ -202,29 +200,17 @@ proc rgc::layout_floorplan {sizes} {
     set width [layout_row_width $row]
     set first [concat [lrange $parts(pa,r) 0 0] $row [lrange $parts(pa,o) 0 0]]
     set limit [expr {max($limit, [layout_row_width $first])}]
-    if {$chained} {
-        set parts(pu,r) {}
-        set parts(pu,o) {}
-    }
-    set pmos {}
-    foreach unit_r [concat $parts(pa,r) $parts(ps,r) $parts(pu,r)] \
-            unit_o [concat $parts(pa,o) $parts(ps,o) $parts(pu,o)] {
+    foreach unit_r [concat $parts(pa,r) $parts(ps,r)] unit_o [concat $parts(pa,o) $parts(ps,o)] {
         set pair [expr {2 * ([layout_row_width [list $unit_r]] + 0.6)}]
         if {[llength $row] && $width + $pair > $limit + 1e-6} {
-            lappend pmos [list pmos $row]
+            lappend rows [list pmos $row]
             set row {}
             set width -0.6
         }
         set row [concat [list $unit_r] $row [list $unit_o]]
         set width [expr {$width + $pair}]
     }
-    lappend pmos [list pmos $row]
-
-    # Pull-up chains below the bias rows, nearest the cascode gates
-    if {$chained} {
-        set pmos [concat [layout_chain_rows $named $roles $limit] $pmos]
-    }
-    lappend rows {*}$pmos
+    lappend rows [list pmos $row]
 
     # MIM units, first unit of each half next to the axis
     set caps_r {}
@@ -240,13 +226,8 @@ proc rgc::layout_floorplan {sizes} {
     # Nets that reach a terminal
     set nets {}
     foreach unit [concat {*}[lmap row $rows {lindex $row 1}] $caps_r $caps_o] {
-        set pins [lindex $unit 3]
-        set list [dict values [dict remove $pins chain]]
-        if {[dict exists $pins chain]} {
-            lappend list {*}[dict get $pins chain]
-        }
-        foreach net $list {
-            if {$net ne "-" && $net ni $nets} {
+        foreach net [dict values [lindex $unit 3]] {
+            if {$net ni $nets} {
                 lappend nets $net
             }
         }
@@ -257,8 +238,7 @@ proc rgc::layout_floorplan {sizes} {
     foreach name_r $half_r name_o $half_o {
         if {![dict exists $named $name_o]} continue
         foreach net_r [dict get $named $name_r pins] net_o [dict get $named $name_o pins] {
-            if {$net_r ne $net_o && [lsearch -exact $pairs $net_r] < 0
-                    && $net_r in $nets && $net_o in $nets} {
+            if {$net_r ne $net_o && [lsearch -exact $pairs $net_r] < 0} {
                 lappend pairs $net_r $net_o
             }
         }
@@ -266,49 +246,6 @@ proc rgc::layout_floorplan {sizes} {
 
     return [dict create rows $rows caps [list $caps_r $caps_o] pairs $pairs \
         nets $nets]
-}
-
-# Pull-up stacks of single fingers are drawn as chains, cells whose
-# segments share diffusion, so only the ends of a chain are wired. Each
-# row holds one chain of each half, as long as fits within limit, and the
-# chains run back and forth so consecutive ones meet at the same end.
-# The generator's pitch on narrow fingers is L plus 0.44 um.
-proc rgc::layout_chain_rows {named roles limit} {
-    set names [lsort -dictionary [dict get $roles pu]]
-    set left  [lsearch -all -inline -regexp $names {^M_PUR}]
-    set right [lsearch -all -inline -regexp $names {^M_PUO}]
-    set first [dict get $named [lindex $left 0]]
-    set pitch [expr {[dict get $first l] + 0.44}]
-    set most  [expr {max(1, int((($limit - 0.6) / 2.0 - 0.92) / $pitch))}]
-    set count [llength $left]
-    set chains [expr {($count + $most - 1) / $most}]
-
-    set rows {}
-    set start 0
-    for {set chain 1} {$chain <= $chains} {incr chain} {
-        set length [expr {$count / $chains + ($chain <= $count % $chains)}]
-        set end [expr {$start + $length - 1}]
-        set flip [expr {$chain % 2}]
-        set row {}
-        foreach list [list $left $right] side {R O} {
-            set segments [lrange $list $start $end]
-            set top    [dict get $named [lindex $segments 0]]
-            set bottom [dict get $named [lindex $segments end]]
-            set columns [list [lindex [dict get $top pins] 0]]
-            foreach name [lrange $segments 1 end] {
-                lappend columns -
-            }
-            lappend columns [lindex [dict get $bottom pins] 2]
-            set unit [layout_unit M_PU${side}_C$chain $top $length $flip]
-            lset unit 3 [list D [lindex $columns 0] G [lindex [dict get $top pins] 1] \
-                S [lindex $columns end] chain $columns]
-            lappend row $unit
-            set flip [expr {!$flip}]
-        }
-        lappend rows [list pmos $row]
-        set start [expr {$end + 1}]
-    }
-    return $rows
 }
 
 # ------------------------------------------------------------------------
@@ -560,27 +497,16 @@ proc lay::kindof {name} {
     return [dict get $kinds [dict get $units $name kind]]
 }
 
-# Terminals of a placed unit: net, x, y and direction, in um. A chain
-# names the net of every source and drain column, and - for a column that
-# only joins two segments of a series stack and is not wired.
+# Terminals of a placed unit: net, x, y and direction, in um
 proc lay::terminals {name} {
     variable units
     set unit [dict get $units $name]
     set kind [kindof $name]
     set width [dict get $kind width]
-    set chain {}
-    if {[dict exists $unit pins chain]} {
-        set chain [dict get $unit pins chain]
-    }
-    set column 0
     set list {}
     foreach term [dict get $kind terms] {
         lassign $term role dx dy direction
         set net [dict get $unit pins $role]
-        if {$chain ne {} && $direction eq "down"} {
-            set net [lindex $chain $column]
-            incr column
-        }
         if {[dict get $unit flip]} {
             set dx [expr {$width - $dx}]
         }
@@ -738,7 +664,7 @@ proc lay::plan {} {
         foreach name [dict get $row units] {
             foreach term [terminals $name] {
                 lassign $term net x y direction
-                if {$net in [list $tap -]} continue
+                if {$net eq $tap} continue
                 set channel $index,[expr {$direction eq "down" ? "b" : "t"}]
                 dict lappend places $net $channel
                 dict lappend xs $channel,$net $x
@@ -757,15 +683,6 @@ proc lay::plan {} {
     }
     foreach net $pins {
         dict lappend places $net pin
-    }
-
-    # A tap net used in the other area, such as VSS on pmos gates, gets a
-    # trunk to its own ring
-    foreach type [lsort -unique [lmap row $rows {dict get $row type}]] {
-        set net [tap_net $type]
-        if {[dict exists $places $net]} {
-            dict lappend places $net ring
-        }
     }
 
     # A net in more than one channel gets a Metal4 trunk. Trunks of a
@@ -976,11 +893,9 @@ proc lay::plan {} {
 # Contact pads
 
 # The generator's source and drain pads on fingers narrower than 0.5 um
-# are under the M1.d and M2.d areas. Metal1 is grown downwards on every
-# column, and Metal2 on the unwired columns of a chain.
+# are under the M1.d area, so Metal1 is grown downwards on every column.
 proc lay::pads {} {
     variable units
-    variable via_size
     dict for {name unit} $units {
         lassign [dict get $unit kind] model params
         if {$model eq "cap_cmim" || [dict get $params w] >= 0.5} continue
@@ -988,9 +903,6 @@ proc lay::pads {} {
             lassign $term net x y direction
             if {$direction ne "down"} continue
             rect m1 [expr {$x - 0.15}] [expr {$y - 0.3}] [expr {$x + 0.15}] [expr {$y + 0.105}]
-            if {$net eq "-"} {
-                vwire m2 $x [expr {$y - 0.65}] [expr {$y + 0.145}] $via_size
-            }
         }
     }
 }
@@ -1085,7 +997,6 @@ proc lay::wire {net} {
     variable cap_edge
     variable tab_width
     variable topvia_size
-    variable strip_height
 
     set found 0
     set index 0
@@ -1130,30 +1041,6 @@ proc lay::wire {net} {
         incr index
     }
 
-    # Ring landing of a tap net from the other area, on the strip of its
-    # own area that faces the tracks
-    set ring {}
-    if {[dict exists $trunks $net]} {
-        set tracks {}
-        dict for {channel data} $channels {
-            if {$channel ne "cap" && [dict exists $data y $net]} {
-                lappend tracks [dict get $data y $net]
-            }
-        }
-        dict for {type data} $areas {
-            if {[tap_net $type] ne $net || ![llength $tracks]} continue
-            set strips [lsort -real [dict get $data strips]]
-            if {[tcl::mathfunc::min {*}$tracks] > [dict get $data top]} {
-                set ty [expr {[lindex $strips end] + $strip_height / 2.0}]
-            } else {
-                set ty [expr {[lindex $strips 0] + $strip_height / 2.0}]
-            }
-            set ring [list [dict get $trunks $net] $ty]
-            dict lappend landings $ty [dict get $trunks $net]
-            lappend stops $ty
-        }
-    }
-
     # Strip landings that come close are joined into one via row, because
     # two Metal2 ends from both sides of a strip can fall within M2.b.
     dict for {ty list} $landings {
@@ -1171,14 +1058,6 @@ proc lay::wire {net} {
         hwire m2 $ty $first $last $via_size 0.3
         hwire via1 $ty $first $last $via_size
     }
-    if {$ring ne {}} {
-        lassign $ring x ty
-        square m2 $x $ty 0.4
-        square via2 $x $ty $via_size
-        square m3 $x $ty 0.4
-        square via3 $x $ty $via_size
-    }
-
     # Tracks and their trunk vias
     dict for {channel data} $channels {
         if {$channel eq "cap"} continue
