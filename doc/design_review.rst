@@ -64,8 +64,11 @@ R9   low      C_OS sized from C_GG alone misses    C_OS covers C_GG + (1 + A) C_
                                                                                         on them.
 ==== ======== ==================================== ==================================== ============================================
 
-2 Cascode gate pull-ups
-=======================
+2 First power-up change: cascode gate pull-ups
+==============================================
+
+This change was later replaced by the gco capacitor of section 3. Its
+findings are kept here, because they led to the second change.
 
 2.1 Change
 ----------

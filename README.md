@@ -13,10 +13,10 @@ capacitor C_OS, sets V_OS near the threshold of M_B. With W_REF / W_B = I_REF / 
 at equal length, the loop holds V_DS of M_REF and M_OUT near their saturation voltage,
 which gives the output its swing down to 0.35 V. The auxiliary and offset currents come
 from a pmos mirror biased by M_BIAS, a stack of M_REF's finger on the mirror gate, so the
-block is a two-pin current copier. Two weak pmos pull-ups hold the cascode gates high
-while no current flows, so the reference loop is closed when I_REF turns on from zero.
-The mirror does not yet limit its output current while VDD ramps with the reference
-already on (see section 4).
+block is a two-pin current copier. A MIM capacitor C_GO on the output cascode gate alone
+makes the output loop slower than the reference loop, so at power-up, and when I_REF
+turns on from zero, the reference loop closes before M_OUT conducts, and I_OUT does not
+overshoot (doc/hand_sizing.rst, section 2.3).
 
 The block has the pins below.
 
