@@ -30,15 +30,24 @@ namespace eval lay {
     variable tab_width    1.64
     variable topvia_size  0.62
 
-    variable kinds    {}
-    variable units    {}
-    variable rows     {}
-    variable caps     {}
-    variable pairs    {}
-    variable pins     {}
-    variable channels {}
-    variable trunks   {}
-    variable areas    {}
+    # Cap grid over the transistor areas, on Metal5 and TopMetal1 only
+    variable landing_gap  4.0
+    variable spine_width  0.4
+    variable strap_height 2.0
+    variable plate_inset  0.8
+    variable tab_space    1.64
+
+    variable kinds     {}
+    variable units     {}
+    variable rows      {}
+    variable caps      {}
+    variable grid      {}
+    variable grid_plan {}
+    variable pairs     {}
+    variable pins      {}
+    variable channels  {}
+    variable trunks    {}
+    variable areas     {}
 }
 
 # ------------------------------------------------------------------------
@@ -143,6 +152,11 @@ proc lay::caprow {left right} {
     set caps [list $left $right]
 }
 
+proc lay::capgrid {names} {
+    variable grid
+    set grid $names
+}
+
 proc lay::pair {left right} {
     variable pairs
     lappend pairs $left $right
@@ -159,27 +173,16 @@ proc lay::kindof {name} {
     return [dict get $kinds [dict get $units $name kind]]
 }
 
-# Terminals of a placed unit: net, x, y and direction, in um. A chain
-# names the net of every source and drain column, and - for a column that
-# only joins two segments of a series stack and is not wired.
+# Terminals of a placed unit: net, x, y and direction, in um
 proc lay::terminals {name} {
     variable units
     set unit [dict get $units $name]
     set kind [kindof $name]
     set width [dict get $kind width]
-    set chain {}
-    if {[dict exists $unit pins chain]} {
-        set chain [dict get $unit pins chain]
-    }
-    set column 0
     set list {}
     foreach term [dict get $kind terms] {
         lassign $term role dx dy direction
         set net [dict get $unit pins $role]
-        if {$chain ne {} && $direction eq "down"} {
-            set net [lindex $chain $column]
-            incr column
-        }
         if {[dict get $unit flip]} {
             set dx [expr {$width - $dx}]
         }
@@ -284,6 +287,7 @@ proc lay::plan {} {
     variable units
     variable rows
     variable caps
+    variable grid
     variable pairs
     variable pins
     variable channels
@@ -335,7 +339,7 @@ proc lay::plan {} {
         foreach name [dict get $row units] {
             foreach term [terminals $name] {
                 lassign $term net x y direction
-                if {$net in [list $tap -]} continue
+                if {$net eq $tap} continue
                 set channel $index,[expr {$direction eq "down" ? "b" : "t"}]
                 dict lappend places $net $channel
                 dict lappend xs $channel,$net $x
@@ -354,15 +358,6 @@ proc lay::plan {} {
     }
     foreach net $pins {
         dict lappend places $net pin
-    }
-
-    # A tap net used in the other area, such as VSS on pmos gates, gets a
-    # trunk to its own ring
-    foreach type [lsort -unique [lmap row $rows {dict get $row type}]] {
-        set net [tap_net $type]
-        if {[dict exists $places $net]} {
-            dict lappend places $net ring
-        }
     }
 
     # A net in more than one channel gets a Metal4 trunk. Trunks of a
@@ -534,6 +529,18 @@ proc lay::plan {} {
         dict set channels $channel y $list
     }
 
+    # Each area spans its widest row, with the ring outside
+    dict for {type data} $areas {
+        set half [expr {[dict get $widest $type] / 2.0 + $ring_margin}]
+        dict set areas $type left [expr {-$half - $strip_height}]
+        dict set areas $type right [expr {$half + $strip_height}]
+    }
+
+    # The cap channel starts above the cap grid
+    if {[llength $grid]} {
+        set y [expr {max($y, [place_grid] + $cap_gap)}]
+    }
+
     # Cap channel and caps
     if {[dict exists $channels cap]} {
         set count [dict get $channels cap count]
@@ -546,13 +553,6 @@ proc lay::plan {} {
     }
     foreach name [concat {*}$caps] {
         dict set units $name y $y
-    }
-
-    # Each area spans its widest row, with the ring outside
-    dict for {type data} $areas {
-        set half [expr {[dict get $widest $type] / 2.0 + $ring_margin}]
-        dict set areas $type left [expr {-$half - $strip_height}]
-        dict set areas $type right [expr {$half + $strip_height}]
     }
 
     # Place the cells
@@ -568,15 +568,112 @@ proc lay::plan {} {
     }
 }
 
+# Cap grid over the transistor areas. The units are packed into rows
+# centred on x = 0, so the plates cover both halves alike. Between two
+# rows, or next to the only row, a wider gap holds the landing of the top
+# plates on the trunk of their net. The bottom plates reach the ring of
+# the area whose tap net they share. Returns the top of the grid.
+proc lay::place_grid {} {
+    variable units
+    variable grid
+    variable grid_plan
+    variable channels
+    variable trunks
+    variable areas
+    variable strip_height
+    variable cap_gap
+    variable landing_gap
+
+    set first [lindex $grid 0]
+    set kind [kindof $first]
+    set width [dict get $kind width]
+    set height [dict get $kind height]
+    set plus [dict get $units $first pins PLUS]
+    set minus [dict get $units $first pins MINUS]
+
+    set area {}
+    foreach type [dict keys $areas] {
+        if {[tap_net $type] eq $minus} {
+            set area $type
+        }
+    }
+    if {$area eq {}} {
+        error "bottom plate net $minus of the cap grid is no tap net"
+    }
+    if {![dict exists $trunks $plus]} {
+        error "top plate net $plus of the cap grid has no trunk"
+    }
+
+    # Columns that fit within the widest area, the grid centred on x = 0
+    set room 0
+    dict for {type data} $areas {
+        set room [expr {max($room, [dict get $data right] - [dict get $data left])}]
+    }
+    set pitch_x [expr {$width + $cap_gap}]
+    set count [llength $grid]
+    set columns [expr {max(1, min($count, int(($room + $cap_gap) / $pitch_x)))}]
+    set lines [expr {($count + $columns - 1) / $columns}]
+    set left [expr {-($columns * $pitch_x - $cap_gap) / 2.0}]
+
+    # Landing y on the trunk, clear of its track vias where it can be.
+    # As many rows as fit go below it.
+    set stops {}
+    dict for {channel data} $channels {
+        if {$channel ne "cap" && [dict exists $data y $plus]} {
+            lappend stops [dict get $data y $plus]
+        }
+    }
+    set low [tcl::mathfunc::min {*}$stops]
+    set high [tcl::mathfunc::max {*}$stops]
+    if {$high - $low >= 0.8} {
+        set low [expr {$low + 0.4}]
+        set high [expr {$high - 0.4}]
+    }
+
+    # The lowest row starts above the supply pin, so the ring landing
+    # under its first unit clears the pin
+    set bottom [expr {[dict get $areas $area bottom] + $strip_height + 1.5}]
+    set pitch_y [expr {$height + $cap_gap}]
+    set below 0
+    set landing $low
+    for {set index 1} {$index <= $lines} {incr index} {
+        set want [expr {$bottom + $index * $pitch_y - $cap_gap + $landing_gap / 2.0}]
+        if {$want > $high} break
+        set below $index
+        set landing [expr {max($low, $want)}]
+    }
+
+    # Rows bottom up, the last one short
+    set mids {}
+    set line_units {}
+    for {set line 0} {$line < $lines} {incr line} {
+        if {$line < $below} {
+            set base [expr {$landing - $landing_gap / 2.0 - ($below - $line) * $pitch_y + $cap_gap}]
+        } else {
+            set base [expr {$landing + $landing_gap / 2.0 + ($line - $below) * $pitch_y}]
+        }
+        lappend mids [expr {$base + $height / 2.0}]
+        set names [lrange $grid [expr {$line * $columns}] [expr {($line + 1) * $columns - 1}]]
+        set x [expr {-([llength $names] * $pitch_x - $cap_gap) / 2.0}]
+        foreach name $names {
+            dict set units $name x $x
+            dict set units $name y $base
+            set x [expr {$x + $pitch_x}]
+        }
+        lappend line_units $names
+    }
+
+    set grid_plan [dict create area $area left $left mids $mids lines $line_units  landing [list [dict get $trunks $plus] $landing]]
+    return [tcl::mathfunc::max {*}[lmap mid $mids {expr {$mid + $height / 2.0}}]]
+}
+
 # ------------------------------------------------------------------------
 # Contact pads
 
 # The generator's source and drain pads on fingers narrower than 0.5 um
-# are under the M1.d and M2.d areas. Metal1 is grown downwards on every
-# column, and Metal2 on the unwired columns of a chain.
+# are under the M1.d area, so Metal1 is grown downwards on every column.
 proc lay::pads {} {
     variable units
-    variable via_size
     dict for {name unit} $units {
         lassign [dict get $unit kind] model params
         if {$model eq "cap_cmim" || [dict get $params w] >= 0.5} continue
@@ -584,9 +681,6 @@ proc lay::pads {} {
             lassign $term net x y direction
             if {$direction ne "down"} continue
             rect m1 [expr {$x - 0.15}] [expr {$y - 0.3}] [expr {$x + 0.15}] [expr {$y + 0.105}]
-            if {$net eq "-"} {
-                vwire m2 $x [expr {$y - 0.65}] [expr {$y + 0.145}] $via_size
-            }
         }
     }
 }
@@ -680,7 +774,6 @@ proc lay::wire {net} {
     variable cap_edge
     variable tab_width
     variable topvia_size
-    variable strip_height
 
     set found 0
     set index 0
@@ -724,30 +817,6 @@ proc lay::wire {net} {
         incr index
     }
 
-    # Ring landing of a tap net from the other area, on the strip of its
-    # own area that faces the tracks
-    set ring {}
-    if {[dict exists $trunks $net]} {
-        set tracks {}
-        dict for {channel data} $channels {
-            if {$channel ne "cap" && [dict exists $data y $net]} {
-                lappend tracks [dict get $data y $net]
-            }
-        }
-        dict for {type data} $areas {
-            if {[tap_net $type] ne $net || ![llength $tracks]} continue
-            set strips [lsort -real [dict get $data strips]]
-            if {[tcl::mathfunc::min {*}$tracks] > [dict get $data top]} {
-                set ty [expr {[lindex $strips end] + $strip_height / 2.0}]
-            } else {
-                set ty [expr {[lindex $strips 0] + $strip_height / 2.0}]
-            }
-            set ring [list [dict get $trunks $net] $ty]
-            dict lappend landings $ty [dict get $trunks $net]
-            lappend stops $ty
-        }
-    }
-
     # Strip landings that come close are joined into one via row, because
     # two Metal2 ends from both sides of a strip can fall within M2.b.
     dict for {ty list} $landings {
@@ -765,14 +834,6 @@ proc lay::wire {net} {
         hwire m2 $ty $first $last $via_size 0.3
         hwire via1 $ty $first $last $via_size
     }
-    if {$ring ne {}} {
-        lassign $ring x ty
-        square m2 $x $ty 0.4
-        square via2 $x $ty $via_size
-        square m3 $x $ty 0.4
-        square via3 $x $ty $via_size
-    }
-
     # Tracks and their trunk vias
     dict for {channel data} $channels {
         if {$channel eq "cap"} continue
@@ -832,6 +893,78 @@ proc lay::wire {net} {
     if {!$found && ![dict exists $channels cap y $net]} {
         error "net $net has no terminal"
     }
+}
+
+# Plates of the cap grid. Metal5 joins the bottom plates along each row
+# and along the left edge, and a via stack on the ring column lands it
+# under the first unit. TopMetal1 joins the top plates along each row to
+# a riser past the right edge, and a bridge in the landing gap takes it
+# to the vias on the trunk.
+proc lay::capgrid_wire {} {
+    variable units
+    variable grid_plan
+    variable areas
+    variable strip_height
+    variable via_size
+    variable cap_track
+    variable tab_width
+    variable topvia_size
+    variable spine_width
+    variable strap_height
+    variable plate_inset
+    variable tab_space
+
+    set left [dict get $grid_plan left]
+    set mids [dict get $grid_plan mids]
+    set lines [dict get $grid_plan lines]
+    lassign [dict get $grid_plan landing] landing_x landing_y
+    set area [dict get $areas [dict get $grid_plan area]]
+    set first [lindex $lines 0 0]
+    set width [dict get [kindof $first] width]
+    set height [dict get [kindof $first] height]
+    set base [dict get $units $first y]
+    set low [tcl::mathfunc::max [expr {[dict get $area bottom] + $strip_height + 2.5}] [expr {$base + 1.0}]]
+    set high [tcl::mathfunc::min [expr {[dict get $area top] - $strip_height - 1.0}] [expr {$base + $height - 1.0}]]
+    if {$low > $high} {
+        error "the cap grid leaves no room for its ring landing"
+    }
+    set ring_x [expr {[dict get $area left] + $strip_height / 2.0}]
+    set ring_y [expr {min(max([lindex $mids 0], $low), $high)}]
+    set spine [expr {$left + $spine_width / 2.0}]
+    set riser [expr {-$left - $plate_inset + $tab_space + $tab_width / 2.0 + 0.1}]
+
+    # Bottom plates
+    if {[llength $mids] > 1} {
+        vwire m5 $spine [lindex $mids 0] [lindex $mids end] $spine_width
+    }
+    foreach mid $mids names $lines {
+        set last [dict get $units [lindex $names end] x]
+        hwire m5 $mid $spine [expr {$last + $width / 2.0}] $spine_width $strap_height
+    }
+    square via1 $ring_x $ring_y $via_size
+    foreach layer {m2 m3 m4} via {via2 via3 via4} {
+        square $layer $ring_x $ring_y 0.4
+        square $via $ring_x $ring_y $via_size
+    }
+
+    # The stub to the spine always passes the plate edge by more than its
+    # own width, because a stack just inside the edge would otherwise
+    # leave a Metal5 sliver beside the plate.
+    hwire m5 $ring_y [expr {min($ring_x, $left - 0.1)}] [expr {max($ring_x, $spine)}] $spine_width
+
+    # Top plates
+    foreach mid $mids names $lines {
+        set start [dict get $units [lindex $names 0] x]
+        hwire m6 $mid [expr {$start + $width / 2.0}] $riser $tab_width
+    }
+    set ends [concat $mids $landing_y]
+    vwire m6 $riser [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends] $tab_width
+    hwire m6 $landing_y $riser $landing_x $tab_width
+
+    # Landing on the trunk
+    square m5 $landing_x $landing_y $cap_track
+    square via4 $landing_x $landing_y $via_size
+    square via5 $landing_x $landing_y $topvia_size
 }
 
 proc lay::pin_label {net x y} {
@@ -896,10 +1029,6 @@ proc lay::main {} {
     lay::unit M_BO_F1 sg13_lv_nmos {w 5.2 l 6 nf 1 botc 0} {D gco G gbo S VSS} 1
     lay::unit M_DUMMY_6 sg13_lv_nmos {w 5.2 l 6 nf 1 botc 0} {D VSS G VSS S VSS} 0
     lay::unit M_CASO sg13_lv_nmos {w 8.75 l 1.75 nf 7 botc 0} {D OUT G gco S y} 1
-    lay::unit M_PUR_C1 sg13_lv_pmos {w 0.15 l 10 nf 4 botc 0 polycov 50 viagate 50} {D gcr G VSS S pur_4 chain {gcr - - - pur_4}} 1
-    lay::unit M_PUO_C1 sg13_lv_pmos {w 0.15 l 10 nf 4 botc 0 polycov 50 viagate 50} {D gco G VSS S puo_4 chain {gco - - - puo_4}} 0
-    lay::unit M_PUR_C2 sg13_lv_pmos {w 0.15 l 10 nf 4 botc 0 polycov 50 viagate 50} {D pur_4 G VSS S VDD chain {pur_4 - - - VDD}} 0
-    lay::unit M_PUO_C2 sg13_lv_pmos {w 0.15 l 10 nf 4 botc 0 polycov 50 viagate 50} {D puo_4 G VSS S VDD chain {puo_4 - - - VDD}} 1
     lay::unit M_PAR_P1 sg13_lv_pmos {w 2 l 2.5 nf 10 botc 0} {D gcr G pb S VDD} 0
     lay::unit M_PD sg13_lv_pmos {w 2 l 2.5 nf 10 botc 0} {D pb G pb S VDD} 0
     lay::unit M_PAO_P1 sg13_lv_pmos {w 2 l 2.5 nf 10 botc 0} {D gco G pb S VDD} 1
@@ -921,19 +1050,23 @@ proc lay::main {} {
     lay::unit C_OSR_2 cap_cmim {w 20 l 20} {PLUS gbr MINUS x} 0
     lay::unit C_OSO_1 cap_cmim {w 20 l 20} {PLUS gbo MINUS y} 1
     lay::unit C_OSO_2 cap_cmim {w 20 l 20} {PLUS gbo MINUS y} 1
+    lay::unit C_GO_1 cap_cmim {w 28 l 28} {PLUS gco MINUS VSS} 0
+    lay::unit C_GO_2 cap_cmim {w 28 l 28} {PLUS gco MINUS VSS} 0
+    lay::unit C_GO_3 cap_cmim {w 28 l 28} {PLUS gco MINUS VSS} 0
+    lay::unit C_GO_4 cap_cmim {w 28 l 28} {PLUS gco MINUS VSS} 0
+    lay::unit C_GO_5 cap_cmim {w 28 l 28} {PLUS gco MINUS VSS} 0
 
     # Rows, bottom up
     lay::row nmos {M_DUMMY_1 M_REF_F1 M_OUT_F1 M_OUT_F2 M_REF_F2 M_REF_F3 M_OUT_F3 M_OUT_F4 M_REF_F4 M_DUMMY_2}
     lay::row nmos {M_BIAS_1 M_BIAS_2 M_BIAS_3 M_DUMMY_3 M_OSR_1 M_OSO_2 M_OSR_2 M_OSO_1 M_DUMMY_4 M_BIAS_4 M_BIAS_5 M_BIAS_6}
     lay::row nmos {M_CASR M_DUMMY_5 M_BR_F1 M_BO_F1 M_DUMMY_6 M_CASO}
-    lay::row pmos {M_PUR_C1 M_PUO_C1}
-    lay::row pmos {M_PUR_C2 M_PUO_C2}
     lay::row pmos {M_PAR_P1 M_PD M_PAO_P1}
     lay::row pmos {M_PAR_P2 M_PAO_P2}
     lay::row pmos {M_PAR_P3 M_PAO_P3}
     lay::row pmos {M_PSR_1 M_PAR_P4 M_PAO_P4 M_PSO_1}
     lay::row pmos {M_PSR_4 M_PSR_3 M_PSR_2 M_PSO_2 M_PSO_3 M_PSO_4}
     lay::caprow {C_OSR_1 C_OSR_2} {C_OSO_1 C_OSO_2}
+    lay::capgrid {C_GO_1 C_GO_2 C_GO_3 C_GO_4 C_GO_5}
 
     # Mirrored nets and pins
     lay::pair IN OUT
@@ -944,7 +1077,6 @@ proc lay::main {} {
     lay::pair psr_1 pso_1
     lay::pair psr_2 pso_2
     lay::pair psr_3 pso_3
-    lay::pair pur_4 puo_4
     lay::pin IN
     lay::pin OUT
 
@@ -972,8 +1104,6 @@ proc lay::main {} {
     lay::wire psr_1
     lay::wire psr_2
     lay::wire psr_3
-    lay::wire puo_4
-    lay::wire pur_4
     lay::wire VDD
     lay::wire VSS
     lay::wire x
@@ -984,6 +1114,9 @@ proc lay::main {} {
 
     # Feedback wire gco
     lay::wire gco
+
+    # C_GO plates
+    lay::capgrid_wire
 
     # Pins
     lay::supply_pin VSS nmos

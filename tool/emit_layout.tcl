@@ -223,6 +223,12 @@ proc rgc::layout_floorplan {sizes} {
         }
     }
 
+    # C_GO units, placed over the transistor areas
+    set grid {}
+    foreach name [lsort -dictionary [dict get $roles cgo]] {
+        lappend grid [layout_unit $name [dict get $named $name] 1]
+    }
+
     # Nets that reach a terminal
     set nets {}
     foreach unit [concat {*}[lmap row $rows {lindex $row 1}] $caps_r $caps_o] {
@@ -244,8 +250,8 @@ proc rgc::layout_floorplan {sizes} {
         }
     }
 
-    return [dict create rows $rows caps [list $caps_r $caps_o] pairs $pairs \
-        nets $nets]
+    return [dict create rows $rows caps [list $caps_r $caps_o] grid $grid \
+        pairs $pairs nets $nets]
 }
 
 # ------------------------------------------------------------------------
@@ -263,7 +269,7 @@ proc rgc::emit_layout {design sizes dir} {
             lappend body "lay::unit $unit"
         }
     }
-    foreach unit [concat {*}[dict get $plan caps]] {
+    foreach unit [concat {*}[dict get $plan caps] [dict get $plan grid]] {
         lappend body "lay::unit $unit"
     }
 
@@ -284,6 +290,7 @@ proc rgc::emit_layout {design sizes dir} {
         lappend sides [list $names]
     }
     lappend body "lay::caprow [join $sides]"
+    lappend body "lay::capgrid [list [lmap unit [dict get $plan grid] {lindex $unit 0}]]"
 
     lappend body {} "# Mirrored nets and pins"
     foreach {left right} [dict get $plan pairs] {
@@ -300,11 +307,15 @@ proc rgc::emit_layout {design sizes dir} {
         lappend body "lay::wire $net"
     }
 
-    # Feedback wire gcr, from the M_PAR, M_PUR and M_BR drains to the M_CASR gate
+    # Feedback wire gcr, from the M_PAR and M_BR drains to the M_CASR gate
     lappend body {} "# Feedback wire gcr" "lay::wire gcr"
 
-    # Feedback wire gco, from the M_PAO, M_PUO and M_BO drains to the M_CASO gate
+    # Feedback wire gco, from the M_PAO and M_BO drains to the M_CASO gate
     lappend body {} "# Feedback wire gco" "lay::wire gco"
+
+    # C_GO plates, joined to VSS and landed on the gco trunk by vias of
+    # their own, so the gco wire stays the mirror image of gcr
+    lappend body {} "# C_GO plates" "lay::capgrid_wire"
 
     lappend body {} "# Pins" "lay::supply_pin VSS nmos" "lay::supply_pin VDD pmos"
     lappend body {} "# Output" "select top cell" "gds write $cell.gds"
@@ -359,15 +370,24 @@ namespace eval lay {
     variable tab_width    1.64
     variable topvia_size  0.62
 
-    variable kinds    {}
-    variable units    {}
-    variable rows     {}
-    variable caps     {}
-    variable pairs    {}
-    variable pins     {}
-    variable channels {}
-    variable trunks   {}
-    variable areas    {}
+    # Cap grid over the transistor areas, on Metal5 and TopMetal1 only
+    variable landing_gap  4.0
+    variable spine_width  0.4
+    variable strap_height 2.0
+    variable plate_inset  0.8
+    variable tab_space    1.64
+
+    variable kinds     {}
+    variable units     {}
+    variable rows      {}
+    variable caps      {}
+    variable grid      {}
+    variable grid_plan {}
+    variable pairs     {}
+    variable pins      {}
+    variable channels  {}
+    variable trunks    {}
+    variable areas     {}
 }
 
 # ------------------------------------------------------------------------
@@ -479,6 +499,11 @@ proc lay::row {type names} {
 proc lay::caprow {left right} {
     variable caps
     set caps [list $left $right]
+}
+
+proc lay::capgrid {names} {
+    variable grid
+    set grid $names
 }
 
 proc lay::pair {left right} {
@@ -613,6 +638,7 @@ proc lay::plan {} {
     variable units
     variable rows
     variable caps
+    variable grid
     variable pairs
     variable pins
     variable channels
@@ -855,6 +881,18 @@ proc lay::plan {} {
         dict set channels $channel y $list
     }
 
+    # Each area spans its widest row, with the ring outside
+    dict for {type data} $areas {
+        set half [expr {[dict get $widest $type] / 2.0 + $ring_margin}]
+        dict set areas $type left [expr {-$half - $strip_height}]
+        dict set areas $type right [expr {$half + $strip_height}]
+    }
+
+    # The cap channel starts above the cap grid
+    if {[llength $grid]} {
+        set y [expr {max($y, [place_grid] + $cap_gap)}]
+    }
+
     # Cap channel and caps
     if {[dict exists $channels cap]} {
         set count [dict get $channels cap count]
@@ -869,13 +907,6 @@ proc lay::plan {} {
         dict set units $name y $y
     }
 
-    # Each area spans its widest row, with the ring outside
-    dict for {type data} $areas {
-        set half [expr {[dict get $widest $type] / 2.0 + $ring_margin}]
-        dict set areas $type left [expr {-$half - $strip_height}]
-        dict set areas $type right [expr {$half + $strip_height}]
-    }
-
     # Place the cells
     dict for {name unit} $units {
         set kind [kindof $name]
@@ -887,6 +918,106 @@ proc lay::plan {} {
         }
         identify $name
     }
+}
+
+# Cap grid over the transistor areas. The units are packed into rows
+# centred on x = 0, so the plates cover both halves alike. Between two
+# rows, or next to the only row, a wider gap holds the landing of the top
+# plates on the trunk of their net. The bottom plates reach the ring of
+# the area whose tap net they share. Returns the top of the grid.
+proc lay::place_grid {} {
+    variable units
+    variable grid
+    variable grid_plan
+    variable channels
+    variable trunks
+    variable areas
+    variable strip_height
+    variable cap_gap
+    variable landing_gap
+
+    set first [lindex $grid 0]
+    set kind [kindof $first]
+    set width [dict get $kind width]
+    set height [dict get $kind height]
+    set plus [dict get $units $first pins PLUS]
+    set minus [dict get $units $first pins MINUS]
+
+    set area {}
+    foreach type [dict keys $areas] {
+        if {[tap_net $type] eq $minus} {
+            set area $type
+        }
+    }
+    if {$area eq {}} {
+        error "bottom plate net $minus of the cap grid is no tap net"
+    }
+    if {![dict exists $trunks $plus]} {
+        error "top plate net $plus of the cap grid has no trunk"
+    }
+
+    # Columns that fit within the widest area, the grid centred on x = 0
+    set room 0
+    dict for {type data} $areas {
+        set room [expr {max($room, [dict get $data right] - [dict get $data left])}]
+    }
+    set pitch_x [expr {$width + $cap_gap}]
+    set count [llength $grid]
+    set columns [expr {max(1, min($count, int(($room + $cap_gap) / $pitch_x)))}]
+    set lines [expr {($count + $columns - 1) / $columns}]
+    set left [expr {-($columns * $pitch_x - $cap_gap) / 2.0}]
+
+    # Landing y on the trunk, clear of its track vias where it can be.
+    # As many rows as fit go below it.
+    set stops {}
+    dict for {channel data} $channels {
+        if {$channel ne "cap" && [dict exists $data y $plus]} {
+            lappend stops [dict get $data y $plus]
+        }
+    }
+    set low [tcl::mathfunc::min {*}$stops]
+    set high [tcl::mathfunc::max {*}$stops]
+    if {$high - $low >= 0.8} {
+        set low [expr {$low + 0.4}]
+        set high [expr {$high - 0.4}]
+    }
+
+    # The lowest row starts above the supply pin, so the ring landing
+    # under its first unit clears the pin
+    set bottom [expr {[dict get $areas $area bottom] + $strip_height + 1.5}]
+    set pitch_y [expr {$height + $cap_gap}]
+    set below 0
+    set landing $low
+    for {set index 1} {$index <= $lines} {incr index} {
+        set want [expr {$bottom + $index * $pitch_y - $cap_gap + $landing_gap / 2.0}]
+        if {$want > $high} break
+        set below $index
+        set landing [expr {max($low, $want)}]
+    }
+
+    # Rows bottom up, the last one short
+    set mids {}
+    set line_units {}
+    for {set line 0} {$line < $lines} {incr line} {
+        if {$line < $below} {
+            set base [expr {$landing - $landing_gap / 2.0 - ($below - $line) * $pitch_y + $cap_gap}]
+        } else {
+            set base [expr {$landing + $landing_gap / 2.0 + ($line - $below) * $pitch_y}]
+        }
+        lappend mids [expr {$base + $height / 2.0}]
+        set names [lrange $grid [expr {$line * $columns}] [expr {($line + 1) * $columns - 1}]]
+        set x [expr {-([llength $names] * $pitch_x - $cap_gap) / 2.0}]
+        foreach name $names {
+            dict set units $name x $x
+            dict set units $name y $base
+            set x [expr {$x + $pitch_x}]
+        }
+        lappend line_units $names
+    }
+
+    set grid_plan [dict create area $area left $left mids $mids lines $line_units \
+        landing [list [dict get $trunks $plus] $landing]]
+    return [tcl::mathfunc::max {*}[lmap mid $mids {expr {$mid + $height / 2.0}}]]
 }
 
 # ------------------------------------------------------------------------
@@ -1117,6 +1248,78 @@ proc lay::wire {net} {
     if {!$found && ![dict exists $channels cap y $net]} {
         error "net $net has no terminal"
     }
+}
+
+# Plates of the cap grid. Metal5 joins the bottom plates along each row
+# and along the left edge, and a via stack on the ring column lands it
+# under the first unit. TopMetal1 joins the top plates along each row to
+# a riser past the right edge, and a bridge in the landing gap takes it
+# to the vias on the trunk.
+proc lay::capgrid_wire {} {
+    variable units
+    variable grid_plan
+    variable areas
+    variable strip_height
+    variable via_size
+    variable cap_track
+    variable tab_width
+    variable topvia_size
+    variable spine_width
+    variable strap_height
+    variable plate_inset
+    variable tab_space
+
+    set left [dict get $grid_plan left]
+    set mids [dict get $grid_plan mids]
+    set lines [dict get $grid_plan lines]
+    lassign [dict get $grid_plan landing] landing_x landing_y
+    set area [dict get $areas [dict get $grid_plan area]]
+    set first [lindex $lines 0 0]
+    set width [dict get [kindof $first] width]
+    set height [dict get [kindof $first] height]
+    set base [dict get $units $first y]
+    set low [tcl::mathfunc::max [expr {[dict get $area bottom] + $strip_height + 2.5}] [expr {$base + 1.0}]]
+    set high [tcl::mathfunc::min [expr {[dict get $area top] - $strip_height - 1.0}] [expr {$base + $height - 1.0}]]
+    if {$low > $high} {
+        error "the cap grid leaves no room for its ring landing"
+    }
+    set ring_x [expr {[dict get $area left] + $strip_height / 2.0}]
+    set ring_y [expr {min(max([lindex $mids 0], $low), $high)}]
+    set spine [expr {$left + $spine_width / 2.0}]
+    set riser [expr {-$left - $plate_inset + $tab_space + $tab_width / 2.0 + 0.1}]
+
+    # Bottom plates
+    if {[llength $mids] > 1} {
+        vwire m5 $spine [lindex $mids 0] [lindex $mids end] $spine_width
+    }
+    foreach mid $mids names $lines {
+        set last [dict get $units [lindex $names end] x]
+        hwire m5 $mid $spine [expr {$last + $width / 2.0}] $spine_width $strap_height
+    }
+    square via1 $ring_x $ring_y $via_size
+    foreach layer {m2 m3 m4} via {via2 via3 via4} {
+        square $layer $ring_x $ring_y 0.4
+        square $via $ring_x $ring_y $via_size
+    }
+
+    # The stub to the spine always passes the plate edge by more than its
+    # own width, because a stack just inside the edge would otherwise
+    # leave a Metal5 sliver beside the plate.
+    hwire m5 $ring_y [expr {min($ring_x, $left - 0.1)}] [expr {max($ring_x, $spine)}] $spine_width
+
+    # Top plates
+    foreach mid $mids names $lines {
+        set start [dict get $units [lindex $names 0] x]
+        hwire m6 $mid [expr {$start + $width / 2.0}] $riser $tab_width
+    }
+    set ends [concat $mids $landing_y]
+    vwire m6 $riser [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends] $tab_width
+    hwire m6 $landing_y $riser $landing_x $tab_width
+
+    # Landing on the trunk
+    square m5 $landing_x $landing_y $cap_track
+    square via4 $landing_x $landing_y $via_size
+    square via5 $landing_x $landing_y $topvia_size
 }
 
 proc lay::pin_label {net x y} {
