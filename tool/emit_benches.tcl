@@ -174,6 +174,10 @@ iref  vdd in  dc @IHALF@ pulse(@IHALF@ @IREF@ @TSTEP@ @EDGE@ @EDGE@ 1 2)
 vout  out 0   @VOUT@
 xdut  in out vdd 0 @CELL@
 
+* The trapezoidal method lets i(vout) ring from step to step, which reads
+* as overshoot and delays the 1 % band.
+.option method=gear
+
 .control
 tran 1n @TSTOP@ 0 1n
 let iout = -i(vout)
@@ -243,6 +247,10 @@ xmpref  pg  pg vdd vdd sg13_lv_pmos @FEED@
 xmpout  in  pg vdd vdd sg13_lv_pmos @FEED@
 vout    out 0   @VOUT@
 xdut    in out vdd 0 @CELL@
+
+* The trapezoidal method lets i(vout) ring from step to step, which reads
+* as overshoot and delays the 1 % band.
+.option method=gear
 
 .control
 tran 10n @TSTOP@ 0 10n
