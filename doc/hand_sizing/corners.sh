@@ -27,6 +27,7 @@ vdd  vdd 0 $3
 iref vdd in dc 10u pulse(10u 10u 0 1n 1n 1 2)
 vout out 0 dc 0.6 ac 1
 xdut in out vdd 0 mirror $params
+.option method=gear
 .control
 op
 let vth   = @n.xdut.xmref.nsg13_lv_nmos[vth]

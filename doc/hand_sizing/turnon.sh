@@ -32,6 +32,8 @@ xmpref pg  pg vdd vdd sg13_lv_pmos w=10u l=2u ng=1
 xmpout in  pg vdd vdd sg13_lv_pmos w=10u l=2u ng=1
 vout   out 0  0.6
 xdut   in out vdd 0 mirror $params
+* trapezoidal integration rings on i(vout)
+.option method=gear
 .control
 tran 2n 20u 0 2n
 let iout  = -i(vout)
