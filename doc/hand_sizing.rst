@@ -34,7 +34,7 @@ architecture, made for the power-up cases of section 2.3 and recorded with
 its review in doc/design_review.rst.
 
 The table below gives the chosen sizes at each corner, from
-``PDK=ihp-sg13g2 doc/hand_sizing/corners.sh`` at commit 3b801a1. The
+``PDK=ihp-sg13g2 doc/hand_sizing/corners.sh`` at commit 8796903. The
 columns are V_DS(REF), V_GS(REF) - V_TH(REF), their difference, V_OS, gm/ID
 of M_REF, the supply current with I_REF, the largest I_OUT error for V_OUT
 from 0.35 V to VDD, R_OUT at 1 Hz and the overshoot after a 5 uA to 10 uA
@@ -57,7 +57,7 @@ every corner. V_DS(REF) stays 35 mV above the 60 mV limit and 44 mV below the
 target.
 
 A Monte Carlo of 100 samples at tt with the kit's mismatch models
-(``doc/hand_sizing/mismatch.sh 100`` at commit 3b801a1) gives a sigma of
+(``doc/hand_sizing/mismatch.sh 100`` at commit 3b801a1, unchanged since) gives a sigma of
 0.602 % for 100 I_OUT / I_REF and 1.191 mV for V_X - V_Y. M_PS was a single
 2 um finger before (I_OS mismatch moved V_OS directly), which gave 0.640 %
 and 1.483 mV with the same script on mirror.sp of commit 40b9182. The pair
@@ -127,41 +127,43 @@ the reference loop has discharged IN. C_GO slows gco alone, so the reference
 loop closes and IN settles before M_CASO conducts.
 
 The runs below used ``doc/hand_sizing/startup_cases.sh mirror.sp PARAMS``
-at commit 65d80fe. Each case gives the peak of I_OUT above 10 uA in percent.
-The ramp cases have the reference on from the start, and the wait cases turn
-I_REF on that long after a 1 us ramp. With ``wgo=2u`` the five C_GO units
-shrink to 2 um by 2 um (30 fF in all), which stands for the design without
-C_GO. No ordering is then safe, as the table below shows.
+at commit 8796903, with gear integration (the trapezoidal method lets
+i(vout) ring from step to step and reads up to 0.7 % high). Each case gives
+the peak of I_OUT above 10 uA in percent. The ramp cases have the reference
+on from the start, and the wait cases turn I_REF on that long after a 1 us
+ramp. With ``wgo=2u`` the five C_GO units shrink to 2 um by 2 um (30 fF in
+all), which stands for the design without C_GO. No ordering is then safe, as
+the table below shows.
 
 ============== ======== ======== ======== ======== ========
 case           tt       ss_hot   ff_cold  ss_cold  ff_hot
 ============== ======== ======== ======== ======== ========
-ramp_1us_on    384.0    190.5    549.3    590.7    98.2
-ramp_10ns_on   150.7    121.7    132.2    784.6    66.0
-ramp_10us_on   1.2      0.7      11.3     11.5     1.5
-wait_0.2us     122.3    103.9    115.6    769.0    40.8
-wait_9us       202.8    38.4     75.0     750.9    15.0
+ramp_1us_on    383.4    190.4    546.1    590.1    98.3
+ramp_10ns_on   150.7    121.7    132.5    780.0    66.1
+ramp_10us_on   1.2      0.7      11.3     11.6     1.5
+wait_0.2us     123.0    104.2    116.5    774.2    40.9
+wait_9us       204.3    38.4     74.8     759.6    15.0
 ============== ======== ======== ======== ======== ========
 
 With the chosen C_GO of five 28 um units (no parameter), every case stays
-below 2.3 %, as the table below shows.
+at or below 2.3 %, as the table below shows.
 
 ============== ======== ======== ======== ======== ========
 case           tt       ss_hot   ff_cold  ss_cold  ff_hot
 ============== ======== ======== ======== ======== ========
 ramp_1us_on    1.4      1.2      2.1      0.7      2.2
-ramp_10ns_on   1.4      1.3      2.2      1.4      2.3
+ramp_10ns_on   1.4      1.3      2.1      0.7      2.3
 ramp_10us_on   1.4      1.0      2.1      0.7      1.5
-wait_0.2us     1.4      1.2      2.2      1.6      2.2
-wait_9us       1.4      1.1      2.2      1.9      1.9
+wait_0.2us     1.4      1.2      2.1      0.7      2.2
+wait_9us       1.4      1.1      2.2      0.7      1.9
 ============== ======== ======== ======== ======== ========
 
 Smaller units leave the 1 us ramp with the reference on as the worst case:
-``wgo=16u`` (1.9 pF) gave 33.2 % at ff_cold and 42.3 % at ss_cold after a
+``wgo=16u`` (1.9 pF) gave 33.2 % at ff_cold and 42.0 % at ss_cold after a
 9 us wait, and ``wgo=23u`` (4.0 pF) gave 9.3 % at ff_cold, too close to the
 10 % limit before extraction. The same capacitor on both cascode gates
 (``doc/hand_sizing/startup_cases.sh attempts/both_gates.sp``, same commit)
-gave 183.3 % to 597.0 % for the 1 us ramp and up to 869.9 % after a 9 us
+gave 183.4 % to 597.3 % for the 1 us ramp and up to 867.9 % after a 9 us
 wait, so the asymmetry of C_GO is what makes the fix work.
 
 2.4 Attempts before C_GO
@@ -187,19 +189,19 @@ Three other fixes were tried before C_GO, and none was kept.
    recorded in doc/design_review.rst, section 2.
 3. A pull-up switched by the bias state
    (doc/hand_sizing/attempts/switched_pullup.sp) gave 26.7 % to 173.0 % for
-   the 1 us ramp with the reference on and 68.2 % to 323.9 % after a 9 us
+   the 1 us ramp with the reference on and 68.1 % to 314.7 % after a 9 us
    wait, from ``doc/hand_sizing/startup_cases.sh
-   attempts/switched_pullup.sp`` at commit a422475.
+   attempts/switched_pullup.sp`` at commit 8796903.
 
 2.5 Supply and bias
 -------------------
 
-Six stacked segments of M_REF's finger give I_BIAS from 0.461 uA to
-0.471 uA over the corners in operating points of mirror.sp at commit
-40b9182, and the supply current stays between 14.36 uA and 14.69 uA, below
-the 15.2 uA sizing limit. The pmos devices use L = 2.5 um,
-which slows the bias node pb at turn-on and gives the pmos copies more
-output resistance.
+Six stacked segments of M_REF's finger give I_BIAS from 0.463 uA to
+0.474 uA over the corners in operating points of mirror.sp at commit
+8796903, and the supply current stays between 14.30 uA and 14.45 uA
+(section 1), below the 15.2 uA sizing limit. The pmos devices use
+L = 2.5 um, which gives the pmos copies more output resistance and slows the
+bias node pb at turn-on.
 
 3 Convergence
 =============
