@@ -19,4 +19,4 @@ pd      {w 20.0  l 2.5   nf 10  stack 1}
 pa      {w 80.0  l 2.5   nf 40  stack 1}
 ps      {w 8.0   l 2.5   nf 4   stack 4}
 cos     {w 20.0  l 20.0  units 2}
-cgo     {w 28.0  l 28.0  units 5}
+cgo     {w 28.0  l 28.0  units 6}

@@ -6,7 +6,7 @@
 .subckt mirror in out vdd vss
 + wref=26u nref=4 lref=6u wcas=61.25u ncas=7 lcas=1.75u wb=5.2u lb=6u
 + wos=5u los=6u wbias=6.5u lbias=6u
-+ wpd=20u npd=10 wpa=80u npa=40 wps=8u nps=4 lp=2.5u wc=20u wgo=28u
++ wpd=20u npd=10 wpa=80u npa=40 wps=8u nps=4 lp=2.5u wc=20u wgo=28u cgr_test=1a
 
 * matched pair and cascodes
 xmref  x   in  vss vss sg13_lv_nmos w={wref} l={lref} ng={nref}
@@ -45,10 +45,14 @@ xmpso2 pso_1 pb pso_2 vdd sg13_lv_pmos w={wps} l={lp} ng={nps}
 xmpso3 pso_2 pb pso_3 vdd sg13_lv_pmos w={wps} l={lp} ng={nps}
 xmpso4 pso_3 pb vdd vdd sg13_lv_pmos w={wps} l={lp} ng={nps}
 
+* margin probe on gcr, an ideal capacitor kept at 1 aF in the design runs
+cgrtest gcr vss {cgr_test}
+
 * output cascode gate delay, units of cap_cmim
 xcgo1 gco vss cap_cmim w={wgo} l={wgo}
 xcgo2 gco vss cap_cmim w={wgo} l={wgo}
 xcgo3 gco vss cap_cmim w={wgo} l={wgo}
 xcgo4 gco vss cap_cmim w={wgo} l={wgo}
 xcgo5 gco vss cap_cmim w={wgo} l={wgo}
+xcgo6 gco vss cap_cmim w={wgo} l={wgo}
 .ends
