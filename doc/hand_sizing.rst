@@ -26,7 +26,7 @@ M_PD     20             2.5       10       1        unit finger of 2 um
 M_PA     80             2.5       40       1        I_AUX = 4 I_BIAS
 M_PS     8              2.5       4        4        I_OS = I_BIAS / 10, 80 um2
 C_OS     20 x 20        two units                   1.2 pF a half, seven times C_GG(B)
-C_GO     28 x 28        five units                  5.9 pF on gco alone, section 2.3
+C_GO     28 x 28        six units                   7.1 pF on gco alone, section 2.3
 ======== ============== ========= ======== ======== ==============================
 
 C_GO, from the output cascode gate gco to VSS, is a change of the
@@ -34,7 +34,7 @@ architecture, made for the power-up cases of section 2.3 and recorded with
 its review in doc/design_review.rst.
 
 The table below gives the chosen sizes at each corner, from
-``PDK=ihp-sg13g2 doc/hand_sizing/corners.sh`` at commit 8796903. The
+``PDK=ihp-sg13g2 doc/hand_sizing/corners.sh`` at commit 9a731df. The
 columns are V_DS(REF), V_GS(REF) - V_TH(REF), their difference, V_OS, gm/ID
 of M_REF, the supply current with I_REF, the largest I_OUT error for V_OUT
 from 0.35 V to VDD, R_OUT at 1 Hz and the overshoot after a 5 uA to 10 uA
@@ -44,11 +44,11 @@ step, as a share of the step.
 corner   V_DS    V_DSAT   track    V_OS   gm/ID  I_DD    error   R_OUT   overshoot
          (mV)    (mV)     (mV)     (mV)   (1/V)  (uA)    (%)     (MOhm)  (%)
 ======== ======= ======== ======== ====== ====== ======= ======= ======= ========
-tt       119.3   115.0    4.3      172.0  13.00  14.36   0.105   75.7    1.17
-ss_hot   155.9   151.5    4.4      124.2  9.52   14.30   0.124   61.1    1.33
-ff_cold  95.9    95.3     0.6      189.9  16.45  14.45   0.101   86.2    1.08
-ss_cold  95.8    99.3     -3.5     255.3  15.86  14.36   0.083   78.5    1.16
-ff_hot   149.0   146.6    2.4      65.7   9.69   14.38   0.200   51.9    1.40
+tt       119.3   115.0    4.3      172.0  13.00  14.36   0.105   75.7    1.30
+ss_hot   155.9   151.5    4.4      124.2  9.52   14.30   0.124   61.1    1.45
+ff_cold  95.9    95.3     0.6      189.9  16.45  14.45   0.101   86.2    1.20
+ss_cold  95.8    99.3     -3.5     255.3  15.86  14.36   0.083   78.5    1.29
+ff_hot   149.0   146.6    2.4      65.7   9.69   14.38   0.200   51.9    1.48
 ======== ======= ======== ======== ====== ====== ======= ======= ======= ========
 
 Every figure meets its design target of the architecture's budget table at
@@ -127,36 +127,63 @@ the reference loop has discharged IN. C_GO slows gco alone, so the reference
 loop closes and IN settles before M_CASO conducts.
 
 The runs below used ``doc/hand_sizing/startup_cases.sh mirror.sp PARAMS``
-at commit 8796903, with gear integration (the trapezoidal method lets
+at commit 9a731df, with gear integration (the trapezoidal method lets
 i(vout) ring from step to step and reads up to 0.7 % high). Each case gives
 the peak of I_OUT above 10 uA in percent. The ramp cases have the reference
 on from the start, and the wait cases turn I_REF on that long after a 1 us
-ramp. With ``wgo=2u`` the five C_GO units shrink to 2 um by 2 um (30 fF in
+ramp. With ``wgo=2u`` the six C_GO units shrink to 2 um by 2 um (36 fF in
 all), which stands for the design without C_GO. No ordering is then safe, as
 the table below shows.
 
 ============== ======== ======== ======== ======== ========
 case           tt       ss_hot   ff_cold  ss_cold  ff_hot
 ============== ======== ======== ======== ======== ========
-ramp_1us_on    383.4    190.4    546.1    590.1    98.3
-ramp_10ns_on   150.7    121.7    132.5    780.0    66.1
-ramp_10us_on   1.2      0.7      11.3     11.6     1.5
-wait_0.2us     123.0    104.2    116.5    774.2    40.9
-wait_9us       204.3    38.4     74.8     759.6    15.0
+ramp_1us_on    373.2    185.2    534.3    575.8    96.1
+ramp_10ns_on   145.3    118.2    126.1    758.5    64.7
+ramp_10us_on   1.2      0.7      8.9      9.0      1.5
+wait_0.2us     119.4    101.0    112.4    757.7    39.7
+wait_9us       198.0    37.1     73.1     743.4    14.5
 ============== ======== ======== ======== ======== ========
 
-With the chosen C_GO of five 28 um units (no parameter), every case stays
-at or below 2.3 %, as the table below shows.
+With the chosen C_GO of six 28 um units (no parameter), every case stays
+at or below 2.4 %, as the table below shows. Most of what remains is the
+static error of the kit pmos feed, which settles at 10.05 uA to 10.20 uA
+(turnon.sh, same commit).
 
 ============== ======== ======== ======== ======== ========
 case           tt       ss_hot   ff_cold  ss_cold  ff_hot
 ============== ======== ======== ======== ======== ========
-ramp_1us_on    1.4      1.2      2.1      0.7      2.2
-ramp_10ns_on   1.4      1.3      2.1      0.7      2.3
-ramp_10us_on   1.4      1.0      2.1      0.7      1.5
-wait_0.2us     1.4      1.2      2.1      0.7      2.2
-wait_9us       1.4      1.1      2.2      0.7      1.9
+ramp_1us_on    1.5      1.4      2.2      0.8      2.4
+ramp_10ns_on   1.5      1.5      2.3      0.8      2.4
+ramp_10us_on   1.5      1.2      2.2      0.8      1.6
+wait_0.2us     1.5      1.4      2.3      0.8      2.3
+wait_9us       1.5      1.3      2.3      0.8      2.1
 ============== ======== ======== ======== ======== ========
+
+The fix rests on gco charging much more slowly than gcr, whose own
+capacitance is about 0.41 pF at ff_cold, so capacitance added to gcr by the
+layout eats the margin. With the ideal probe ``cgr_test`` on gcr, 300 fF
+still gave 2.3 % at worst, and 500 fF gave 12.1 % at ff_cold for the 10 ns
+ramp and for the 0.2 us wait (same script and commit). A sixth unit was
+added for this margin, because five units failed the review's cap_bcs case
+with 150 fF on gcr (doc/design_review.rst, section 3).
+
+Smaller units leave the 1 us ramp with the reference on as the worst case,
+from the same script and commit: ``wgo=16u`` (six units, 2.3 pF) gave
+23.9 % at ff_cold and 21.6 % at ss_cold after a 9 us wait, ``wgo=20u``
+(3.6 pF) gave 10.9 % at ff_cold, and ``wgo=23u`` (4.8 pF) gave 5.8 %. The
+same capacitor on both cascode gates
+(``doc/hand_sizing/startup_cases.sh attempts/both_gates.sp``, five units a
+gate) gave 183.4 % to 597.3 % for the 1 us ramp and up to 867.9 % after a
+9 us wait, so the asymmetry of C_GO is what makes the fix work.
+
+The fix rests on gco charging much more slowly than gcr, whose own
+capacitance is about 0.41 pF at ff_cold, so capacitance added to gcr by the
+layout eats the margin. With the ideal probe ``cgr_test`` on gcr, 300 fF
+still gave 2.3 % at worst, and 500 fF gave 12.1 % at ff_cold for the 10 ns
+ramp and for the 0.2 us wait (same script and commit). A sixth unit was
+added for this margin, because five units failed the review's cap_bcs case
+with 150 fF on gcr (doc/design_review.rst, section 3).
 
 Smaller units leave the 1 us ramp with the reference on as the worst case:
 ``wgo=16u`` (1.9 pF) gave 33.2 % at ff_cold and 42.0 % at ss_cold after a
