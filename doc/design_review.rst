@@ -68,7 +68,10 @@ R9   low      C_OS sized from C_GG alone misses    C_OS covers C_GG + (1 + A) C_
 ==============================================
 
 This change was later replaced by the gco capacitor of section 3. Its
-findings are kept here, because they led to the second change.
+findings are kept here as they were disposed of at the time, because they
+led to the second change. L1, L2 and L3 are closed by section 3, O1, O2, L4,
+B3 and B4 fell away with the pull-ups, and O3, O4, O5, B1 and B2 stand as
+written.
 
 2.1 Change
 ----------
@@ -145,4 +148,85 @@ B4   medium   In the 100 uA copy a fixed pull-up   The pull-up of the 100 uA mir
               is 0.2 % to 0.7 % of I_AUX and       must scale with I_REF (for example
               lifts a ten times wider cascode      ten stacks a half).
               gate about ten times slower.
+==== ======== ==================================== ==================================== ============================================
+
+3 Second power-up change: gco capacitor
+=======================================
+
+3.1 Change
+----------
+
+The pull-ups were removed, and a capacitor C_GO of six cap_cmim units of
+28 um by 28 um (7.1 pF) was added from the output cascode gate gco to VSS.
+The reference half has none, so gco rises more slowly than gcr, the
+reference loop closes and discharges IN before M_CASO conducts, and I_OUT
+stays within 2.4 % of 10 uA in every power-up order on the schematic. The
+same capacitor on both gates fails, so the asymmetry is the fix. The runs
+are recorded in doc/hand_sizing.rst, sections 2.3 and 2.4. The layout places
+the units away from the nmos rows.
+
+3.2 Findings
+------------
+
+The change was reviewed with five units (5.9 pF) in three independent
+passes, set up as in section 2. The findings, and what was done with each,
+are listed below.
+
+==== ======== ==================================== ==================================== ============================================
+id   severity failing case                         disposition                          test or run here
+==== ======== ==================================== ==================================== ============================================
+B1   high     The fix rests on C_GO being about    A sixth unit was added (7.1 pF).     Own rows turnon_overshoot,
+L1            15 times the capacitance of gcr. At  With an ideal 300 fF on gcr the      early_turnon_overshoot and rampon_overshoot
+              cap_bcs, 150 fF more on gcr gave     worst case stays at 2.3 %, 500 fF    of the startup bench at every corner after
+              9.2 % for I_REF 0.2 us after the     gives 12.1 % (doc/hand_sizing.rst,   extraction. The cap corners bcs and wcs are
+              ramp at ff_cold, and 300 fF at       section 2.3). Extraction adds tens   not run by signoff, because no locked
+              cap_typ 16.6 %.                      of fF to gcr.                        corner sets cap.
+B2   high     The 100 uA copy needs C_GO ten       Open. The capacitor type and the     Pending row rgc_mirror_100u:*.
+              times larger (about 59 pF, 39,300    area of the 100 uA block must be
+              um2 of MIM), because gcr carries ten chosen before it is built, with a MOS
+              times the capacitance.               capacitor as the fallback.
+O1   medium   Settling after an I_REF step is 3 to Accepted. The settling row is a      Stretch row settling (upward step only); the
+              5 times slower: 679 ns to 1207 ns    stretch row with no limit. The       downward step is not benched.
+              for 5 uA to 10 uA, and up to         output loop is slower by design.
+              2765 ns for 10 uA to 5 uA (ss_hot).
+B3   medium   With the pmos r_ds limited, R_OUT    Open, not caused by C_GO. The        Pending row study:crossings.
+              falls to 21.2 MOhm at ff_hot         limited-r_ds study belongs to the
+              against the 40 MOhm target (the      crossing study.
+              20 MOhm limit holds).
+B4   medium   sigma(V_X - V_Y) sits at its 1.2 mV  Accepted for the hand sizes. The     Spec row mismatch, 30 samples at tt after
+              budget (1.10 mV to 1.19 mV) and the  1 % limit holds.                     extraction.
+              sigma of I_OUT / I_REF at 0.60 % to
+              0.62 %. The main pair term needs
+              about 206 um2 for 0.5 %.
+B5   medium   C_GO takes 71 % of all MIM and 2.5   MIM kept, because it is linear and   DRC on the layout, block area in the signoff
+              times the gate area of all devices.  moves only 10 % over the cap         figures.
+              An nmos capacitor of 1200 um2 met    corners. The units were moved off
+              the rows but lengthened start-up to  the nmos rows.
+              5.96 us.
+L2   medium   With trapezoidal integration i(vout) Gear integration set in the step and Emitted tran and startup benches;
+B6            rings between steps, which reads up  start-up testbenches and in the hand doc/hand_sizing.rst, section 2.3.
+              to 0.7 % high and keeps a 1 % band   scripts.
+              from settling.
+O2   low      R_OUT is 3 dB down at 10.5 kHz to    Accepted. The row applies at 1 Hz.   Spec row rout at every corner after
+              12.4 kHz (26 kHz to 35 kHz without                                        extraction.
+              C_GO).
+O3   low      The halves answer VDD ripple         Accepted. No row covers supply       None.
+              differently: 11 nA to 23 nA of       rejection.
+              I_OUT per 100 mV at 300 kHz (3 nA
+              to 8 nA without C_GO), less above
+              3 MHz.
+O4   low      A 100 mV step on OUT leaves 0.2 % to Accepted.                            None.
+              0.4 % of error after 200 ns, and
+              0.1 % settling takes 0.37 us to
+              0.72 us.
+O5   low      The settling range quoted for the    The proposal's figure came from a    None.
+              design without C_GO (96 ns to        trapezoidal run; it is not used in
+              535 ns) was measured as 215 ns to    the records.
+              513 ns.
+L3   low      V_OUT held at 0 V while VDD ramps    Accepted, because V_OUT below        None.
+              rails gco to 1.19 V, and releasing   0.35 V is outside the range.
+              it gives a 116 uA peak for a few
+              ten ns.
+L4   low      With I_REF = 0, I_OUT is 263 nA at   Accepted, not caused by C_GO.        None.
+              ff_hot (M_OUT below threshold).
 ==== ======== ==================================== ==================================== ============================================
