@@ -48,10 +48,12 @@ R6   medium   A sizing fault planted in the tool   Each sizing fault is planted 
               W_OS x 4 or M_B x 2 stay inside the  W_OS is divided by 8. The own row    faults:wb_doubled_in_views,
               window.                              vdsat_tracking catches M_B x 2.      faults:wos_divided_in_sizing,
                                                                                         faults:wos_divided_in_views).
-R7   medium   The start-up bench forced I_REF into The startup bench feeds IN from a    startup bench with the own rows startup and
-              IN with VDD at 0, and turning I_REF  kit pmos mirror, ramps VDD with the  turnon_overshoot at every corner after
-              on with VDD up was never run.        reference on, and steps I_REF from   extraction.
-                                                   0 with VDD up.
+R7   medium   The start-up bench forced I_REF into The startup bench feeds IN from a    startup bench with the own rows startup,
+              IN with VDD at 0, and turning I_REF  kit pmos mirror, ramps VDD with the  rampon_overshoot, turnon_overshoot and
+              on with VDD up was never run.        reference on, and steps I_REF from   early_turnon_overshoot at every corner after
+                                                   0 with VDD up. The bench found an    extraction. benches.test checks each
+                                                   overshoot of several times I_REF,    figure on stand-in cells. Sections 2 and 3
+                                                   fixed by C_GO (section 3).           give the runs.
 R8   medium   Table axes past the model's range    Lookups by finger width, L at most   design.test cases design-5.1 to design-5.8
               and widths below the first axis      10 um, V_SB to 0.4 V, W axis from    refuse a length or finger outside the
               point were extrapolated.             0.15 um, any lookup outside an axis  model's range, with a case at each end and

@@ -992,7 +992,7 @@ proc lay::place_grid {} {
     if {[dict exists $channels cap]} {
         set above [expr {$above + 2 * $cap_edge + [dict get $channels cap count] * $cap_pitch}]
     }
-    set floor [tcl::mathfunc::min {*}[lmap type [dict keys $areas] {dict get $areas $type bottom}]]
+    set bottom [tcl::mathfunc::min {*}[lmap type [dict keys $areas] {dict get $areas $type bottom}]]
 
     # Fewest columns for the shortest longer side
     set pitch_x [expr {$width + $cap_gap}]
@@ -1002,7 +1002,7 @@ proc lay::place_grid {} {
     for {set trial 1} {$trial <= $count} {incr trial} {
         set trial_lines [expr {($count + $trial - 1) / $trial}]
         set side [expr {max($room, $trial * $pitch_x - $cap_gap,
-            $base - $floor + $trial_lines * $pitch_y + $above)}]
+            $base - $bottom + $trial_lines * $pitch_y + $above)}]
         if {$best eq {} || $side < $best - 1e-6} {
             set best $side
             set columns $trial
