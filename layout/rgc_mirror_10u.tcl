@@ -30,7 +30,7 @@ namespace eval lay {
     variable tab_width    1.64
     variable topvia_size  0.62
 
-    # Cap grid over the transistor areas, on Metal5 and TopMetal1 only
+    # Cap grid above the nmos area, on Metal5 and TopMetal1 only
     variable landing_gap  4.0
     variable spine_width  0.4
     variable strap_height 2.0
@@ -568,20 +568,23 @@ proc lay::plan {} {
     }
 }
 
-# Cap grid over the transistor areas. The units are packed into rows
-# centred on x = 0, so the plates cover both halves alike. Between two
-# rows, or next to the only row, a wider gap holds the landing of the top
-# plates on the trunk of their net. The bottom plates reach the ring of
-# the area whose tap net they share. Returns the top of the grid.
+# Cap grid in rows of its own from the bottom of the pmos area up, so no
+# unit lies over an nmos row. The rows are centred on x = 0, so the
+# plates cover both halves alike, and the column count keeps the block
+# nearest to square. The top plates land on the trunk of their net in the
+# gap below the grid, and the bottom plates reach the ring of the area
+# whose tap net they share. Returns the top of the grid.
 proc lay::place_grid {} {
     variable units
     variable grid
     variable grid_plan
+    variable caps
     variable channels
     variable trunks
     variable areas
-    variable strip_height
     variable cap_gap
+    variable cap_edge
+    variable cap_pitch
     variable landing_gap
 
     set first [lindex $grid 0]
@@ -604,67 +607,76 @@ proc lay::place_grid {} {
         error "top plate net $plus of the cap grid has no trunk"
     }
 
-    # Columns that fit within the widest area, the grid centred on x = 0
-    set room 0
-    dict for {type data} $areas {
-        set room [expr {max($room, [dict get $data right] - [dict get $data left])}]
+    # Landing on the trunk, between the nmos and pmos areas
+    set base [dict get $areas pmos bottom]
+    set landing [expr {$base - $landing_gap / 2.0}]
+    if {$landing < [dict get $areas $area top]} {
+        error "the cap grid leaves no room for its landing above the $area area"
     }
-    set pitch_x [expr {$width + $cap_gap}]
-    set count [llength $grid]
-    set columns [expr {max(1, min($count, int(($room + $cap_gap) / $pitch_x)))}]
-    set lines [expr {($count + $columns - 1) / $columns}]
-    set left [expr {-($columns * $pitch_x - $cap_gap) / 2.0}]
-
-    # Landing y on the trunk, clear of its track vias where it can be.
-    # As many rows as fit go below it.
     set stops {}
     dict for {channel data} $channels {
         if {$channel ne "cap" && [dict exists $data y $plus]} {
             lappend stops [dict get $data y $plus]
         }
     }
-    set low [tcl::mathfunc::min {*}$stops]
-    set high [tcl::mathfunc::max {*}$stops]
-    if {$high - $low >= 0.8} {
-        set low [expr {$low + 0.4}]
-        set high [expr {$high - 0.4}]
+    if {![llength $stops] || $landing < [tcl::mathfunc::min {*}$stops]
+            || $landing > [tcl::mathfunc::max {*}$stops]} {
+        error "the trunk of $plus does not pass the landing of the cap grid"
     }
 
-    # The lowest row starts above the supply pin, so the ring landing
-    # under its first unit clears the pin
-    set bottom [expr {[dict get $areas $area bottom] + $strip_height + 1.5}]
-    set pitch_y [expr {$height + $cap_gap}]
-    set below 0
-    set landing $low
-    for {set index 1} {$index <= $lines} {incr index} {
-        set want [expr {$bottom + $index * $pitch_y - $cap_gap + $landing_gap / 2.0}]
-        if {$want > $high} break
-        set below $index
-        set landing [expr {max($low, $want)}]
+    # Width and height of the rest of the block
+    set room 0
+    dict for {type data} $areas {
+        set room [expr {max($room, [dict get $data right] - [dict get $data left])}]
     }
+    set row -$cap_gap
+    set tallest 0
+    foreach name [concat {*}$caps] {
+        set row [expr {$row + [dict get [kindof $name] width] + $cap_gap}]
+        set tallest [expr {max($tallest, [dict get [kindof $name] height])}]
+    }
+    set room [expr {max($room, $row)}]
+    set above $tallest
+    if {[dict exists $channels cap]} {
+        set above [expr {$above + 2 * $cap_edge + [dict get $channels cap count] * $cap_pitch}]
+    }
+    set bottom [tcl::mathfunc::min {*}[lmap type [dict keys $areas] {dict get $areas $type bottom}]]
+
+    # Fewest columns for the shortest longer side
+    set pitch_x [expr {$width + $cap_gap}]
+    set pitch_y [expr {$height + $cap_gap}]
+    set count [llength $grid]
+    set best {}
+    for {set trial 1} {$trial <= $count} {incr trial} {
+        set trial_lines [expr {($count + $trial - 1) / $trial}]
+        set side [expr {max($room, $trial * $pitch_x - $cap_gap,
+            $base - $bottom + $trial_lines * $pitch_y + $above)}]
+        if {$best eq {} || $side < $best - 1e-6} {
+            set best $side
+            set columns $trial
+            set lines $trial_lines
+        }
+    }
+    set left [expr {-($columns * $pitch_x - $cap_gap) / 2.0}]
 
     # Rows bottom up, the last one short
     set mids {}
     set line_units {}
     for {set line 0} {$line < $lines} {incr line} {
-        if {$line < $below} {
-            set base [expr {$landing - $landing_gap / 2.0 - ($below - $line) * $pitch_y + $cap_gap}]
-        } else {
-            set base [expr {$landing + $landing_gap / 2.0 + ($line - $below) * $pitch_y}]
-        }
-        lappend mids [expr {$base + $height / 2.0}]
+        set y [expr {$base + $line * $pitch_y}]
+        lappend mids [expr {$y + $height / 2.0}]
         set names [lrange $grid [expr {$line * $columns}] [expr {($line + 1) * $columns - 1}]]
         set x [expr {-([llength $names] * $pitch_x - $cap_gap) / 2.0}]
         foreach name $names {
             dict set units $name x $x
-            dict set units $name y $base
+            dict set units $name y $y
             set x [expr {$x + $pitch_x}]
         }
         lappend line_units $names
     }
 
     set grid_plan [dict create area $area left $left mids $mids lines $line_units  landing [list [dict get $trunks $plus] $landing]]
-    return [tcl::mathfunc::max {*}[lmap mid $mids {expr {$mid + $height / 2.0}}]]
+    return [expr {$base + $lines * $pitch_y - $cap_gap}]
 }
 
 # ------------------------------------------------------------------------
@@ -896,10 +908,10 @@ proc lay::wire {net} {
 }
 
 # Plates of the cap grid. Metal5 joins the bottom plates along each row
-# and along the left edge, and a via stack on the ring column lands it
-# under the first unit. TopMetal1 joins the top plates along each row to
-# a riser past the right edge, and a bridge in the landing gap takes it
-# to the vias on the trunk.
+# and along the left edge, and the spine runs down to a via stack on the
+# top corner of the ring. TopMetal1 joins the top plates along each row to
+# a riser past the right edge, and a bridge below the grid takes it to
+# the vias on the trunk.
 proc lay::capgrid_wire {} {
     variable units
     variable grid_plan
@@ -919,24 +931,14 @@ proc lay::capgrid_wire {} {
     set lines [dict get $grid_plan lines]
     lassign [dict get $grid_plan landing] landing_x landing_y
     set area [dict get $areas [dict get $grid_plan area]]
-    set first [lindex $lines 0 0]
-    set width [dict get [kindof $first] width]
-    set height [dict get [kindof $first] height]
-    set base [dict get $units $first y]
-    set low [tcl::mathfunc::max [expr {[dict get $area bottom] + $strip_height + 2.5}] [expr {$base + 1.0}]]
-    set high [tcl::mathfunc::min [expr {[dict get $area top] - $strip_height - 1.0}] [expr {$base + $height - 1.0}]]
-    if {$low > $high} {
-        error "the cap grid leaves no room for its ring landing"
-    }
+    set width [dict get [kindof [lindex $lines 0 0]] width]
     set ring_x [expr {[dict get $area left] + $strip_height / 2.0}]
-    set ring_y [expr {min(max([lindex $mids 0], $low), $high)}]
+    set ring_y [expr {[dict get $area top] - $strip_height / 2.0}]
     set spine [expr {$left + $spine_width / 2.0}]
     set riser [expr {-$left - $plate_inset + $tab_space + $tab_width / 2.0 + 0.1}]
 
     # Bottom plates
-    if {[llength $mids] > 1} {
-        vwire m5 $spine [lindex $mids 0] [lindex $mids end] $spine_width
-    }
+    vwire m5 $spine $ring_y [lindex $mids end] $spine_width
     foreach mid $mids names $lines {
         set last [dict get $units [lindex $names end] x]
         hwire m5 $mid $spine [expr {$last + $width / 2.0}] $spine_width $strap_height
@@ -947,10 +949,9 @@ proc lay::capgrid_wire {} {
         square $via $ring_x $ring_y $via_size
     }
 
-    # The stub to the spine always passes the plate edge by more than its
-    # own width, because a stack just inside the edge would otherwise
-    # leave a Metal5 sliver beside the plate.
-    hwire m5 $ring_y [expr {min($ring_x, $left - 0.1)}] [expr {max($ring_x, $spine)}] $spine_width
+    # The stub always spans the whole spine, so no narrow Metal5 jog is
+    # left where the ring column and the spine nearly line up.
+    hwire m5 $ring_y [expr {min($ring_x, $left)}] [expr {max($ring_x, $spine)}] $spine_width
 
     # Top plates
     foreach mid $mids names $lines {
@@ -1055,6 +1056,7 @@ proc lay::main {} {
     lay::unit C_GO_3 cap_cmim {w 28 l 28} {PLUS gco MINUS VSS} 0
     lay::unit C_GO_4 cap_cmim {w 28 l 28} {PLUS gco MINUS VSS} 0
     lay::unit C_GO_5 cap_cmim {w 28 l 28} {PLUS gco MINUS VSS} 0
+    lay::unit C_GO_6 cap_cmim {w 28 l 28} {PLUS gco MINUS VSS} 0
 
     # Rows, bottom up
     lay::row nmos {M_DUMMY_1 M_REF_F1 M_OUT_F1 M_OUT_F2 M_REF_F2 M_REF_F3 M_OUT_F3 M_OUT_F4 M_REF_F4 M_DUMMY_2}
@@ -1066,7 +1068,7 @@ proc lay::main {} {
     lay::row pmos {M_PSR_1 M_PAR_P4 M_PAO_P4 M_PSO_1}
     lay::row pmos {M_PSR_4 M_PSR_3 M_PSR_2 M_PSO_2 M_PSO_3 M_PSO_4}
     lay::caprow {C_OSR_1 C_OSR_2} {C_OSO_1 C_OSO_2}
-    lay::capgrid {C_GO_1 C_GO_2 C_GO_3 C_GO_4 C_GO_5}
+    lay::capgrid {C_GO_1 C_GO_2 C_GO_3 C_GO_4 C_GO_5 C_GO_6}
 
     # Mirrored nets and pins
     lay::pair IN OUT
