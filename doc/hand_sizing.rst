@@ -245,23 +245,28 @@ node floats.
 =======================================
 
 The hand runs use their own decks, so they were compared once with the
-emitted testbenches on the schematic netlist at tt, from
-``signoff sim signoff/rgc_mirror_10u.toml BENCH --schematic --corner tt
---samples 0`` at commit 9e1a463. The table below lists both.
+emitted testbenches on the schematic netlist at tt. The testbench figures
+come from ``signoff sim signoff/rgc_mirror_10u.toml BENCH --schematic
+--corner tt --samples 0`` at commit c82ef45, and the hand figures from
+corners.sh, turnon.sh and startup_cases.sh at commit 9a731df, whose deck
+holds the same sizes. The table below lists both.
 
 ===================================== ============== ===================
 figure                                hand run       emitted testbench
 ===================================== ============== ===================
-V_DS(REF) (mV)                        121.4          121.38
-I_DD (uA)                             14.48          14.482
-I_OUT error, 0.35 V to VDD (%)        0.099          0.09852
-R_OUT (MOhm)                          80.8           80.801
-step overshoot (%)                    2.24           2.1583
-turn-on after 9 us (%)                3.86           3.8533
-turn-on after 0.2 us (%)              3.9            3.8989
-1 us ramp with the reference on (%)   434.7          426.05
+V_DS(REF) (mV)                        119.3          119.26
+I_DD (uA)                             14.36          14.359
+I_OUT error, 0.35 V to VDD (%)        0.105          0.10522
+R_OUT (MOhm)                          75.7           75.68
+step overshoot (%)                    1.30           1.1844
+turn-on after 9 us (%)                1.50           1.4965
+turn-on after 0.2 us (%)              1.5            1.5016
+1 us ramp with the reference on (%)   1.5            1.4871
 ===================================== ============== ===================
 
 The operating-point, DC and AC figures agree to the printed digits. The
-transient figures differ by up to 4 %, because the hand runs use a 2 ns
-time step and the step and start-up testbenches 1 ns and 10 ns.
+step overshoot differs by 0.12 points, because the hand run uses a 2 ns time
+step and the tran testbench 1 ns. The 30-sample Monte Carlo of the sign-off
+run gave sigmas of 0.46 % to 0.71 % on the extracted netlist over the runs
+of this work, against 0.602 % from 100 samples by hand, which is within the
+spread of a 30-sample estimate.
