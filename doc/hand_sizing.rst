@@ -266,7 +266,7 @@ turn-on after 0.2 us (%)              1.5            1.5016
 
 The operating-point, DC and AC figures agree to the printed digits. The
 step overshoot differs by 0.12 points, because the hand run uses a 2 ns time
-step and the tran testbench 1 ns. The 30-sample Monte Carlo of the sign-off
-run gave sigmas of 0.46 % to 0.71 % on the extracted netlist over the runs
-of this work, against 0.602 % from 100 samples by hand, which is within the
-spread of a 30-sample estimate.
+step and the tran testbench 1 ns. The 30-sample Monte Carlo of ``make`` at
+commit c82ef45 gave a sigma of 0.701 % on the extracted netlist, against
+0.602 % from 100 samples by hand on the schematic. A 30-sample sigma has a
+relative spread of about 13 %, so the two lie 1.2 spreads apart.
