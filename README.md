@@ -75,31 +75,32 @@ SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed st
 signoff/pending, and CI accepts it; SIGNOFF FAIL stops `make`.
 
 CI runs .ci/run, which installs what is missing, runs `make` and then `make check`,
-prints signoff/pending and ends with the line "N passed, N failed". At commit 9e1a463,
-.ci/run on a clean clone with an empty HOME took 63 s on this machine's 8 cores and
-176 s with `taskset -c 0,1` on two cores.
+prints signoff/pending and ends with the line "N passed, N failed". At commit c9c2b22,
+.ci/run on a clean clone with an empty HOME took 69 s on this machine's 8 cores and
+164 s with `taskset -c 0,1` on two cores.
 
 ## 4 Results
 
 The figures below are the worst over the five corners after extraction, from the
 report.json of `signoff run signoff/rgc_mirror_10u.toml` in the two-core CI run of
-commit 9e1a463. The mismatch row is the sigma of 30 samples at tt.
+commit c9c2b22. The mismatch row is the sigma of 30 samples at tt.
 
 | row | limit | worst | where | state |
 |-----|-------|-------|-------|-------|
-| iout_error | at most 1 % | 0.194 % | ff_hot | met |
-| rout | at least 20 MOhm | 54.4 MOhm | ff_hot | met |
-| mismatch | at most 1 % | 0.460 % | tt | met |
-| vds_ref | 60 mV to 200 mV | 97.2 mV to 157.3 mV | ss_cold, ss_hot | met |
-| supply | at most 16 uA | 14.68 uA | ff_cold | met |
-| overshoot (own) | at most 10 % | 4.90 % | ff_hot | met |
-| turnon_overshoot (own), 9 us after VDD | at most 10 % | 5.44 % | ff_cold | met |
-| startup (own) | at most 10 us | 2.88 us | ss_hot | met |
-| early_turnon_overshoot (own), 0.2 us after VDD | at most 10 % | 17.9 % | ss_hot | open |
-| rampon_overshoot (own), reference on during the ramp | at most 10 % | 534 % | ff_cold | open |
+| iout_error | at most 1 % | 0.199 % | ff_hot | met |
+| rout | at least 20 MOhm | 52.0 MOhm | ff_hot | met |
+| mismatch | at most 1 % | 0.701 % | tt | met |
+| vds_ref | 60 mV to 200 mV | 95.8 mV to 155.9 mV | ss_cold, ss_hot | met |
+| supply | at most 16 uA | 14.45 uA | ff_cold | met |
+| overshoot (own) | at most 10 % | 1.27 % | ss_cold | met |
+| turnon_overshoot (own), 9 us after VDD | at most 10 % | 2.14 % | ff_cold | met |
+| early_turnon_overshoot (own), 0.2 us after VDD | at most 10 % | 2.38 % | ff_hot | met |
+| rampon_overshoot (own), reference on during the ramp | at most 10 % | 2.34 % | ff_hot | met |
+| startup (own) | at most 10 us | 2.89 us | ss_hot | met |
 | vos_prediction, vds_ref_prediction, vdsat_tracking | 15 mV, 15 mV, 25 mV | not measured | | open, no predictor yet |
-| settling (stretch) | none | 268 ns at tt, 561 ns worst | | measured |
+| settling (stretch) | none | 981 ns at tt, 1358 ns worst | | measured |
 
-DRC, LVS and PEX pass on the 95.96 um by 115.54 um layout, and both planted faults
-(the gco wire left out of the layout, a committed bench edited apart from its generator)
-are caught.
+DRC, LVS and PEX pass on the 95.96 um by 133.9 um layout (12849 um2, 690 fF of
+extracted wiring), and both planted faults (the gco wire left out of the layout, a
+committed bench edited apart from its generator) are caught. The verdict is
+SIGNOFF OPEN, because the three prediction rows wait for the sizing tool.
