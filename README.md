@@ -15,8 +15,8 @@ which gives the output its swing down to 0.35 V. The auxiliary and offset curren
 from a pmos mirror biased by M_BIAS, a stack of M_REF's finger on the mirror gate, so the
 block is a two-pin current copier. A MIM capacitor C_GO on the output cascode gate alone
 makes the output loop slower than the reference loop, so at power-up, and when I_REF
-turns on from zero, the reference loop closes before M_OUT conducts, and I_OUT does not
-overshoot (doc/hand_sizing.rst, section 2.3).
+turns on from zero, the reference loop closes before M_OUT conducts, and I_OUT stays
+within 2.4 % of I_REF after extraction (doc/hand_sizing.rst, section 2.3).
 
 The block has the pins below.
 
