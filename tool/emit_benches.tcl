@@ -202,8 +202,6 @@ print settle_ns overshoot_pct
 
 proc rgc::bench_startup {design} {
     variable edge_ns
-    variable step_us
-    variable step_window_us
     variable ramp_us
     variable startup_stop_us
     variable turnon_step_us
