@@ -24,7 +24,6 @@ namespace eval rgc {
         iout_error_pct rout_mohm sigma_pct vds_ref_tt_mv vds_ref_window_mv
         vds_ref_margin_mv vdsat_tracking_mv prediction_mv idd_ua
     }
-    variable known_corners {tt ss_hot ff_cold ss_cold ff_hot}
 
     variable roles {
         ref  nmos
@@ -112,7 +111,7 @@ proc rgc::check_kit {kit where} {
 proc rgc::load_design {path} {
     variable design_keys
     variable target_keys
-    variable known_corners
+    variable corner_table
 
     set design [read_dict_file $path design]
     set where "design file $path"
@@ -142,7 +141,7 @@ proc rgc::load_design {path} {
         fail "$where: corners is empty or garbled"
     }
     foreach corner $corners {
-        if {$corner ni $known_corners} {
+        if {![dict exists $corner_table $corner]} {
             fail "$where: unknown corner '$corner'"
         }
     }
@@ -283,4 +282,32 @@ proc rgc::stack {sizes role name drain gate source bulk} {
         set top $bottom
     }
     return $list
+}
+
+# ------------------------------------------------------------------------
+# Predictions
+
+# Predicted operating point of one corner, as written by rgcsize size
+proc rgc::prediction {sizes corner {where sizes}} {
+    if {![dict exists $sizes predictions]} {
+        fail "$where holds no predictions"
+    }
+    set predictions [dict get $sizes predictions]
+    if {[catch {dict size $predictions}]} {
+        fail "$where: predictions is garbled"
+    }
+    if {![dict exists $predictions $corner]} {
+        fail "$where holds no prediction for corner $corner"
+    }
+    set point [dict get $predictions $corner]
+    if {[catch {dict size $point}]} {
+        fail "$where: prediction of corner $corner is garbled"
+    }
+    foreach key {vos_mv vds_ref_mv vdsat_ref_mv} {
+        if {![dict exists $point $key]} {
+            fail "$where: prediction of corner $corner has no $key"
+        }
+        number [dict get $point $key] "$where: prediction of $corner $key"
+    }
+    return $point
 }
