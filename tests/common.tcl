@@ -8,6 +8,7 @@ namespace import ::tcltest::*
 
 set ::root [file dirname [file dirname [file normalize [info script]]]]
 set ::cases [file join $::root tests cases]
+source [file join $::root tool corners.tcl]
 source [file join $::root tool design.tcl]
 
 # Build products live in build/ unless RGC_BUILD points elsewhere, which

@@ -1,6 +1,381 @@
 # ------------------------------------------------------------------------
-# predict.tcl.tcl
-# (being written)
+# predict.tcl
+# Operating point, output resistance and supply of the mirror
 # ------------------------------------------------------------------------
 
-namespace eval rgc {}
+namespace eval rgc {
+    # node voltages solved for, reference half then output half
+    variable nodes {in x gcr gbr pb y gco gbo}
+
+    # the predictions are made where the op testbench measures
+    variable predict_vout 0.6
+
+    variable newton_limit      200
+    variable newton_step_max   0.05
+    variable newton_tolerance  1e-9
+}
+
+# ------------------------------------------------------------------------
+# Device currents
+
+# Currents of every device at the node voltages V (a dict). CURRENT is a
+# command prefix taking role, V_GS, V_DS and V_SB, with pmos values as
+# magnitudes. Diodes are called with V_DS equal to V_GS.
+proc rgc::branch_currents {current bias v} {
+    set vdd  [dict get $bias vdd]
+    set vout [dict get $bias vout]
+    dict with v {}
+    set vsg [expr {$vdd - $pb}]
+    return [dict create \
+        ref  [{*}$current ref  $in $x 0.0] \
+        out  [{*}$current ref  $in $y 0.0] \
+        casr [{*}$current cas  [expr {$gcr - $x}] [expr {$in - $x}] $x] \
+        caso [{*}$current cas  [expr {$gco - $y}] [expr {$vout - $y}] $y] \
+        br   [{*}$current b    $gbr $gcr 0.0] \
+        bo   [{*}$current b    $gbo $gco 0.0] \
+        osr  [{*}$current os   [expr {$gbr - $x}] [expr {$gbr - $x}] $x] \
+        oso  [{*}$current os   [expr {$gbo - $y}] [expr {$gbo - $y}] $y] \
+        bias [{*}$current bias $in $pb 0.0] \
+        pd   [{*}$current pd   $vsg $vsg 0.0] \
+        par  [{*}$current pa   $vsg [expr {$vdd - $gcr}] 0.0] \
+        pao  [{*}$current pa   $vsg [expr {$vdd - $gco}] 0.0] \
+        psr  [{*}$current ps   $vsg [expr {$vdd - $gbr}] 0.0] \
+        pso  [{*}$current ps   $vsg [expr {$vdd - $gbo}] 0.0]]
+}
+
+# Kirchhoff's current law at every solved node, each scaled by the
+# current that flows there
+proc rgc::residuals {current bias v} {
+    set i [branch_currents $current $bias $v]
+    set iref  [dict get $bias iref]
+    set iaux  [dict get $bias iaux]
+    set ios   [dict get $bias ios]
+    set ibias [dict get $bias ibias]
+    dict with i {}
+    return [list \
+        [expr {($iref - $casr) / $iref}] \
+        [expr {($casr + $osr - $ref) / $iref}] \
+        [expr {($par - $br) / $iaux}] \
+        [expr {($psr - $osr) / $ios}] \
+        [expr {($pd - $bias) / $ibias}] \
+        [expr {($caso + $oso - $out) / $iref}] \
+        [expr {($pao - $bo) / $iaux}] \
+        [expr {($pso - $oso) / $ios}]]
+}
+
+# ------------------------------------------------------------------------
+# Newton solve
+
+proc rgc::solve_linear {matrix vector} {
+    set size [llength $vector]
+    for {set row 0} {$row < $size} {incr row} {
+        lset matrix $row [concat [lindex $matrix $row] [lindex $vector $row]]
+    }
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
+                set pivot $row
+            }
+        }
+        if {abs([lindex $matrix $pivot $column]) < 1e-300} {
+            fail "operating point: singular Jacobian"
+        }
+        set swap [lindex $matrix $pivot]
+        lset matrix $pivot [lindex $matrix $column]
+        lset matrix $column $swap
+        set head [lindex $matrix $column]
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            set line [lindex $matrix $row]
+            set factor [expr {double([lindex $line $column]) / [lindex $head $column]}]
+            if {$factor == 0} continue
+            set new {}
+            foreach a $line b $head {
+                lappend new [expr {$a - $factor * $b}]
+            }
+            lset matrix $row $new
+        }
+    }
+    set result [lrepeat $size 0.0]
+    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
+        set line [lindex $matrix $row]
+        set sum [lindex $line $size]
+        for {set column [expr {$row + 1}]} {$column < $size} {incr column} {
+            set sum [expr {$sum - [lindex $line $column] * [lindex $result $column]}]
+        }
+        lset result $row [expr {double($sum) / [lindex $line $row]}]
+    }
+    return $result
+}
+
+# Damped Newton iteration from GUESS. A step that leaves the range of the
+# device data is halved until it stays inside.
+proc rgc::solve_op {current bias guess} {
+    variable nodes
+    variable newton_limit
+    variable newton_step_max
+    variable newton_tolerance
+
+    set v $guess
+    if {[catch {residuals $current $bias $v} f]} {
+        fail "operating point: the first guess lies outside the device data ($f)"
+    }
+    for {set iteration 1} {$iteration <= $newton_limit} {incr iteration} {
+        set norm 0.0
+        foreach value $f {
+            set norm [expr {max($norm, abs($value))}]
+        }
+
+        # Jacobian by forward differences
+        set columns {}
+        foreach node $nodes {
+            set delta 1e-6
+            set shifted $v
+            dict set shifted $node [expr {[dict get $v $node] + $delta}]
+            if {[catch {residuals $current $bias $shifted} moved]} {
+                set delta -1e-6
+                dict set shifted $node [expr {[dict get $v $node] + $delta}]
+                set moved [residuals $current $bias $shifted]
+            }
+            set column {}
+            foreach a $moved b $f {
+                lappend column [expr {($a - $b) / $delta}]
+            }
+            lappend columns $column
+        }
+        set matrix {}
+        for {set row 0} {$row < [llength $nodes]} {incr row} {
+            set line {}
+            foreach column $columns {
+                lappend line [lindex $column $row]
+            }
+            lappend matrix $line
+        }
+        set step [solve_linear $matrix [lmap value $f {expr {-$value}}]]
+
+        set largest 0.0
+        foreach value $step {
+            set largest [expr {max($largest, abs($value))}]
+        }
+        set scale [expr {$largest > $newton_step_max ? $newton_step_max / $largest : 1.0}]
+
+        # backtrack until the step stays in range and does not grow the error
+        while 1 {
+            set trial $v
+            foreach node $nodes value $step {
+                dict set trial $node [expr {[dict get $v $node] + $scale * $value}]
+            }
+            if {![catch {residuals $current $bias $trial} next]} {
+                set next_norm 0.0
+                foreach value $next {
+                    set next_norm [expr {max($next_norm, abs($value))}]
+                }
+                if {$next_norm <= $norm || $scale < 1e-3} break
+            }
+            set scale [expr {$scale / 2.0}]
+            if {$scale < 1e-6} {
+                fail "operating point: no step stays inside the device data after $iteration iterations"
+            }
+        }
+        set v $trial
+        set f $next
+        if {$next_norm < $newton_tolerance && $largest * $scale < 1e-7} {
+            return $v
+        }
+    }
+    fail "operating point: Newton iteration did not converge in $newton_limit steps"
+}
+
+# ------------------------------------------------------------------------
+# Output resistance
+
+# Small-signal output resistance at the solved point from the device
+# conductances. The output half is linearised around V; IN and pb hold,
+# because I_REF comes from an ideal source. Returns ohms.
+proc rgc::output_resistance {conductance v} {
+    dict with conductance {}
+    # unknowns y, gco, gbo with V_OUT stepped by 1 V
+    # node y:   cascode and offset diode in, M_OUT out
+    # node gco: M_PAO in, M_BO out
+    # node gbo: M_PSO in, offset diode out
+    set matrix [list \
+        [list [expr {-$gm_cas - $gmb_cas - $gds_cas - $g_os - $s_os - $gds_out}] $gm_cas $g_os] \
+        [list 0.0 [expr {-$gds_pa - $gds_b}] [expr {-$gm_b}]] \
+        [list [expr {$g_os + $s_os}] 0.0 [expr {-$gds_ps - $g_os}]]]
+    set vector [list [expr {-$gds_cas}] 0.0 0.0]
+    lassign [solve_linear $matrix $vector] y gco gbo
+    set current [expr {$gm_cas * ($gco - $y) - $gmb_cas * $y + $gds_cas * (1.0 - $y)}]
+    if {$current <= 0} {
+        fail "output resistance: the output conductance is not positive ($current S)"
+    }
+    return [expr {1.0 / $current}]
+}
+
+# ------------------------------------------------------------------------
+# Prediction from the exact-geometry sweeps
+
+# Windows of every sweep around the table estimate of one corner, wide
+# enough for the error of the tables
+proc rgc::predict_windows {est vdd vout} {
+    dict with est {}
+    set vsg [expr {$vdd - $pb}]
+    set span 0.1
+    return [dict create \
+        ref  [dict create vgs [list [expr {$in - $span}] [expr {$in + $span}]] \
+                          vds [list [expr {$x - $span}] [expr {$x + $span}]] vsb {0 0}] \
+        cas  [dict create vgs [list [expr {$gcr - $x - 0.12}] [expr {$gcr - $x + 0.12}]] \
+                          vds [list [expr {min($in, $vout) - $x - 0.15}] [expr {max($in, $vout) - $x + 0.15}]] \
+                          vsb [list [expr {$x - 0.08}] [expr {$x + 0.08}]]] \
+        b    [dict create vgs [list [expr {$gbr - $span}] [expr {$gbr + $span}]] \
+                          vds [list [expr {$gcr - 0.25}] [expr {$gcr + 0.25}]] vsb {0 0}] \
+        os   [dict create vgs [list [expr {$gbr - $x - $span}] [expr {$gbr - $x + $span}]] \
+                          vds {0 0} vsb [list [expr {$x - 0.08}] [expr {$x + 0.08}]]] \
+        bias [dict create vgs [list [expr {$in - $span}] [expr {$in + $span}]] \
+                          vds [list [expr {$pb - 0.3}] [expr {$pb + 0.3}]] vsb {0 0}] \
+        pd   [dict create vgs [list [expr {$vsg - 0.12}] [expr {$vsg + 0.12}]] vds {0 0} vsb {0 0}] \
+        pa   [dict create vgs [list [expr {$vsg - 0.12}] [expr {$vsg + 0.12}]] \
+                          vds [list [expr {$vdd - $gcr - 0.25}] [expr {$vdd - $gcr + 0.25}]] vsb {0 0}] \
+        ps   [dict create vgs [list [expr {$vsg - 0.12}] [expr {$vsg + 0.12}]] \
+                          vds [list [expr {$vdd - $gbr - 0.25}] [expr {$vdd - $gbr + 0.25}]] vsb {0 0}]]
+}
+
+proc rgc::sweep_current {grids role vgs vds vsb} {
+    return [sweep_id [dict get $grids $role] $vgs $vds $vsb]
+}
+
+# Slope of a swept current along one of vgs, vds or vsb, by a central
+# difference over one grid step
+proc rgc::sweep_slope {grid along vgs vds vsb} {
+    set step [expr {$along eq {vds} && [dict get $grid vds] ne {}
+        ? [lindex [dict get $grid vds] 1] : [lindex [dict get $grid vgs] 1]}]
+    if {$along eq {vsb}} {
+        set step [lindex [dict get $grid vsb] 1]
+    }
+    set half [expr {$step / 2.0}]
+    set diode [expr {[dict get $grid vds] eq {}}]
+    foreach sign {-1 1} {
+        set a $vgs
+        set d $vds
+        set b $vsb
+        switch -- $along {
+            vgs { set a [expr {$vgs + $sign * $half}]; if {$diode} { set d $a } }
+            vds { set d [expr {$vds + $sign * $half}] }
+            vsb { set b [expr {$vsb + $sign * $half}] }
+        }
+        lappend currents [sweep_id $grid $a $d $b]
+    }
+    return [expr {([lindex $currents 1] - [lindex $currents 0]) / $step}]
+}
+
+# Figures of one corner at the solved node voltages
+proc rgc::predict_corner {design sizes grids bias v} {
+    set i [branch_currents [list rgc::sweep_current $grids] $bias $v]
+    set vdd  [dict get $bias vdd]
+    set vout [dict get $bias vout]
+    dict with v {}
+
+    set ref [sweep_eval [dict get $grids ref] $in $x 0.0]
+    set out [sweep_eval [dict get $grids ref] $in $y 0.0]
+    set cas [sweep_eval [dict get $grids cas] [expr {$gco - $y}] [expr {$vout - $y}] $y]
+    set b   [sweep_eval [dict get $grids b] $gbo $gco 0.0]
+    set br  [sweep_eval [dict get $grids b] $gbr $gcr 0.0]
+    set pa  [sweep_eval [dict get $grids pa] [expr {$vdd - $pb}] [expr {$vdd - $gco}] 0.0]
+
+    set os_grid [dict get $grids os]
+    set vgs_os [expr {$gbo - $y}]
+    set g_os [sweep_slope $os_grid vgs $vgs_os $vgs_os $y]
+    set s_os [expr {-[sweep_slope $os_grid vsb $vgs_os $vgs_os $y]}]
+    set ps_grid [dict get $grids ps]
+    set vsg [expr {$vdd - $pb}]
+    set gds_ps [sweep_slope $ps_grid vds $vsg [expr {$vdd - $gbo}] 0.0]
+    set gm_ps  [sweep_slope $ps_grid vgs $vsg [expr {$vdd - $gbo}] 0.0]
+
+    set conductance [dict create \
+        gm_cas [dict get $cas gm] gmb_cas [dict get $cas gmb] gds_cas [dict get $cas gds] \
+        g_os $g_os s_os $s_os gds_out [dict get $out gds] \
+        gm_b [dict get $b gm] gds_b [dict get $b gds] \
+        gds_pa [dict get $pa gds] gds_ps $gds_ps]
+    set rout [output_resistance $conductance $v]
+
+    set iref [dict get $bias iref]
+    set idd [expr {$iref + [dict get $i pd] + [dict get $i par] + [dict get $i pao] \
+        + [dict get $i psr] + [dict get $i pso]}]
+    set id_ref [dict get $i ref]
+    set vth [dict get $ref vth]
+
+    set point [dict create \
+        gm_id_ref  [expr {[dict get $ref gm] / $id_ref}] \
+        gds_id_ref [expr {[dict get $ref gds] / $id_ref}] \
+        gm_id_b    [expr {[dict get $br gm] / [dict get $i br]}] \
+        gm_id_os   [expr {$g_os / [dict get $i osr]}] \
+        gm_id_pa   [expr {[dict get $pa gm] / [dict get $i pao]}] \
+        gm_id_ps   [expr {$gm_ps / [dict get $i pso]}] \
+        iref       $iref \
+        ios        [dict get $i osr]]
+    set sigma [sigma_terms $sizes $point]
+
+    return [dict create \
+        vos_mv         [expr {1e3 * ($gbr - $x)}] \
+        vds_ref_mv     [expr {1e3 * $x}] \
+        vdsat_ref_mv   [expr {1e3 * ($in - $vth)}] \
+        vov_ref_mv     [expr {1e3 * $id_ref / [dict get $ref gm]}] \
+        vos_eq8_mv     [expr {1e3 * ([dict get $br vth] + [dict get $i br] / [dict get $br gm] \
+                           - $id_ref / [dict get $ref gm])}] \
+        vth_ref_mv     [expr {1e3 * $vth}] \
+        vth_b_mv       [expr {1e3 * [dict get $br vth]}] \
+        vdss_ref_mv    [expr {1e3 * [dict get $ref vdss]}] \
+        vin_mv         [expr {1e3 * $in}] \
+        vy_mv          [expr {1e3 * $y}] \
+        gm_id_ref      [dict get $point gm_id_ref] \
+        gds_id_ref     [dict get $point gds_id_ref] \
+        iaux_ua        [expr {1e6 * [dict get $i par]}] \
+        ios_ua         [expr {1e6 * [dict get $i psr]}] \
+        ibias_ua       [expr {1e6 * [dict get $i pd]}] \
+        idd_ua         [expr {1e6 * $idd}] \
+        iout_ratio_pct [expr {100.0 * [dict get $i caso] / $iref}] \
+        rout_mohm      [expr {1e-6 * $rout}] \
+        sigma_pct      [dict get $sigma sigma_pct] \
+        sigma_vxy_mv   [dict get $sigma sigma_vxy_mv] \
+        sigma_terms    [dict get $sigma sigma_terms]]
+}
+
+proc rgc::design_bias {design corner} {
+    variable predict_vout
+    return [dict create \
+        vdd   [dict get [corner $corner] vdd] \
+        vout  $predict_vout \
+        iref  [expr {1e-6 * [dict get $design i_ref_ua]}] \
+        iaux  [expr {1e-6 * [dict get $design i_aux_ua]}] \
+        ios   [expr {1e-6 * [dict get $design i_os_ua]}] \
+        ibias [expr {1e-6 * [dict get $design i_bias_ua]}]]
+}
+
+# Sweeps at every corner, then the solve of each corner from its table
+# estimate. Returns corner -> figures.
+proc rgc::predict_all {design sizes est dir} {
+    variable predict_vout
+    set corners [dict get $design corners]
+    set windows {}
+    set guesses {}
+    foreach corner $corners {
+        set bias [design_bias $design $corner]
+        set point [dict create in [dict get $est $corner in] x [dict get $est $corner x] \
+            gcr [dict get $est $corner gcr] gbr [dict get $est $corner gbr] \
+            pb [dict get $est $corner pb]]
+        dict set windows $corner [predict_windows $point [dict get $bias vdd] $predict_vout]
+        dict set guesses $corner [dict merge $point [dict create \
+            y [dict get $point x] gco [dict get $point gcr] gbo [dict get $point gbr]]]
+    }
+    set grids [sweep_all $sizes $corners $windows $dir]
+
+    set result {}
+    foreach corner $corners {
+        set bias [design_bias $design $corner]
+        set current [list rgc::sweep_current [dict get $grids $corner]]
+        if {[catch {solve_op $current $bias [dict get $guesses $corner]} v]} {
+            fail "prediction at $corner: $v"
+        }
+        dict set result $corner [predict_corner $design $sizes [dict get $grids $corner] $bias $v]
+    }
+    return $result
+}

@@ -1,6 +1,516 @@
 # ------------------------------------------------------------------------
-# size.tcl.tcl
-# (being written)
+# size.tcl
+# Sizing of the mirror from the gm/ID tables
 # ------------------------------------------------------------------------
 
-namespace eval rgc {}
+namespace eval rgc {
+    variable tool_version 1.0
+
+    # Sizing rules. A design file may override any of them in its own
+    # rules dict.
+    variable default_rules {
+        ref_area_um2        {150 170}
+        ref_area_step_um2   2
+        ref_l_um            {1.0 10.0}
+        vdsat_step_mv       5
+        finger_max_um       10
+        cas_l_um            1.75
+        cas_ratio           35
+        os_l_um             {2 4 6 8 10}
+        os_stack            {1 2 3 4}
+        pmos_l_um           2.5
+        pmos_finger_um      2
+        pd_fingers          10
+        sigma_vxy_mv        1.2
+        cos_unit_um         20
+        cos_factor          3
+        cgo_unit_um         28
+        cgo_ratio           10
+        cgo_wiring_pf       0.3
+        bias_rounds         4
+    }
+
+    # cap_cmim, cornerCAP.lib at cap_typ: area and perimeter terms
+    variable mim_area_ff      1.5
+    variable mim_perimeter_ff 0.04
+
+    # grids of lengths and widths, um
+    variable l_grid 0.05
+    variable w_grid 0.01
+
+    variable handles {}
+}
+
+# ------------------------------------------------------------------------
+# Rules and tables
+
+proc rgc::design_rules {design} {
+    variable default_rules
+    set rules $default_rules
+    if {[dict exists $design rules]} {
+        set own [dict get $design rules]
+        if {[catch {dict size $own}]} {
+            fail "design [dict get $design name]: rules is garbled"
+        }
+        dict for {key value} $own {
+            if {![dict exists $default_rules $key]} {
+                fail "design [dict get $design name]: unknown rule '$key'"
+            }
+            dict set rules $key $value
+        }
+    }
+    return $rules
+}
+
+proc rgc::open_tables {corners dir} {
+    variable handles
+    set handles {}
+    foreach kind {nmos pmos} {
+        foreach corner $corners {
+            dict set handles $kind $corner [table_open sg13_lv_$kind $corner $dir]
+        }
+    }
+    return $handles
+}
+
+proc rgc::lookup {kind corner l wf vds vsb id_w} {
+    variable handles
+    return [table_at [dict get $handles $kind $corner] $l $wf $vds $vsb $id_w]
+}
+
+proc rgc::lookup_vgs {kind corner l wf vds vsb vgs} {
+    variable handles
+    return [table_vgs [dict get $handles $kind $corner] $l $wf $vds $vsb $vgs]
+}
+
+# Point of a device at a current. A stack of k segments is looked up as
+# one segment at k times the current, which holds while every segment
+# shares the gate and the channel is long.
+proc rgc::device_at {kind corner device vds vsb current} {
+    set wf [expr {double([dict get $device w]) / [dict get $device nf]}]
+    set density [expr {[dict get $device stack] * $current / [dict get $device w]}]
+    return [lookup $kind $corner [dict get $device l] $wf $vds $vsb $density]
+}
+
+# Diode-connected device: V_DS follows V_GS
+proc rgc::diode_at {kind corner device vsb current} {
+    set vds 0.3
+    for {set step 0} {$step < 40} {incr step} {
+        set point [device_at $kind $corner $device $vds $vsb $current]
+        set next [dict get $point vgs]
+        if {abs($next - $vds) < 1e-6} break
+        set vds $next
+    }
+    return $point
+}
+
+proc rgc::snap {value grid} {
+    return [expr {round($value / $grid) * $grid}]
+}
+
+proc rgc::fet {w l nf {stack 1}} {
+    variable w_grid
+    variable l_grid
+    set finger [snap [expr {double($w) / $nf}] $w_grid]
+    return [dict create w [format %.4g [expr {$finger * $nf}]] \
+        l [format %.4g [snap $l $l_grid]] nf $nf stack $stack]
+}
+
+proc rgc::even_fingers {w rules} {
+    set most [dict get $rules finger_max_um]
+    return [expr {2 * int(ceil($w / (2.0 * $most) - 1e-9))}]
+}
+
+proc rgc::any_fingers {w rules} {
+    set most [dict get $rules finger_max_um]
+    return [expr {max(1, int(ceil($w / double($most) - 1e-9)))}]
+}
+
+# ------------------------------------------------------------------------
+# Step 1: M_REF
+
+# M_REF with V_DS taken equal to V_GS - V_TH, as the loop is meant to
+# hold it
+proc rgc::ref_point {corner device current} {
+    set vds 0.12
+    for {set step 0} {$step < 40} {incr step} {
+        set point [device_at nmos $corner $device $vds 0.0 $current]
+        set next [expr {[dict get $point vgs] - [dict get $point vth]}]
+        if {abs($next - $vds) < 1e-6} break
+        if {$next < 0.05} {
+            fail [format "M_REF at %s: V_GS - V_TH = %.1f mV lies below the tables" $corner [expr {1e3 * $next}]]
+        }
+        set vds $next
+    }
+    dict set point vdsat $next
+    return $point
+}
+
+# Length and width of a given area whose V_GS - V_TH at tt is TARGET, V
+proc rgc::ref_for {design rules area target} {
+    set current [expr {1e-6 * ([dict get $design i_ref_ua] + [dict get $design i_os_ua])}]
+    lassign [dict get $rules ref_l_um] low high
+    set corner [lindex [dict get $design corners] 0]
+    for {set step 0} {$step < 40} {incr step} {
+        set l [expr {($low + $high) / 2.0}]
+        set w [expr {$area / $l}]
+        set device [dict create w $w l $l nf [even_fingers $w $rules] stack 1]
+        set vdsat [dict get [ref_point $corner $device $current] vdsat]
+        if {$vdsat > $target} {
+            set high $l
+        } else {
+            set low $l
+        }
+        if {$high - $low < 0.01} break
+    }
+    set l [expr {($low + $high) / 2.0}]
+    set w [expr {$area / $l}]
+    return [fet $w $l [even_fingers $w $rules]]
+}
+
+# Every V_GS - V_TH target from the low end of the tt window up; the first
+# that keeps every corner inside the window with its margin is kept.
+proc rgc::size_ref {design rules area} {
+    set targets [dict get $design targets]
+    lassign [dict get $targets vds_ref_tt_mv] tt_low tt_high
+    lassign [dict get $targets vds_ref_window_mv] low high
+    set margin [dict get $targets vds_ref_margin_mv]
+    set step [dict get $rules vdsat_step_mv]
+    set guard [dict get $targets prediction_mv]
+    set current [expr {1e-6 * ([dict get $design i_ref_ua] + [dict get $design i_os_ua])}]
+
+    set best {}
+    set best_slack -1e9
+    for {set target [expr {$tt_low + $guard}]} {$target <= $tt_high - $guard + 1e-9} \
+            {set target [expr {$target + $step}]} {
+        set device [ref_for $design $rules $area [expr {1e-3 * $target}]]
+        set slack 1e9
+        foreach corner [dict get $design corners] {
+            set vdsat [expr {1e3 * [dict get [ref_point $corner $device $current] vdsat]}]
+            set slack [expr {min($slack, $vdsat - $low - $margin, $high - $margin - $vdsat)}]
+        }
+        if {$slack >= 0} {
+            return $device
+        }
+        if {$slack > $best_slack} {
+            set best $device
+            set best_slack $slack
+        }
+    }
+    return $best
+}
+
+# ------------------------------------------------------------------------
+# Steps 2 to 5 for a given M_REF
+
+proc rgc::size_rest {design rules ref} {
+    set corners [dict get $design corners]
+    set iref  [expr {1e-6 * [dict get $design i_ref_ua]}]
+    set iaux  [expr {1e-6 * [dict get $design i_aux_ua]}]
+    set ios   [expr {1e-6 * [dict get $design i_os_ua]}]
+    set ibias [expr {1e-6 * [dict get $design i_bias_ua]}]
+    set vout_min [dict get $design vout_min]
+    set sizes [dict create ref $ref]
+    set misses {}
+
+    # operating points of M_REF
+    foreach corner $corners {
+        set point [ref_point $corner $ref [expr {$iref + $ios}]]
+        dict set est $corner ref $point
+        dict set est $corner in [dict get $point vgs]
+        dict set est $corner x  [dict get $point vdsat]
+    }
+
+    # M_B by eq. (11) at the length of M_REF
+    set wb [expr {[dict get $ref w] * $iaux / $iref}]
+    dict set sizes b [fet $wb [dict get $ref l] [any_fingers $wb $rules]]
+
+    # cascodes in weak inversion, widened until the headroom holds
+    set lcas [dict get $rules cas_l_um]
+    set wcas [expr {[dict get $rules cas_ratio] * $lcas}]
+    set nf [any_fingers $wcas $rules]
+    set finger [expr {$wcas / $nf}]
+    for {set round 0} {$round <= $nf} {incr round} {
+        set cas [fet [expr {$finger * ($nf + $round)}] $lcas [expr {$nf + $round}]]
+        set short {}
+        foreach corner $corners {
+            set x [dict get $est $corner x]
+            set room [expr {max(0.05, $vout_min - $x)}]
+            set point [device_at nmos $corner $cas $room $x $iref]
+            if {$vout_min - $x < [dict get $point vdss]} {
+                lappend short $corner
+            }
+        }
+        if {$short eq {}} break
+    }
+    dict set sizes cas $cas
+    if {$short ne {}} {
+        lappend misses [list headroom $short "cascode below its vdss at V_OUT = $vout_min V"]
+    }
+    foreach corner $corners {
+        set x [dict get $est $corner x]
+        set vds [expr {max(0.05, [dict get $est $corner in] - $x)}]
+        set point [device_at nmos $corner $cas $vds $x $iref]
+        dict set est $corner gcr [expr {$x + [dict get $point vgs]}]
+        dict set est $corner cas $point
+    }
+
+    # pmos bias mirror
+    set lp [dict get $rules pmos_l_um]
+    set fp [dict get $rules pmos_finger_um]
+    set npd [dict get $rules pd_fingers]
+    dict set sizes pd [fet [expr {$npd * $fp}] $lp $npd]
+    set npa [expr {max(1, int(round($npd * $iaux / $ibias)))}]
+    dict set sizes pa [fet [expr {$npa * $fp}] $lp $npa]
+    foreach corner $corners {
+        set vdd [dict get [corner $corner] vdd]
+        set point [diode_at pmos $corner [dict get $sizes pd] 0.0 $ibias]
+        dict set est $corner vsg [dict get $point vgs]
+        dict set est $corner pb [expr {$vdd - [dict get $point vgs]}]
+        set vsd [expr {min(1.2, max(0.05, $vdd - [dict get $est $corner gcr]))}]
+        dict set est $corner pa [device_at pmos $corner [dict get $sizes pa] $vsd 0.0 $iaux]
+    }
+
+    # M_B and the eq. (8) offset target
+    foreach corner $corners {
+        set vds [expr {min(1.2, [dict get $est $corner gcr])}]
+        set point [device_at nmos $corner [dict get $sizes b] $vds 0.0 $iaux]
+        dict set est $corner b $point
+        set ref_point [dict get $est $corner ref]
+        dict set est $corner vos_target [expr {[dict get $point vth] + 1.0 / [dict get $point gm_id] \
+            - 1.0 / [dict get $ref_point gm_id]}]
+    }
+
+    # offset budget of V_X - V_Y left for M_OS and I_OS, split to the
+    # least total area
+    set first [lindex $corners 0]
+    set budget [expr {1e-3 * [dict get $rules sigma_vxy_mv]}]
+    set gm_id_b  [dict get $est $first b gm_id]
+    set gm_id_pa [dict get $est $first pa gm_id]
+    set fixed [expr {[gate_sigma nmos [dict get $sizes b] $gm_id_b] ** 2 \
+        + ([current_sigma pmos [dict get $sizes pa] $gm_id_pa] / $gm_id_b) ** 2}]
+    set left [expr {$budget ** 2 / 2.0 - $fixed}]
+    set gm_id_os 25.0
+    set gm_id_ps $gm_id_pa
+    variable mismatch
+    set a_os [expr {[dict get $mismatch nmos vt] ** 2}]
+    set a_ps [expr {(($gm_id_ps * [dict get $mismatch pmos vt]) ** 2 \
+        + [dict get $mismatch pmos beta] ** 2) / $gm_id_os ** 2}]
+    if {$left <= 0} {
+        lappend misses [list sigma_vxy $first "M_B and I_AUX alone exceed the V_X - V_Y budget"]
+        set left [expr {$budget ** 2 / 8.0}]
+    }
+    set both [expr {sqrt($a_os) + sqrt($a_ps)}]
+    set area_os [expr {1e12 * sqrt($a_os) * $both / $left}]
+    set area_ps [expr {1e12 * sqrt($a_ps) * $both / $left}]
+
+    # M_PS: s segments of s fingers for I_OS = I_BIAS / 10 at 10 fingers of M_PD
+    set unit [expr {$fp * $lp}]
+    set segments [expr {max(1, int(ceil(sqrt($area_ps / $unit) - 1e-9)))}]
+    set fingers [expr {max(1, int(round($segments * $npd * $ios / $ibias)))}]
+    dict set sizes ps [fet [expr {$fingers * $fp}] $lp $fingers $segments]
+
+    # M_OS
+    lassign [size_os $design $rules $sizes $est $area_os] os est os_misses
+    dict set sizes os $os
+    lappend misses {*}$os_misses
+
+    # M_BIAS: a stack of M_REF's finger
+    set finger [dict create w [expr {double([dict get $ref w]) / [dict get $ref nf]}] \
+        l [dict get $ref l] nf 1 stack 1]
+    set vds [expr {min(1.2, [dict get $est $first pb])}]
+    set single [lookup_vgs nmos $first [dict get $finger l] [dict get $finger w] $vds 0.0 \
+        [dict get $est $first in]]
+    set count [expr {max(1, int(round([dict get $single id_w] * [dict get $finger w] / $ibias)))}]
+    dict set sizes bias [dict merge $finger [dict create stack $count]]
+
+    # C_OS covers M_B's input with its Miller share at the self gain of M_B
+    set need 0.0
+    foreach corner $corners {
+        set point [dict get $est $corner b]
+        set gain [expr {[dict get $point gm_id] / [dict get $point gds_id]}]
+        set input [expr {[dict get $sizes b w] * ([dict get $point cgg_w] \
+            + (1 + $gain) * [dict get $point cgd_w])}]
+        set need [expr {max($need, $input)}]
+        dict set est $corner cin_b $input
+    }
+    dict set sizes cos [mim_units [expr {[dict get $rules cos_factor] * $need}] \
+        [dict get $rules cos_unit_um]]
+
+    # C_GO against the capacitance of gcr at the sized geometry
+    set gcr 0.0
+    foreach corner $corners {
+        set cap [expr {[dict get $sizes cas w] * [dict get $est $corner cas cgg_w] \
+            + [dict get $sizes b w] * [dict get $est $corner b cgd_w] \
+            + [dict get $sizes pa w] * [dict get $est $corner pa cgd_w]}]
+        set gcr [expr {max($gcr, $cap)}]
+        dict set est $corner c_gcr $cap
+    }
+    dict set sizes cgo [mim_units [expr {[dict get $rules cgo_ratio] \
+        * ($gcr + 1e-12 * [dict get $rules cgo_wiring_pf])}] [dict get $rules cgo_unit_um]]
+
+    return [list $sizes $est $misses]
+}
+
+proc rgc::mim_unit_f {side} {
+    variable mim_area_ff
+    variable mim_perimeter_ff
+    return [expr {1e-15 * ($mim_area_ff * $side * $side + $mim_perimeter_ff * 4 * $side)}]
+}
+
+proc rgc::mim_units {capacitance side} {
+    set units [expr {max(1, int(ceil($capacitance / [mim_unit_f $side] - 1e-9)))}]
+    return [dict create w $side l $side units $units]
+}
+
+# ------------------------------------------------------------------------
+# Step 4: M_OS
+
+# V_X of one corner with a given M_OS: V_GS(B) at I_AUX less V_GS(OS) at
+# I_OS with its source at V_X
+proc rgc::loop_vx {corner sizes est os ios} {
+    set vgs_b [dict get $est $corner b vgs]
+    set x [dict get $est $corner x]
+    for {set step 0} {$step < 40} {incr step} {
+        set vsb [expr {min(0.4, max(0.0, $x))}]
+        set point [diode_at nmos $corner $os $vsb $ios]
+        set next [expr {$vgs_b - [dict get $point vgs]}]
+        if {abs($next - $x) < 1e-6} break
+        set x $next
+    }
+    return [list $next $point]
+}
+
+# Widest M_OS of a given length and stack whose V_GS at tt meets the
+# offset target, or {} when no width does
+proc rgc::os_width {design rules corner target l stack vsb ios} {
+    set low 0.15
+    set high [expr {4 * [dict get $rules finger_max_um]}]
+    foreach w [list $low $high] {
+        set device [dict create w $w l $l nf [any_fingers $w $rules] stack $stack]
+        if {[catch {diode_at nmos $corner $device $vsb $ios} point]} {
+            return {}
+        }
+        lappend ends [dict get $point vgs]
+    }
+    # V_GS falls as the width grows
+    if {[lindex $ends 0] < $target || [lindex $ends 1] > $target} {
+        return {}
+    }
+    for {set step 0} {$step < 40} {incr step} {
+        set w [expr {sqrt($low * $high)}]
+        set device [dict create w $w l $l nf [any_fingers $w $rules] stack $stack]
+        set vgs [dict get [diode_at nmos $corner $device $vsb $ios] vgs]
+        if {$vgs > $target} {
+            set low $w
+        } else {
+            set high $w
+        }
+        if {$high / $low < 1.0005} break
+    }
+    set w [expr {sqrt($low * $high)}]
+    return [fet $w $l [any_fingers $w $rules] $stack]
+}
+
+proc rgc::size_os {design rules sizes est area} {
+    set corners [dict get $design corners]
+    set first [lindex $corners 0]
+    set ios [expr {1e-6 * [dict get $design i_os_ua]}]
+    set targets [dict get $design targets]
+    set tracking [expr {1e-3 * [dict get $targets vdsat_tracking_mv]}]
+    lassign [dict get $targets vds_ref_window_mv] low high
+    set margin [dict get $targets vds_ref_margin_mv]
+    set target [dict get $est $first vos_target]
+    set vsb [dict get $est $first x]
+
+    set candidates {}
+    foreach l [dict get $rules os_l_um] {
+        foreach stack [dict get $rules os_stack] {
+            set os [os_width $design $rules $first $target $l $stack $vsb $ios]
+            if {$os eq {}} continue
+            set worst 0.0
+            set xs {}
+            set inside 1
+            foreach corner $corners {
+                lassign [loop_vx $corner $sizes $est $os $ios] x point
+                lappend xs $x
+                set worst [expr {max($worst, abs($x - [dict get $est $corner x]))}]
+                set mv [expr {1e3 * $x}]
+                if {$mv < $low + $margin || $mv > $high - $margin} {
+                    set inside 0
+                }
+            }
+            set spread [expr {[tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs]}]
+            set enough [expr {[device_area $os] >= $area}]
+            lappend candidates [list $os $enough $inside [expr {$worst <= $tracking}] $worst $spread]
+        }
+    }
+    if {$candidates eq {}} {
+        fail "no M_OS of lengths [dict get $rules os_l_um] reaches the offset target [format %.1f [expr {1e3 * $target}]] mV at $first"
+    }
+
+    # least spread among those that meet area, window and tracking; then
+    # relax tracking, then the window, then the area
+    set misses {}
+    set chosen {}
+    foreach need {{1 1 1} {1 1 0} {1 0 0} {0 0 0}} {
+        set best {}
+        foreach candidate $candidates {
+            lassign $candidate os enough inside tracks worst spread
+            if {$enough < [lindex $need 0] || $inside < [lindex $need 1] || $tracks < [lindex $need 2]} continue
+            set key [expr {[lindex $need 2] ? $spread : $worst}]
+            if {$best eq {} || $key < [lindex $best 1]} {
+                set best [list $candidate $key]
+            }
+        }
+        if {$best ne {}} {
+            set chosen [lindex $best 0]
+            break
+        }
+    }
+    lassign $chosen os enough inside tracks worst spread
+    if {!$enough} {
+        lappend misses [list sigma_vxy $first [format "M_OS of %.1f um2 is below the %.1f um2 of the offset budget" [device_area $os] $area]]
+    }
+
+    foreach corner $corners {
+        lassign [loop_vx $corner $sizes $est $os $ios] x point
+        dict set est $corner x $x
+        dict set est $corner os $point
+        dict set est $corner gbr [expr {$x + [dict get $point vgs]}]
+    }
+    return [list $os $est $misses]
+}
+
+# ------------------------------------------------------------------------
+# Whole design
+
+# The smallest M_REF area in the rule's range whose sigma estimate at the
+# first corner meets the target, else the largest
+proc rgc::size_design {design rules} {
+    lassign [dict get $rules ref_area_um2] low high
+    set step [dict get $rules ref_area_step_um2]
+    set target [dict get $design targets sigma_pct]
+    set first [lindex [dict get $design corners] 0]
+
+    for {set area $low} {$area <= $high + 1e-9} {set area [expr {$area + $step}]} {
+        set ref [size_ref $design $rules $area]
+        lassign [size_rest $design $rules $ref] sizes est misses
+        set sigma [dict get [sigma_from_tables $design $sizes $est $first] sigma_pct]
+        if {$sigma <= $target} break
+    }
+    return [list $sizes $est $misses]
+}
+
+proc rgc::sigma_from_tables {design sizes est corner} {
+    set point [dict create \
+        gm_id_ref  [dict get $est $corner ref gm_id] \
+        gds_id_ref [dict get $est $corner ref gds_id] \
+        gm_id_b    [dict get $est $corner b gm_id] \
+        gm_id_os   [dict get $est $corner os gm_id] \
+        gm_id_pa   [dict get $est $corner pa gm_id] \
+        gm_id_ps   [dict get $est $corner pa gm_id] \
+        iref       [expr {1e-6 * [dict get $design i_ref_ua]}] \
+        ios        [expr {1e-6 * [dict get $design i_os_ua]}]]
+    return [sigma_terms $sizes $point]
+}
