@@ -12,16 +12,40 @@ TECH       := $(PDK_ROOT)/$(PDK)/libs.tech
 MAGICRC    := $(TECH)/magic/ihp-sg13g2.magicrc
 XSCHEMRC   := $(TECH)/xschem/xschemrc
 
-TOOL       := tool/rgcsize $(wildcard tool/*.tcl)
+SIZE_TOOL  := tool/rgcsize $(addprefix tool/,corners.tcl design.tcl jobs.tcl tables.tcl \
+              sweep.tcl size.tcl predict.tcl sigma.tcl sizes_file.tcl)
+EMIT_TOOL  := tool/rgcsize tool/design.tcl $(wildcard tool/emit*.tcl)
 
-.PHONY: all emit netlist gds signoff views check clean
+.PHONY: all tables tables-study sizes emit netlist gds signoff views check clean
 .DELETE_ON_ERROR:
 
 all: signoff
 
+# ---------------------------------------------------------------- tables
+
+TABLE_CORNERS := tt ss_hot ff_cold ss_cold ff_hot
+STUDY_CORNERS := sf fs
+
+build/tables/stamp: tool/tables.tcl tool/jobs.tcl tool/corners.tcl
+	$(TCLSH) tool/rgcsize tables --corners "$(TABLE_CORNERS)" --out build/tables
+
+tables: build/tables/stamp
+
+# The study tables keep their own folder and stamp, so building them never
+# invalidates the sign-off set.
+tables-study:
+	$(TCLSH) tool/rgcsize tables --corners "$(STUDY_CORNERS)" --out build/tables-study
+
+# ---------------------------------------------------------------- sizes
+
+build/views/%/sizes.tcl: designs/%.tcl build/tables/stamp $(SIZE_TOOL)
+	$(TCLSH) tool/rgcsize size $*
+
+sizes: $(DESIGNS:%=build/views/%/sizes.tcl)
+
 # ---------------------------------------------------------------- emit
 
-build/views/%/stamp: designs/%.tcl designs/%/sizes.tcl $(TOOL)
+build/views/%/stamp: build/views/%/sizes.tcl $(EMIT_TOOL)
 	$(TCLSH) tool/rgcsize emit $*
 	touch $@
 

@@ -1002,33 +1002,37 @@ proc lay::main {} {
     drc off
 
     # Devices
-    lay::unit M_DUMMY_1 sg13_lv_nmos {w 6.5 l 6 nf 1 botc 0} {D VSS G VSS S VSS} 0
-    lay::unit M_REF_F1 sg13_lv_nmos {w 6.5 l 6 nf 1 botc 0} {D x G IN S VSS} 0
-    lay::unit M_OUT_F1 sg13_lv_nmos {w 6.5 l 6 nf 1 botc 0} {D y G IN S VSS} 0
-    lay::unit M_OUT_F2 sg13_lv_nmos {w 6.5 l 6 nf 1 botc 0} {D y G IN S VSS} 0
-    lay::unit M_REF_F2 sg13_lv_nmos {w 6.5 l 6 nf 1 botc 0} {D x G IN S VSS} 0
-    lay::unit M_REF_F3 sg13_lv_nmos {w 6.5 l 6 nf 1 botc 0} {D x G IN S VSS} 0
-    lay::unit M_OUT_F3 sg13_lv_nmos {w 6.5 l 6 nf 1 botc 0} {D y G IN S VSS} 0
-    lay::unit M_OUT_F4 sg13_lv_nmos {w 6.5 l 6 nf 1 botc 0} {D y G IN S VSS} 0
-    lay::unit M_REF_F4 sg13_lv_nmos {w 6.5 l 6 nf 1 botc 0} {D x G IN S VSS} 0
-    lay::unit M_DUMMY_2 sg13_lv_nmos {w 6.5 l 6 nf 1 botc 0} {D VSS G VSS S VSS} 0
-    lay::unit M_BIAS_1 sg13_lv_nmos {w 6.5 l 6 nf 1 botc 0} {D pb G IN S bias_1} 0
-    lay::unit M_BIAS_2 sg13_lv_nmos {w 6.5 l 6 nf 1 botc 0} {D bias_1 G IN S bias_2} 0
-    lay::unit M_BIAS_3 sg13_lv_nmos {w 6.5 l 6 nf 1 botc 0} {D bias_2 G IN S bias_3} 0
-    lay::unit M_DUMMY_3 sg13_lv_nmos {w 5 l 6 nf 1 botc 0} {D VSS G VSS S VSS} 0
-    lay::unit M_OSR_1 sg13_lv_nmos {w 5 l 6 nf 1 botc 0} {D gbr G gbr S osr_1} 0
-    lay::unit M_OSO_2 sg13_lv_nmos {w 5 l 6 nf 1 botc 0} {D oso_1 G gbo S y} 1
-    lay::unit M_OSR_2 sg13_lv_nmos {w 5 l 6 nf 1 botc 0} {D osr_1 G gbr S x} 0
-    lay::unit M_OSO_1 sg13_lv_nmos {w 5 l 6 nf 1 botc 0} {D gbo G gbo S oso_1} 1
-    lay::unit M_DUMMY_4 sg13_lv_nmos {w 5 l 6 nf 1 botc 0} {D VSS G VSS S VSS} 0
-    lay::unit M_BIAS_4 sg13_lv_nmos {w 6.5 l 6 nf 1 botc 0} {D bias_3 G IN S bias_4} 0
-    lay::unit M_BIAS_5 sg13_lv_nmos {w 6.5 l 6 nf 1 botc 0} {D bias_4 G IN S bias_5} 0
-    lay::unit M_BIAS_6 sg13_lv_nmos {w 6.5 l 6 nf 1 botc 0} {D bias_5 G IN S VSS} 0
+    lay::unit M_DUMMY_1 sg13_lv_nmos {w 6.89 l 6.15 nf 1 botc 0} {D VSS G VSS S VSS} 0
+    lay::unit M_REF_F1 sg13_lv_nmos {w 6.89 l 6.15 nf 1 botc 0} {D x G IN S VSS} 0
+    lay::unit M_OUT_F1 sg13_lv_nmos {w 6.89 l 6.15 nf 1 botc 0} {D y G IN S VSS} 0
+    lay::unit M_OUT_F2 sg13_lv_nmos {w 6.89 l 6.15 nf 1 botc 0} {D y G IN S VSS} 0
+    lay::unit M_REF_F2 sg13_lv_nmos {w 6.89 l 6.15 nf 1 botc 0} {D x G IN S VSS} 0
+    lay::unit M_REF_F3 sg13_lv_nmos {w 6.89 l 6.15 nf 1 botc 0} {D x G IN S VSS} 0
+    lay::unit M_OUT_F3 sg13_lv_nmos {w 6.89 l 6.15 nf 1 botc 0} {D y G IN S VSS} 0
+    lay::unit M_OUT_F4 sg13_lv_nmos {w 6.89 l 6.15 nf 1 botc 0} {D y G IN S VSS} 0
+    lay::unit M_REF_F4 sg13_lv_nmos {w 6.89 l 6.15 nf 1 botc 0} {D x G IN S VSS} 0
+    lay::unit M_DUMMY_2 sg13_lv_nmos {w 6.89 l 6.15 nf 1 botc 0} {D VSS G VSS S VSS} 0
+    lay::unit M_BIAS_1 sg13_lv_nmos {w 6.89 l 6.15 nf 1 botc 0} {D pb G IN S bias_1} 0
+    lay::unit M_BIAS_2 sg13_lv_nmos {w 6.89 l 6.15 nf 1 botc 0} {D bias_1 G IN S bias_2} 0
+    lay::unit M_BIAS_3 sg13_lv_nmos {w 6.89 l 6.15 nf 1 botc 0} {D bias_2 G IN S bias_3} 0
+    lay::unit M_DUMMY_3 sg13_lv_nmos {w 7.78 l 6 nf 1 botc 0} {D VSS G VSS S VSS} 0
+    lay::unit M_OSR_1 sg13_lv_nmos {w 7.78 l 6 nf 1 botc 0} {D gbr G gbr S osr_1} 0
+    lay::unit M_OSO_4 sg13_lv_nmos {w 7.78 l 6 nf 1 botc 0} {D oso_3 G gbo S y} 1
+    lay::unit M_OSR_2 sg13_lv_nmos {w 7.78 l 6 nf 1 botc 0} {D osr_1 G gbr S osr_2} 0
+    lay::unit M_OSO_3 sg13_lv_nmos {w 7.78 l 6 nf 1 botc 0} {D oso_2 G gbo S oso_3} 1
+    lay::unit M_OSR_3 sg13_lv_nmos {w 7.78 l 6 nf 1 botc 0} {D osr_2 G gbr S osr_3} 0
+    lay::unit M_OSO_2 sg13_lv_nmos {w 7.78 l 6 nf 1 botc 0} {D oso_1 G gbo S oso_2} 1
+    lay::unit M_OSR_4 sg13_lv_nmos {w 7.78 l 6 nf 1 botc 0} {D osr_3 G gbr S x} 0
+    lay::unit M_OSO_1 sg13_lv_nmos {w 7.78 l 6 nf 1 botc 0} {D gbo G gbo S oso_1} 1
+    lay::unit M_DUMMY_4 sg13_lv_nmos {w 7.78 l 6 nf 1 botc 0} {D VSS G VSS S VSS} 0
+    lay::unit M_BIAS_4 sg13_lv_nmos {w 6.89 l 6.15 nf 1 botc 0} {D bias_3 G IN S bias_4} 0
+    lay::unit M_BIAS_5 sg13_lv_nmos {w 6.89 l 6.15 nf 1 botc 0} {D bias_4 G IN S bias_5} 0
+    lay::unit M_BIAS_6 sg13_lv_nmos {w 6.89 l 6.15 nf 1 botc 0} {D bias_5 G IN S VSS} 0
     lay::unit M_CASR sg13_lv_nmos {w 8.75 l 1.75 nf 7 botc 0} {D IN G gcr S x} 0
-    lay::unit M_DUMMY_5 sg13_lv_nmos {w 5.2 l 6 nf 1 botc 0} {D VSS G VSS S VSS} 0
-    lay::unit M_BR_F1 sg13_lv_nmos {w 5.2 l 6 nf 1 botc 0} {D gcr G gbr S VSS} 0
-    lay::unit M_BO_F1 sg13_lv_nmos {w 5.2 l 6 nf 1 botc 0} {D gco G gbo S VSS} 1
-    lay::unit M_DUMMY_6 sg13_lv_nmos {w 5.2 l 6 nf 1 botc 0} {D VSS G VSS S VSS} 0
+    lay::unit M_DUMMY_5 sg13_lv_nmos {w 5.51 l 6.15 nf 1 botc 0} {D VSS G VSS S VSS} 0
+    lay::unit M_BR_F1 sg13_lv_nmos {w 5.51 l 6.15 nf 1 botc 0} {D gcr G gbr S VSS} 0
+    lay::unit M_BO_F1 sg13_lv_nmos {w 5.51 l 6.15 nf 1 botc 0} {D gco G gbo S VSS} 1
+    lay::unit M_DUMMY_6 sg13_lv_nmos {w 5.51 l 6.15 nf 1 botc 0} {D VSS G VSS S VSS} 0
     lay::unit M_CASO sg13_lv_nmos {w 8.75 l 1.75 nf 7 botc 0} {D OUT G gco S y} 1
     lay::unit M_PAR_P1 sg13_lv_pmos {w 2 l 2.5 nf 10 botc 0} {D gcr G pb S VDD} 0
     lay::unit M_PD sg13_lv_pmos {w 2 l 2.5 nf 10 botc 0} {D pb G pb S VDD} 0
@@ -1037,14 +1041,14 @@ proc lay::main {} {
     lay::unit M_PAO_P2 sg13_lv_pmos {w 2 l 2.5 nf 10 botc 0} {D gco G pb S VDD} 1
     lay::unit M_PAR_P3 sg13_lv_pmos {w 2 l 2.5 nf 10 botc 0} {D gcr G pb S VDD} 0
     lay::unit M_PAO_P3 sg13_lv_pmos {w 2 l 2.5 nf 10 botc 0} {D gco G pb S VDD} 1
+    lay::unit M_PSR_2 sg13_lv_pmos {w 2 l 2.5 nf 4 botc 0} {D psr_1 G pb S psr_2} 0
     lay::unit M_PSR_1 sg13_lv_pmos {w 2 l 2.5 nf 4 botc 0} {D gbr G pb S psr_1} 0
     lay::unit M_PAR_P4 sg13_lv_pmos {w 2 l 2.5 nf 10 botc 0} {D gcr G pb S VDD} 0
     lay::unit M_PAO_P4 sg13_lv_pmos {w 2 l 2.5 nf 10 botc 0} {D gco G pb S VDD} 1
     lay::unit M_PSO_1 sg13_lv_pmos {w 2 l 2.5 nf 4 botc 0} {D gbo G pb S pso_1} 1
+    lay::unit M_PSO_2 sg13_lv_pmos {w 2 l 2.5 nf 4 botc 0} {D pso_1 G pb S pso_2} 1
     lay::unit M_PSR_4 sg13_lv_pmos {w 2 l 2.5 nf 4 botc 0} {D psr_3 G pb S VDD} 0
     lay::unit M_PSR_3 sg13_lv_pmos {w 2 l 2.5 nf 4 botc 0} {D psr_2 G pb S psr_3} 0
-    lay::unit M_PSR_2 sg13_lv_pmos {w 2 l 2.5 nf 4 botc 0} {D psr_1 G pb S psr_2} 0
-    lay::unit M_PSO_2 sg13_lv_pmos {w 2 l 2.5 nf 4 botc 0} {D pso_1 G pb S pso_2} 1
     lay::unit M_PSO_3 sg13_lv_pmos {w 2 l 2.5 nf 4 botc 0} {D pso_2 G pb S pso_3} 1
     lay::unit M_PSO_4 sg13_lv_pmos {w 2 l 2.5 nf 4 botc 0} {D pso_3 G pb S VDD} 1
     lay::unit C_OSR_1 cap_cmim {w 20 l 20} {PLUS gbr MINUS x} 0
@@ -1060,13 +1064,13 @@ proc lay::main {} {
 
     # Rows, bottom up
     lay::row nmos {M_DUMMY_1 M_REF_F1 M_OUT_F1 M_OUT_F2 M_REF_F2 M_REF_F3 M_OUT_F3 M_OUT_F4 M_REF_F4 M_DUMMY_2}
-    lay::row nmos {M_BIAS_1 M_BIAS_2 M_BIAS_3 M_DUMMY_3 M_OSR_1 M_OSO_2 M_OSR_2 M_OSO_1 M_DUMMY_4 M_BIAS_4 M_BIAS_5 M_BIAS_6}
+    lay::row nmos {M_BIAS_1 M_BIAS_2 M_BIAS_3 M_DUMMY_3 M_OSR_1 M_OSO_4 M_OSR_2 M_OSO_3 M_OSR_3 M_OSO_2 M_OSR_4 M_OSO_1 M_DUMMY_4 M_BIAS_4 M_BIAS_5 M_BIAS_6}
     lay::row nmos {M_CASR M_DUMMY_5 M_BR_F1 M_BO_F1 M_DUMMY_6 M_CASO}
     lay::row pmos {M_PAR_P1 M_PD M_PAO_P1}
     lay::row pmos {M_PAR_P2 M_PAO_P2}
     lay::row pmos {M_PAR_P3 M_PAO_P3}
-    lay::row pmos {M_PSR_1 M_PAR_P4 M_PAO_P4 M_PSO_1}
-    lay::row pmos {M_PSR_4 M_PSR_3 M_PSR_2 M_PSO_2 M_PSO_3 M_PSO_4}
+    lay::row pmos {M_PSR_2 M_PSR_1 M_PAR_P4 M_PAO_P4 M_PSO_1 M_PSO_2}
+    lay::row pmos {M_PSR_4 M_PSR_3 M_PSO_3 M_PSO_4}
     lay::caprow {C_OSR_1 C_OSR_2} {C_OSO_1 C_OSO_2}
     lay::capgrid {C_GO_1 C_GO_2 C_GO_3 C_GO_4 C_GO_5 C_GO_6}
 
@@ -1076,6 +1080,8 @@ proc lay::main {} {
     lay::pair x y
     lay::pair gbr gbo
     lay::pair osr_1 oso_1
+    lay::pair osr_2 oso_2
+    lay::pair osr_3 oso_3
     lay::pair psr_1 pso_1
     lay::pair psr_2 pso_2
     lay::pair psr_3 pso_3
@@ -1097,7 +1103,11 @@ proc lay::main {} {
     lay::wire gbr
     lay::wire IN
     lay::wire oso_1
+    lay::wire oso_2
+    lay::wire oso_3
     lay::wire osr_1
+    lay::wire osr_2
+    lay::wire osr_3
     lay::wire OUT
     lay::wire pb
     lay::wire pso_1

@@ -16,6 +16,9 @@ namespace eval rgc {
     variable cap_side_min 2.0
     variable cap_side_max 30.0
 
+    # largest count of fingers times segments, or of MIM units
+    variable count_max 200
+
     variable design_keys {
         name kit i_ref_ua i_aux_ua i_os_ua i_bias_ua
         vdd_min vdd_max vout_min corners targets
@@ -158,6 +161,13 @@ proc rgc::load_design {path} {
 # Sizes file
 
 proc rgc::load_sizes {path {design {}}} {
+    set sizes [read_dict_file $path sizes]
+    return [check_sizes $sizes "sizes file $path" $design]
+}
+
+# Limits of the model and of the generators, for a sizes file or for the
+# output of the size stage
+proc rgc::check_sizes {sizes where {design {}}} {
     variable roles
     variable fet_keys
     variable cap_keys
@@ -167,9 +177,8 @@ proc rgc::load_sizes {path {design {}}} {
     variable wf_max
     variable cap_side_min
     variable cap_side_max
+    variable count_max
 
-    set sizes [read_dict_file $path sizes]
-    set where "sizes file $path"
     require $sizes [concat design kit [dict keys $roles] cos cgo] $where
     check_kit [dict get $sizes kit] $where
     if {$design ne {}} {
@@ -191,6 +200,9 @@ proc rgc::load_sizes {path {design {}}} {
         set l  [number [dict get $device l] "$where: $role l" $l_min $l_max]
         set nf [count [dict get $device nf] "$where: $role nf"]
         count [dict get $device stack] "$where: $role stack"
+        if {$nf * [dict get $device stack] > $count_max} {
+            fail "$where: $role has [expr {$nf * [dict get $device stack]}] fingers, more than $count_max"
+        }
         number [expr {$w / $nf}] "$where: $role finger width" $wf_min $wf_max
     }
 
@@ -202,7 +214,9 @@ proc rgc::load_sizes {path {design {}}} {
         require $cap $cap_keys "$where: $key"
         number [dict get $cap w] "$where: $key w" $cap_side_min $cap_side_max
         number [dict get $cap l] "$where: $key l" $cap_side_min $cap_side_max
-        count [dict get $cap units] "$where: $key units"
+        if {[count [dict get $cap units] "$where: $key units"] > $count_max} {
+            fail "$where: $key has more than $count_max units"
+        }
     }
 
     # M_BIAS is built from M_REF's finger

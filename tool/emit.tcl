@@ -23,7 +23,8 @@ proc rgc::write_file {path text} {
 }
 
 # Views go to a scratch folder first, so a failing emitter leaves the
-# previous views in place and writes nothing.
+# previous views in place and writes nothing. The sizes file stays where
+# the size stage wrote it.
 proc rgc::emit {design sizes sizes_path out} {
     set scratch $out.partial
     file delete -force $scratch
@@ -34,15 +35,23 @@ proc rgc::emit {design sizes sizes_path out} {
         lappend files {*}[emit_schematic $design $sizes $scratch]
         lappend files {*}[emit_benches $design $sizes $scratch]
         lappend files {*}[emit_layout $design $sizes $scratch]
-        file copy $sizes_path $scratch/sizes.tcl
-        lappend files sizes.tcl
     } message options]} {
         file delete -force $scratch
         return -options $options $message
     }
 
-    file delete -force $out
-    file rename $scratch $out
+    file mkdir $out
+    foreach file $files {
+        file mkdir [file dirname [file join $out $file]]
+        file rename -force [file join $scratch $file] [file join $out $file]
+    }
+    file delete -force $scratch
+    set target [file join $out sizes.tcl]
+    if {[file normalize $sizes_path] ne [file normalize $target]} {
+        file copy -force $sizes_path $target
+    }
+    lappend files sizes.tcl
+
     set written {}
     foreach file $files {
         lappend written [file join $out $file]

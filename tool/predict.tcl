@@ -216,27 +216,27 @@ proc rgc::output_resistance {conductance v} {
 
 # Windows of every sweep around the table estimate of one corner, wide
 # enough for the error of the tables
-proc rgc::predict_windows {est vdd vout} {
+proc rgc::predict_windows {est vdd vout {scale 1}} {
     dict with est {}
     set vsg [expr {$vdd - $pb}]
-    set span 0.1
+    set span [expr {0.1 * $scale}]
     return [dict create \
         ref  [dict create vgs [list [expr {$in - $span}] [expr {$in + $span}]] \
                           vds [list [expr {$x - $span}] [expr {$x + $span}]] vsb {0 0}] \
-        cas  [dict create vgs [list [expr {$gcr - $x - 0.12}] [expr {$gcr - $x + 0.12}]] \
-                          vds [list [expr {min($in, $vout) - $x - 0.15}] [expr {max($in, $vout) - $x + 0.15}]] \
-                          vsb [list [expr {$x - 0.08}] [expr {$x + 0.08}]]] \
+        cas  [dict create vgs [list [expr {$gcr - $x - 0.12 * $scale}] [expr {$gcr - $x + 0.12 * $scale}]] \
+                          vds [list [expr {min($in, $vout) - $x - 0.15 * $scale}] [expr {max($in, $vout) - $x + 0.15 * $scale}]] \
+                          vsb [list [expr {$x - 0.08 * $scale}] [expr {$x + 0.08 * $scale}]]] \
         b    [dict create vgs [list [expr {$gbr - $span}] [expr {$gbr + $span}]] \
-                          vds [list [expr {$gcr - 0.25}] [expr {$gcr + 0.25}]] vsb {0 0}] \
+                          vds [list [expr {$gcr - 0.25 * $scale}] [expr {$gcr + 0.25 * $scale}]] vsb {0 0}] \
         os   [dict create vgs [list [expr {$gbr - $x - $span}] [expr {$gbr - $x + $span}]] \
-                          vds {0 0} vsb [list [expr {$x - 0.08}] [expr {$x + 0.08}]]] \
+                          vds {0 0} vsb [list [expr {$x - 0.08 * $scale}] [expr {$x + 0.08 * $scale}]]] \
         bias [dict create vgs [list [expr {$in - $span}] [expr {$in + $span}]] \
-                          vds [list [expr {$pb - 0.3}] [expr {$pb + 0.3}]] vsb {0 0}] \
-        pd   [dict create vgs [list [expr {$vsg - 0.12}] [expr {$vsg + 0.12}]] vds {0 0} vsb {0 0}] \
-        pa   [dict create vgs [list [expr {$vsg - 0.12}] [expr {$vsg + 0.12}]] \
-                          vds [list [expr {$vdd - $gcr - 0.25}] [expr {$vdd - $gcr + 0.25}]] vsb {0 0}] \
-        ps   [dict create vgs [list [expr {$vsg - 0.12}] [expr {$vsg + 0.12}]] \
-                          vds [list [expr {$vdd - $gbr - 0.25}] [expr {$vdd - $gbr + 0.25}]] vsb {0 0}]]
+                          vds [list [expr {$pb - 0.15 * $scale}] [expr {$pb + 0.15 * $scale}]] vsb {0 0}] \
+        pd   [dict create vgs [list [expr {$vsg - 0.12 * $scale}] [expr {$vsg + 0.12 * $scale}]] vds {0 0} vsb {0 0}] \
+        pa   [dict create vgs [list [expr {$vsg - 0.12 * $scale}] [expr {$vsg + 0.12 * $scale}]] \
+                          vds [list [expr {$vdd - $gcr - 0.25 * $scale}] [expr {$vdd - $gcr + 0.25 * $scale}]] vsb {0 0}] \
+        ps   [dict create vgs [list [expr {$vsg - 0.12 * $scale}] [expr {$vsg + 0.12 * $scale}]] \
+                          vds [list [expr {$vdd - $gbr - 0.25 * $scale}] [expr {$vdd - $gbr + 0.25 * $scale}]] vsb {0 0}]]
 }
 
 proc rgc::sweep_current {grids role vgs vds vsb} {
@@ -350,32 +350,186 @@ proc rgc::design_bias {design corner} {
         ibias [expr {1e-6 * [dict get $design i_bias_ua]}]]
 }
 
-# Sweeps at every corner, then the solve of each corner from its table
-# estimate. Returns corner -> figures.
-proc rgc::predict_all {design sizes est dir} {
+# Solve of one corner with chosen variants of M_BIAS and M_OS
+proc rgc::solve_corner {design grids corner bias_index os_index guess} {
+    dict set grids bias [sweep_variant [dict get $grids bias] $bias_index]
+    dict set grids os   [sweep_variant [dict get $grids os] $os_index]
+    set bias [design_bias $design $corner]
+    if {[catch {solve_op [list rgc::sweep_current $grids] $bias $guess} v]} {
+        fail "prediction at $corner: $v"
+    }
+    return [list $v $grids $bias]
+}
+
+# V_GS of a swept diode at a current and V_SB, by bisection on its grid
+proc rgc::diode_vgs {grid current vsb} {
+    lassign [dict get $grid vgs] first step count
+    set low $first
+    set high [expr {$first + ($count - 1) * $step}]
+    if {[sweep_id $grid $low $low $vsb] > $current || [sweep_id $grid $high $high $vsb] < $current} {
+        fail "current [format %.3g $current] A lies outside the sweep of [dict get $grid role]"
+    }
+    for {set round 0} {$round < 32} {incr round} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[sweep_id $grid $middle $middle $vsb] < $current} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
+# Neighbours of M_BIAS (other stack counts) and of M_OS (widths in steps
+# of a few percent) that are swept beside the sized devices
+proc rgc::predict_variants {sizes rules} {
+    set bias [dict get $sizes bias]
+    set count [dict get $bias stack]
+    set reach [dict get $rules bias_variants]
+    set list {}
+    for {set other [expr {$count - $reach}]} {$other <= $count + $reach} {incr other} {
+        if {$other >= 1 && $other != $count} {
+            lappend list [dict replace $bias stack $other]
+        }
+    }
+    dict set variants bias $list
+
+    set os [dict get $sizes os]
+    set step [dict get $rules os_trim_step]
+    set reach [dict get $rules os_trim_steps]
+    set list {}
+    for {set index -$reach} {$index <= $reach} {incr index} {
+        if {$index == 0} continue
+        set w [expr {[dict get $os w] * (1.0 + $step) ** $index}]
+        lappend list [fet $w [dict get $os l] [any_fingers $w $rules] [dict get $os stack]]
+    }
+    dict set variants os $list
+    return $variants
+}
+
+# Sweeps at every corner, the choice of M_BIAS and M_OS among their
+# variants, and the solve of each corner. Returns the sizes as chosen and
+# corner -> figures.
+proc rgc::predict_all {design sizes est dir rules} {
+    foreach scale {1 2 4} {
+        if {![catch {predict_try $design $sizes $est $dir $rules $scale} result options]} {
+            return $result
+        }
+        if {[lindex [dict get $options -errorcode] 0] ne {RGC}} {
+            return -options $options $result
+        }
+    }
+    return -options $options $result
+}
+
+proc rgc::predict_try {design sizes est dir rules scale} {
     variable predict_vout
     set corners [dict get $design corners]
+    set first [lindex $corners 0]
     set windows {}
     set guesses {}
     foreach corner $corners {
         set bias [design_bias $design $corner]
-        set point [dict create in [dict get $est $corner in] x [dict get $est $corner x] \
+        # M_REF carries I_REF, so V_X stays above zero even where a
+        # faulty M_OS drives the table estimate below it
+        set point [dict create in [dict get $est $corner in] \
+            x [expr {max(0.02, [dict get $est $corner x])}] \
             gcr [dict get $est $corner gcr] gbr [dict get $est $corner gbr] \
             pb [dict get $est $corner pb]]
-        dict set windows $corner [predict_windows $point [dict get $bias vdd] $predict_vout]
+        dict set windows $corner [predict_windows $point [dict get $bias vdd] $predict_vout $scale]
         dict set guesses $corner [dict merge $point [dict create \
             y [dict get $point x] gco [dict get $point gcr] gbo [dict get $point gbr]]]
     }
-    set grids [sweep_all $sizes $corners $windows $dir]
+    set variants [predict_variants $sizes $rules]
+    set grids [sweep_all $sizes $corners $windows $dir $variants]
+    set bias_devices [dict get $grids $first bias devices]
+    set os_devices [dict get $grids $first os devices]
 
+    # M_BIAS: I_BIAS nearest its target at the first corner, within the
+    # supply limit at every corner
+    set target [expr {1e-6 * [dict get $design i_bias_ua]}]
+    set order {}
+    for {set index 0} {$index < [llength $bias_devices]} {incr index} {
+        if {[catch {solve_corner $design [dict get $grids $first] $first $index 0 \
+                [dict get $guesses $first]} result]} continue
+        lassign $result v corner_grids bias
+        set current [dict get [branch_currents [list rgc::sweep_current $corner_grids] $bias $v] pd]
+        lappend order [list $index [expr {abs($current - $target)}]]
+    }
+    if {$order eq {}} {
+        fail "prediction at $first: no stack of M_BIAS gives an operating point"
+    }
+    set limit [expr {1e-6 * [dict get $design targets idd_ua]}]
+    set chosen_bias {}
+    set solved {}
+    foreach entry [lsort -real -index 1 $order] {
+        set index [lindex $entry 0]
+        set within 1
+        set points {}
+        foreach corner $corners {
+            if {[catch {solve_corner $design [dict get $grids $corner] $corner $index 0 \
+                    [dict get $guesses $corner]} result]} {
+                set within 0
+                break
+            }
+            lassign $result v corner_grids bias
+            set i [branch_currents [list rgc::sweep_current $corner_grids] $bias $v]
+            set idd [expr {[dict get $bias iref] + [dict get $i pd] + [dict get $i par] \
+                + [dict get $i pao] + [dict get $i psr] + [dict get $i pso]}]
+            if {$idd > $limit} {
+                set within 0
+            }
+            dict set points $corner $result
+        }
+        if {$chosen_bias eq {} && [dict size $points] == [llength $corners]} {
+            set chosen_bias $index
+            set solved $points
+        }
+        if {$within} {
+            set chosen_bias $index
+            set solved $points
+            break
+        }
+    }
+    if {$chosen_bias eq {}} {
+        fail "prediction: no stack of M_BIAS solves at every corner"
+    }
+
+    # M_OS: the width with the least worst V_DS(REF) - V_DSAT(REF) over
+    # the corners, each V_X moved by the change of V_OS at the same I_OS
+    set best {}
+    for {set index 0} {$index < [llength $os_devices]} {incr index} {
+        set worst 0.0
+        foreach corner $corners {
+            lassign [dict get $solved $corner] v corner_grids bias
+            set i [branch_currents [list rgc::sweep_current $corner_grids] $bias $v]
+            set grid [dict get $grids $corner os]
+            set x [dict get $v x]
+            if {[catch {
+                set shift [expr {[diode_vgs [sweep_variant $grid $index] [dict get $i osr] $x] \
+                    - [diode_vgs [sweep_variant $grid 0] [dict get $i osr] $x]}]
+            }]} {
+                set worst Inf
+                break
+            }
+            set vth [dict get [sweep_eval [dict get $corner_grids ref] [dict get $v in] $x 0.0 vth] vth]
+            set worst [expr {max($worst, abs($x - $shift - ([dict get $v in] - $vth)))}]
+        }
+        if {$best eq {} || $worst < [lindex $best 1]} {
+            set best [list $index $worst]
+        }
+    }
+    set chosen_os [lindex $best 0]
+
+    # final solve with the chosen devices
+    dict set sizes bias [lindex $bias_devices $chosen_bias]
+    dict set sizes os [lindex $os_devices $chosen_os]
     set result {}
     foreach corner $corners {
-        set bias [design_bias $design $corner]
-        set current [list rgc::sweep_current [dict get $grids $corner]]
-        if {[catch {solve_op $current $bias [dict get $guesses $corner]} v]} {
-            fail "prediction at $corner: $v"
-        }
-        dict set result $corner [predict_corner $design $sizes [dict get $grids $corner] $bias $v]
+        lassign [dict get $solved $corner] start
+        lassign [solve_corner $design [dict get $grids $corner] $corner $chosen_bias $chosen_os $start] \
+            v corner_grids bias
+        dict set result $corner [predict_corner $design $sizes $corner_grids $bias $v]
     }
-    return $result
+    return [list $sizes $result]
 }

@@ -10,7 +10,6 @@ namespace eval rgc {
     # rules dict.
     variable default_rules {
         ref_area_um2        {150 170}
-        ref_area_step_um2   2
         ref_l_um            {1.0 10.0}
         vdsat_step_mv       5
         finger_max_um       10
@@ -26,8 +25,10 @@ namespace eval rgc {
         cos_factor          3
         cgo_unit_um         28
         cgo_ratio           10
-        cgo_wiring_pf       0.3
-        bias_rounds         4
+        cgo_wiring_pf       0.1
+        bias_variants       2
+        os_trim_step        0.04
+        os_trim_steps       6
     }
 
     # cap_cmim, cornerCAP.lib at cap_typ: area and perimeter terms
@@ -96,9 +97,9 @@ proc rgc::device_at {kind corner device vds vsb current} {
 proc rgc::diode_at {kind corner device vsb current} {
     set vds 0.3
     for {set step 0} {$step < 40} {incr step} {
-        set point [device_at $kind $corner $device $vds $vsb $current]
+        set point [device_at $kind $corner $device [expr {max(0.05, $vds)}] $vsb $current]
         set next [dict get $point vgs]
-        if {abs($next - $vds) < 1e-6} break
+        if {abs($next - $vds) < 1e-5} break
         set vds $next
     }
     return $point
@@ -130,16 +131,14 @@ proc rgc::any_fingers {w rules} {
 # Step 1: M_REF
 
 # M_REF with V_DS taken equal to V_GS - V_TH, as the loop is meant to
-# hold it
+# hold it. Below the first V_DS of the tables the lookup stays there, which
+# only the length search of size_ref reaches.
 proc rgc::ref_point {corner device current} {
     set vds 0.12
     for {set step 0} {$step < 40} {incr step} {
-        set point [device_at nmos $corner $device $vds 0.0 $current]
+        set point [device_at nmos $corner $device [expr {max(0.05, $vds)}] 0.0 $current]
         set next [expr {[dict get $point vgs] - [dict get $point vth]}]
         if {abs($next - $vds) < 1e-6} break
-        if {$next < 0.05} {
-            fail [format "M_REF at %s: V_GS - V_TH = %.1f mV lies below the tables" $corner [expr {1e3 * $next}]]
-        }
         set vds $next
     }
     dict set point vdsat $next
@@ -301,8 +300,8 @@ proc rgc::size_rest {design rules ref} {
         set left [expr {$budget ** 2 / 8.0}]
     }
     set both [expr {sqrt($a_os) + sqrt($a_ps)}]
-    set area_os [expr {1e12 * sqrt($a_os) * $both / $left}]
-    set area_ps [expr {1e12 * sqrt($a_ps) * $both / $left}]
+    set area_os [expr {sqrt($a_os) * $both / $left}]
+    set area_ps [expr {sqrt($a_ps) * $both / $left}]
 
     # M_PS: s segments of s fingers for I_OS = I_BIAS / 10 at 10 fingers of M_PD
     set unit [expr {$fp * $lp}]
@@ -367,49 +366,58 @@ proc rgc::mim_units {capacitance side} {
 # Step 4: M_OS
 
 # V_X of one corner with a given M_OS: V_GS(B) at I_AUX less V_GS(OS) at
-# I_OS with its source at V_X
+# I_OS with its source at V_X, by the secant method
 proc rgc::loop_vx {corner sizes est os ios} {
     set vgs_b [dict get $est $corner b vgs]
-    set x [dict get $est $corner x]
-    for {set step 0} {$step < 40} {incr step} {
-        set vsb [expr {min(0.4, max(0.0, $x))}]
-        set point [diode_at nmos $corner $os $vsb $ios]
-        set next [expr {$vgs_b - [dict get $point vgs]}]
-        if {abs($next - $x) < 1e-6} break
-        set x $next
+    set residual {apply {{vgs_b corner os ios x} {
+        set point [rgc::diode_at nmos $corner $os [expr {min(0.4, max(0.0, $x))}] $ios]
+        return [list [expr {$vgs_b - [dict get $point vgs] - $x}] $point]
+    }}}
+    set x0 [dict get $est $corner x]
+    lassign [{*}$residual $vgs_b $corner $os $ios $x0] f0 point
+    set x1 [expr {$x0 + $f0}]
+    for {set step 0} {$step < 20} {incr step} {
+        lassign [{*}$residual $vgs_b $corner $os $ios $x1] f1 point
+        if {abs($f1) < 1e-5 || $f1 == $f0} break
+        set x2 [expr {$x1 - $f1 * ($x1 - $x0) / ($f1 - $f0)}]
+        set x0 $x1
+        set f0 $f1
+        set x1 $x2
     }
-    return [list $next $point]
+    return [list $x1 $point]
 }
 
-# Widest M_OS of a given length and stack whose V_GS at tt meets the
-# offset target, or {} when no width does
+# M_OS of a given length and stack whose V_GS at the first corner meets
+# the offset target, or {} when no width within the finger limits does.
+# The first step on ln(W) takes gm/ID as the slope, the later ones the
+# secant.
 proc rgc::os_width {design rules corner target l stack vsb ios} {
     set low 0.15
     set high [expr {4 * [dict get $rules finger_max_um]}]
-    foreach w [list $low $high] {
+    set w 5.0
+    set previous {}
+    for {set step 0} {$step < 20} {incr step} {
         set device [dict create w $w l $l nf [any_fingers $w $rules] stack $stack]
         if {[catch {diode_at nmos $corner $device $vsb $ios} point]} {
             return {}
         }
-        lappend ends [dict get $point vgs]
-    }
-    # V_GS falls as the width grows
-    if {[lindex $ends 0] < $target || [lindex $ends 1] > $target} {
-        return {}
-    }
-    for {set step 0} {$step < 40} {incr step} {
-        set w [expr {sqrt($low * $high)}]
-        set device [dict create w $w l $l nf [any_fingers $w $rules] stack $stack]
-        set vgs [dict get [diode_at nmos $corner $device $vsb $ios] vgs]
-        if {$vgs > $target} {
-            set low $w
-        } else {
-            set high $w
+        set error [expr {[dict get $point vgs] - $target}]
+        if {abs($error) < 1e-4} {
+            return [fet $w $l [any_fingers $w $rules] $stack]
         }
-        if {$high / $low < 1.0005} break
+        if {$previous eq {}} {
+            set next [expr {log($w) + $error * [dict get $point gm_id]}]
+        } else {
+            lassign $previous last_w last_error
+            set next [expr {log($w) - $error * (log($w) - log($last_w)) / ($error - $last_error)}]
+        }
+        set previous [list $w $error]
+        set w [expr {exp($next)}]
+        if {$w < $low || $w > $high} {
+            return {}
+        }
     }
-    set w [expr {sqrt($low * $high)}]
-    return [fet $w $l [any_fingers $w $rules] $stack]
+    return {}
 }
 
 proc rgc::size_os {design rules sizes est area} {
@@ -423,27 +431,43 @@ proc rgc::size_os {design rules sizes est area} {
     set target [dict get $est $first vos_target]
     set vsb [dict get $est $first x]
 
-    set candidates {}
+    set widths {}
     foreach l [dict get $rules os_l_um] {
         foreach stack [dict get $rules os_stack] {
             set os [os_width $design $rules $first $target $l $stack $vsb $ios]
-            if {$os eq {}} continue
-            set worst 0.0
-            set xs {}
-            set inside 1
-            foreach corner $corners {
-                lassign [loop_vx $corner $sizes $est $os $ios] x point
-                lappend xs $x
-                set worst [expr {max($worst, abs($x - [dict get $est $corner x]))}]
-                set mv [expr {1e3 * $x}]
-                if {$mv < $low + $margin || $mv > $high - $margin} {
-                    set inside 0
-                }
+            if {$os ne {}} {
+                lappend widths $os
             }
-            set spread [expr {[tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs]}]
-            set enough [expr {[device_area $os] >= $area}]
-            lappend candidates [list $os $enough $inside [expr {$worst <= $tracking}] $worst $spread]
         }
+    }
+    set large [lmap os $widths {expr {[device_area $os] >= $area ? $os : [continue]}}]
+    if {$large ne {}} {
+        set widths $large
+    }
+
+    set candidates {}
+    foreach os $widths {
+        set worst 0.0
+        set xs {}
+        set inside 1
+        set usable 1
+        foreach corner $corners {
+            if {[catch {loop_vx $corner $sizes $est $os $ios} result]} {
+                set usable 0
+                break
+            }
+            lassign $result x point
+            lappend xs $x
+            set worst [expr {max($worst, abs($x - [dict get $est $corner x]))}]
+            set mv [expr {1e3 * $x}]
+            if {$mv < $low + $margin || $mv > $high - $margin} {
+                set inside 0
+            }
+        }
+        if {!$usable} continue
+        set spread [expr {[tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs]}]
+        set enough [expr {[device_area $os] >= $area}]
+        lappend candidates [list $os $enough $inside [expr {$worst <= $tracking}] $worst $spread]
     }
     if {$candidates eq {}} {
         fail "no M_OS of lengths [dict get $rules os_l_um] reaches the offset target [format %.1f [expr {1e3 * $target}]] mV at $first"
@@ -473,11 +497,15 @@ proc rgc::size_os {design rules sizes est area} {
         lappend misses [list sigma_vxy $first [format "M_OS of %.1f um2 is below the %.1f um2 of the offset budget" [device_area $os] $area]]
     }
 
+    # V_GS(REF) again at the V_DS that the loop holds
+    set current [expr {1e-6 * ([dict get $design i_ref_ua] + [dict get $design i_os_ua])}]
     foreach corner $corners {
         lassign [loop_vx $corner $sizes $est $os $ios] x point
         dict set est $corner x $x
         dict set est $corner os $point
         dict set est $corner gbr [expr {$x + [dict get $point vgs]}]
+        set ref [device_at nmos $corner [dict get $sizes ref] [expr {max(0.05, $x)}] 0.0 $current]
+        dict set est $corner in [dict get $ref vgs]
     }
     return [list $os $est $misses]
 }
@@ -485,21 +513,31 @@ proc rgc::size_os {design rules sizes est area} {
 # ------------------------------------------------------------------------
 # Whole design
 
-# The smallest M_REF area in the rule's range whose sigma estimate at the
-# first corner meets the target, else the largest
+# M_REF area from the mismatch target. The pair, current-factor, width and
+# M_B terms scale as one over the root of the area and the rest hold, so
+# one trial at the low end of the rule's range gives the area, which a
+# second pass sizes.
 proc rgc::size_design {design rules} {
     lassign [dict get $rules ref_area_um2] low high
-    set step [dict get $rules ref_area_step_um2]
     set target [dict get $design targets sigma_pct]
     set first [lindex [dict get $design corners] 0]
 
-    for {set area $low} {$area <= $high + 1e-9} {set area [expr {$area + $step}]} {
-        set ref [size_ref $design $rules $area]
-        lassign [size_rest $design $rules $ref] sizes est misses
-        set sigma [dict get [sigma_from_tables $design $sizes $est $first] sigma_pct]
-        if {$sigma <= $target} break
+    set ref [size_ref $design $rules $low]
+    lassign [size_rest $design $rules $ref] sizes est misses
+    set sigma [sigma_from_tables $design $sizes $est $first]
+    dict with sigma sigma_terms {}
+    set scaling [expr {$pair ** 2 + $beta ** 2 + $width ** 2 + $offset ** 2}]
+    set fixed [expr {$iaux ** 2 + $ios ** 2}]
+    if {[dict get $sigma sigma_pct] <= $target} {
+        return [list $sizes $est $misses]
     }
-    return [list $sizes $est $misses]
+    if {$target ** 2 <= $fixed} {
+        set area $high
+    } else {
+        set area [expr {min($high, $low * $scaling / ($target ** 2 - $fixed))}]
+    }
+    set ref [size_ref $design $rules $area]
+    return [size_rest $design $rules $ref]
 }
 
 proc rgc::sigma_from_tables {design sizes est corner} {

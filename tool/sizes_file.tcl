@@ -41,18 +41,11 @@ proc rgc::stage_size {design_path tables_dir out} {
     open_tables $corners $tables_dir
 
     lassign [size_design $design $rules] sizes est misses
+    set sizes [dict merge [dict create design $name kit [dict get $design kit]] $sizes]
+    check_sizes $sizes "sizes of $name" $design
 
-    # M_BIAS grows while the predicted supply misses its limit
-    set limit [dict get $design targets idd_ua]
-    for {set round 1} {1} {incr round} {
-        set predictions [predict_all $design $sizes $est $out.sweeps]
-        set worst 0.0
-        dict for {corner point} $predictions {
-            set worst [expr {max($worst, [dict get $point idd_ua])}]
-        }
-        if {$worst <= $limit || $round >= [dict get $rules bias_rounds]} break
-        dict set sizes bias stack [expr {[dict get $sizes bias stack] + 1}]
-    }
+    lassign [predict_all $design $sizes $est $out.sweeps $rules] sizes predictions
+    check_sizes $sizes "sizes of $name" $design
 
     lappend misses {*}[predicted_misses $design $predictions]
     set checksums {}

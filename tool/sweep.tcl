@@ -17,12 +17,20 @@ namespace eval rgc {
         ps   {diode 0  vsb 0}
     }
 
-    # grid steps, V
-    variable sweep_step {vgs 0.005  vds 0.01  vsb 0.01}
-    variable sweep_coarse_vds 0.05
+    # grid steps of each role, V
+    variable sweep_steps {
+        ref  {vgs 0.005  vds 0.01  vsb {}}
+        cas  {vgs 0.01   vds 0.05  vsb 0.02}
+        b    {vgs 0.005  vds 0.05  vsb {}}
+        os   {vgs 0.01   vds {}    vsb 0.02}
+        bias {vgs 0.01   vds 0.05  vsb {}}
+        pd   {vgs 0.005  vds {}    vsb {}}
+        pa   {vgs 0.005  vds 0.05  vsb {}}
+        ps   {vgs 0.01   vds 0.05  vsb {}}
+    }
 
     # operating-point values saved from a single-segment device
-    variable sweep_values {gm gds gmb vth vdss cgg cgd cgdol}
+    variable sweep_values {gm gds gmb vth vdss cgg cgsol cgd cgdol}
 }
 
 # ------------------------------------------------------------------------
@@ -43,24 +51,24 @@ proc rgc::sweep_axis {low high step {floor 0.0} {ceiling 1.32}} {
 # and vsb. Diodes and grounded sources drop the axes they do not use.
 proc rgc::sweep_grid {role window} {
     variable sweep_roles
-    variable sweep_step
-    variable sweep_coarse_vds
+    variable sweep_steps
     set use [dict get $sweep_roles $role]
+    set steps [dict get $sweep_steps $role]
 
     set grid [dict create role $role]
     lassign [dict get $window vgs] low high
-    dict set grid vgs [sweep_axis $low $high [dict get $sweep_step vgs] 0.0]
+    dict set grid vgs [sweep_axis $low $high [dict get $steps vgs] 0.0]
 
     if {[dict get $use diode]} {
         dict set grid vds {}
     } else {
-        set step [expr {$role eq {ref} ? [dict get $sweep_step vds] : $sweep_coarse_vds}]
+        set step [dict get $steps vds]
         lassign [dict get $window vds] low high
-        dict set grid vds [sweep_axis $low $high $step $step]
+        dict set grid vds [sweep_axis $low $high $step [expr {$step / 5.0}]]
     }
     if {[dict get $use vsb]} {
         lassign [dict get $window vsb] low high
-        dict set grid vsb [sweep_axis $low $high [dict get $sweep_step vsb] 0.0 0.6]
+        dict set grid vsb [sweep_axis $low $high [dict get $steps vsb] 0.0 0.6]
     } else {
         dict set grid vsb {}
     }
@@ -82,7 +90,10 @@ proc rgc::axis_values {axis} {
 # ------------------------------------------------------------------------
 # Decks
 
-proc rgc::sweep_deck {role device model corner grid} {
+# One deck a role and corner. DEVICES holds the sized device first and
+# then its variants, each fed through a meter of its own; only the first
+# gives its operating-point values.
+proc rgc::sweep_deck {role devices model corner grid} {
     variable sweep_roles
     variable sweep_values
     set setting [corner $corner]
@@ -98,25 +109,31 @@ proc rgc::sweep_deck {role device model corner grid} {
     append text ".temp [dict get $setting temp]\n\n"
     append text "vg g 0 0\nvd d 0 0\nvb b 0 0\n"
 
-    # stack from the drain down, one instance a segment
-    set count [dict get $device stack]
-    set top [expr {$diode ? {g} : {d}}]
-    for {set segment 1} {$segment <= $count} {incr segment} {
-        set bottom [expr {$segment == $count ? 0 : "n$segment"}]
-        append text "xs$segment $top g $bottom b $model\
-            w=[um [dict get $device w]] l=[um [dict get $device l]] ng=[dict get $device nf]\n"
-        set top $bottom
-    }
+    set vectors {}
+    set feed [expr {$diode ? {g} : {d}}]
+    set index 0
+    foreach device $devices {
+        append text "vm$index $feed t$index 0\n"
+        lappend vectors i(vm$index)
 
-    set source [expr {$diode ? {vg} : {vd}}]
-    set vectors [list i($source)]
-    if {$count == 1} {
+        # stack from the drain down, one instance a segment
+        set count [dict get $device stack]
+        set top t$index
+        for {set segment 1} {$segment <= $count} {incr segment} {
+            set bottom [expr {$segment == $count ? 0 : "n${index}_$segment"}]
+            append text "xs${index}_$segment $top g $bottom b $model\
+                w=[um [dict get $device w]] l=[um [dict get $device l]] ng=[dict get $device nf]\n"
+            set top $bottom
+        }
+        incr index
+    }
+    if {[dict get [lindex $devices 0] stack] == 1} {
         foreach value $sweep_values {
-            lappend vectors @n.xs1.n$model\[$value\]
+            lappend vectors @n.xs0_1.n$model\[$value\]
         }
     }
 
-    append text "\n.control\nset num_threads=1\n"
+    append text "\n.control\nset num_threads=1\nset wr_singlescale\n"
     append text "save [join $vectors]\n"
     set sweep "vg [sweep_range [dict get $grid vgs] $sign]"
     if {!$diode} {
@@ -142,25 +159,31 @@ proc rgc::sweep_range {axis sign} {
 # ------------------------------------------------------------------------
 # Running and reading
 
-# Sweeps of every role at every corner, in DIR/CORNER/ROLE. Returns a
-# dict corner -> role -> grid with the values filled in.
-proc rgc::sweep_all {sizes corners windows dir} {
+# Sweeps of every role at every corner, in DIR/CORNER/ROLE. VARIANTS maps
+# a role to other devices swept beside the sized one. Returns a dict
+# corner -> role -> grid with the values filled in.
+proc rgc::sweep_all {sizes corners windows dir {variants {}}} {
     variable roles
     set jobs {}
     set grids {}
     foreach corner $corners {
         foreach role [dict keys $roles] {
-            set device [dict get $sizes $role]
+            set devices [list [dict get $sizes $role]]
+            if {[dict exists $variants $role]} {
+                lappend devices {*}[dict get $variants $role]
+            }
             set model sg13_lv_[dict get $roles $role]
             set grid [sweep_grid $role [dict get $windows $corner $role]]
             dict set grid model $model
-            dict set grid single [expr {[dict get $device stack] == 1}]
+            dict set grid single [expr {[dict get [lindex $devices 0] stack] == 1}]
+            dict set grid devices $devices
             dict set grids $corner $role $grid
 
             set folder [file join $dir $corner $role]
+            file delete -force $folder
             spice_folder $folder
             write_file [file join $folder sweep.sp] \
-                [sweep_deck $role $device $model $corner $grid]
+                [sweep_deck $role $devices $model $corner $grid]
             lappend jobs [dict create label "$role at $corner" dir $folder deck sweep.sp]
         }
     }
@@ -176,9 +199,25 @@ proc rgc::sweep_all {sizes corners windows dir} {
     return $grids
 }
 
+# The grid of one variant, with its current as id and no other values
+proc rgc::sweep_variant {grid index} {
+    set ids [dict get $grid variants]
+    if {$index < 0 || $index >= [llength $ids]} {
+        fail "sweep of [dict get $grid role] has no variant $index"
+    }
+    dict set grid values [dict create id [lindex $ids $index]]
+    dict set grid single 0
+    dict set grid devices [list [lindex [dict get $grid devices] $index]]
+    return $grid
+}
+
 proc rgc::sweep_read {folder grid} {
     variable sweep_values
-    set names id
+    set count [llength [dict get $grid devices]]
+    set names {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend names id$index
+    }
     if {[dict get $grid single]} {
         lappend names {*}$sweep_values
     }
@@ -200,31 +239,39 @@ proc rgc::sweep_read {folder grid} {
         if {[llength $rows] != $inner} {
             fail "sweep $path has [llength $rows] rows, not $inner"
         }
+        # one scale column, then one column a vector
         foreach row $rows {
-            if {[llength $row] != 2 * [llength $names]} {
+            if {[llength $row] != 1 + [llength $names]} {
                 fail "sweep $path has a garbled row: $row"
             }
-            set column 1
-            foreach name $names {
-                set value [lindex $row $column]
+            foreach name $names value [lrange $row 1 end] {
                 if {![string is double -strict $value]} {
                     fail "sweep $path has a garbled value: $value"
                 }
                 lappend columns($name) [expr {abs($value)}]
-                incr column 2
             }
         }
     }
 
-    # total gate-drain capacitance includes the overlap
+    # PSP reports intrinsic capacitances, so the overlaps are added
     if {[dict get $grid single]} {
-        set total {}
-        foreach intrinsic $columns(cgd) overlap $columns(cgdol) {
-            lappend total [expr {$intrinsic + $overlap}]
+        set gate {}
+        set drain {}
+        foreach cgg $columns(cgg) cgsol $columns(cgsol) cgd $columns(cgd) cgdol $columns(cgdol) {
+            lappend gate [expr {$cgg + $cgsol + $cgdol}]
+            lappend drain [expr {$cgd + $cgdol}]
         }
-        set columns(cgd) $total
-        unset columns(cgdol)
+        set columns(cgg) $gate
+        set columns(cgd) $drain
+        unset columns(cgsol) columns(cgdol)
     }
+    set variants {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend variants $columns(id$index)
+        unset columns(id$index)
+    }
+    set columns(id) [lindex $variants 0]
+    dict set grid variants $variants
     foreach name [array names columns] {
         dict set grid values $name $columns($name)
     }
