@@ -12,7 +12,7 @@ set standins [file join $cases benches]
 set design_text [slurp [file join $cases emit case_mirror.tcl]]
 set sizes_text  [slurp [file join $cases emit case_sizes.tcl]]
 set emitted     [case_tree case_mirror $design_text $sizes_text]
-run_tool $emitted emit case_mirror
+run_tool $emitted emit case_mirror --sizes designs/case_mirror/sizes.tcl
 
 # Runs a scratch copy of BENCH with what signoff adds below its title line
 # and returns {status output figures}. The startup bench feeds IN from a

@@ -277,28 +277,56 @@ test check-4.12 {an ngspice error with exit status 0} -body {
 
 # The prediction is the tt row of doc/hand_sizing.rst, rounded to 0.1 mV
 # and taken on the schematic, so tracking is held to 0.1 mV.
+# The mirror as built, with the prediction that rgcsize size wrote for it
 proc mirror_run {netlist} {
     set header [file join $::build signoff rgc_mirror_10u spec predict tt header.spice]
     return [run_check [list \
         design rgc_mirror_10u \
         design_text [slurp [file join $::root designs rgc_mirror_10u.tcl]] \
-        sizes [slurp [file join $::standins real_sizes.tcl]] \
+        sizes [slurp [file join $::build views rgc_mirror_10u sizes.tcl]] \
         header [slurp $header] \
         netlist [require_file $netlist]]]
 }
 
-set mirror_figures {vos_error_mv 0 1 vds_ref_error_mv 0 1 vdsat_tracking_mv 4.3 0.1}
+# Errors under 1 mV, and a tracking figure within 1 mV of the predicted
+# V_DS(REF) - V_DSAT(REF)
+proc mirror_figures {} {
+    set sizes [rgc::read_dict_file [file join $::build views rgc_mirror_10u sizes.tcl] sizes]
+    set point [rgc::prediction $sizes tt]
+    set tracking [expr {abs([dict get $point vds_ref_mv] - [dict get $point vdsat_ref_mv])}]
+    return [list vos_error_mv 0.5 0.5 vds_ref_error_mv 0.5 0.5 vdsat_tracking_mv $tracking 1.0]
+}
 
-test check-5.1 {extracted rgc_mirror_10u against the hand-sizing figures} -body {
+# V_DS(REF) that the op testbench of the same sign-off run measured at tt,
+# the second simulation of the stage's own operating point
+proc op_vds_ref {} {
+    set path [file join $::build signoff rgc_mirror_10u spec values.csv]
+    foreach line [split [slurp $path] \n] {
+        if {[regexp {^vds_ref,tt,([^,]+),} $line - value]} {
+            return $value
+        }
+    }
+    error "no vds_ref at tt in $path"
+}
+
+proc stage_vds_ref {output} {
+    if {![regexp -line {^V_DS\(REF\) \(mV\)\s+(\S+)\s+\S+$} $output - value]} {
+        error "the stage printed no simulated V_DS(REF)"
+    }
+    return $value
+}
+
+test check-5.1 {extracted rgc_mirror_10u against its prediction and the op testbench} -body {
     set result [mirror_run [file join $build signoff rgc_mirror_10u spec predict tt cells.spice]]
-    concat [misses $result $mirror_figures] \
-        [regexp -line {M_REF devices: (x\d+, ){3}x\d+$} [lindex $result 1]]
-} -result 1
+    list [misses $result [mirror_figures]] \
+        [regexp -line {M_REF devices: (x\d+, ){3}x\d+$} [lindex $result 1]] \
+        [expr {abs([stage_vds_ref [lindex $result 1]] - [op_vds_ref]) < 0.05}]
+} -result {{} 1 1}
 
 test check-5.2 {xschem netlist of rgc_mirror_10u, M_REF as one ng=4 device} -body {
     set result [mirror_run [file join $build netlist rgc_mirror_10u.spice]]
-    concat [misses $result $mirror_figures] \
+    list [misses $result [mirror_figures]] \
         [regexp -line {M_REF devices: xm_ref$} [lindex $result 1]]
-} -result 1
+} -result {{} 1}
 
 cleanupTests

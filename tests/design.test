@@ -20,7 +20,7 @@ test design-1.1 {the paper's case loads} -body {
     set design [rgc::load_design [file join $root designs rgc_mirror_10u.tcl]]
     set sizes [rgc::load_sizes [file join $root designs rgc_mirror_10u sizes.tcl] $design]
     list [dict get $design i_ref_ua] [dict get $sizes ref]
-} -result {10.0 {w 26.0  l 6.0   nf 4   stack 1}}
+} -result {10.0 {w 27.56   l 6.15   nf 4   stack 1}}
 
 test design-1.2 {device list of the case} -body {
     set names {}

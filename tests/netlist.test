@@ -129,7 +129,7 @@ test netlist-2.1 {xschem reads an emitted case schematic} -body {
     set design_text [slurp [file join $cases emit case_mirror.tcl]]
     set sizes_text  [slurp [file join $cases emit case_sizes.tcl]]
     set dir [case_tree case_mirror $design_text $sizes_text]
-    lassign [run_tool $dir emit case_mirror] status output message
+    lassign [run_tool $dir emit case_mirror --sizes designs/case_mirror/sizes.tcl] status output message
     if {$status} {
         error "emit failed: $message"
     }

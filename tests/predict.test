@@ -231,4 +231,49 @@ test predict-6.4 {MIM units cover the capacitance, one more past it} -body {
          [near [expr {1e15 * $unit}] 603.2 0.01]
 } -result {2 3 ok}
 
+# ---------------------------------------------------------------- choices
+
+test predict-7.1 {the least value is found in either order} -body {
+    list [rgc::least_index {3.0 1.0 2.0}] [rgc::least_index {1.0 3.0}] [rgc::least_index {3.0 1.0}] \
+         [rgc::least_index {2.0 2.0}]
+} -result {1 0 1 0}
+
+test predict-7.2 {no value to choose from fails} -body {
+    rgc::least_index {}
+} -returnCodes error -match glob -result "*no value*"
+
+test predict-7.3 {stacks of M_BIAS are tried nearest first, in either order} -body {
+    list [rgc::nearest_order {0.3e-7 0.1e-7 Inf 0.2e-7}] [rgc::nearest_order {0.2e-7 Inf 0.1e-7 0.3e-7}] \
+         [rgc::nearest_order {Inf Inf}]
+} -result {{1 3 0} {2 0 3} {}}
+
+# candidate: device enough inside tracks worst spread
+test predict-7.4 {the least spread wins among candidates that meet every need, in either order} -body {
+    set a {A 1 1 1 0.004 0.030}
+    set b {B 1 1 1 0.006 0.020}
+    list [lindex [rgc::os_choice [list $a $b]] 0] [lindex [rgc::os_choice [list $b $a]] 0]
+} -result {B B}
+
+test predict-7.5 {a candidate that tracks beats one of less spread that does not} -body {
+    set a {A 1 1 0 0.012 0.010}
+    set b {B 1 1 1 0.008 0.040}
+    list [lindex [rgc::os_choice [list $a $b]] 0] [lindex [rgc::os_choice [list $b $a]] 0]
+} -result {B B}
+
+test predict-7.6 {without tracking the least worst tracking wins, in either order} -body {
+    set a {A 1 1 0 0.015 0.010}
+    set b {B 1 1 0 0.012 0.040}
+    list [lindex [rgc::os_choice [list $a $b]] 0] [lindex [rgc::os_choice [list $b $a]] 0]
+} -result {B B}
+
+test predict-7.7 {area goes last: a small M_OS is taken only when no large one exists} -body {
+    set a {A 0 1 1 0.002 0.010}
+    set b {B 1 0 0 0.030 0.050}
+    list [lindex [rgc::os_choice [list $a $b]] 0] [lindex [rgc::os_choice [list $a]] 0]
+} -result {B A}
+
+test predict-7.8 {no candidate fails} -body {
+    rgc::os_choice {}
+} -returnCodes error -match glob -result "*no M_OS candidate*"
+
 cleanupTests

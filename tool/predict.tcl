@@ -380,6 +380,33 @@ proc rgc::diode_vgs {grid current vsb} {
     return [expr {($low + $high) / 2.0}]
 }
 
+# Index of the least value, the first of equal ones
+proc rgc::least_index {values} {
+    if {$values eq {}} {
+        fail "no value to choose from"
+    }
+    set best 0
+    for {set index 1} {$index < [llength $values]} {incr index} {
+        if {[lindex $values $index] < [lindex $values $best]} {
+            set best $index
+        }
+    }
+    return $best
+}
+
+# Indices of the finite distances, nearest first and equal ones in order
+proc rgc::nearest_order {distances} {
+    set pairs {}
+    set index 0
+    foreach distance $distances {
+        if {$distance ne {Inf}} {
+            lappend pairs [list $index $distance]
+        }
+        incr index
+    }
+    return [lmap pair [lsort -real -index 1 $pairs] {lindex $pair 0}]
+}
+
 # Neighbours of M_BIAS (other stack counts) and of M_OS (widths in steps
 # of a few percent) that are swept beside the sized devices
 proc rgc::predict_variants {sizes rules} {
@@ -448,22 +475,25 @@ proc rgc::predict_try {design sizes est dir rules scale} {
     # M_BIAS: I_BIAS nearest its target at the first corner, within the
     # supply limit at every corner
     set target [expr {1e-6 * [dict get $design i_bias_ua]}]
-    set order {}
+    set distances {}
     for {set index 0} {$index < [llength $bias_devices]} {incr index} {
         if {[catch {solve_corner $design [dict get $grids $first] $first $index 0 \
-                [dict get $guesses $first]} result]} continue
+                [dict get $guesses $first]} result]} {
+            lappend distances Inf
+            continue
+        }
         lassign $result v corner_grids bias
         set current [dict get [branch_currents [list rgc::sweep_current $corner_grids] $bias $v] pd]
-        lappend order [list $index [expr {abs($current - $target)}]]
+        lappend distances [expr {abs($current - $target)}]
     }
+    set order [nearest_order $distances]
     if {$order eq {}} {
         fail "prediction at $first: no stack of M_BIAS gives an operating point"
     }
     set limit [expr {1e-6 * [dict get $design targets idd_ua]}]
     set chosen_bias {}
     set solved {}
-    foreach entry [lsort -real -index 1 $order] {
-        set index [lindex $entry 0]
+    foreach index $order {
         set within 1
         set points {}
         foreach corner $corners {
@@ -497,7 +527,7 @@ proc rgc::predict_try {design sizes est dir rules scale} {
 
     # M_OS: the width with the least worst V_DS(REF) - V_DSAT(REF) over
     # the corners, each V_X moved by the change of V_OS at the same I_OS
-    set best {}
+    set worsts {}
     for {set index 0} {$index < [llength $os_devices]} {incr index} {
         set worst 0.0
         foreach corner $corners {
@@ -515,11 +545,9 @@ proc rgc::predict_try {design sizes est dir rules scale} {
             set vth [dict get [sweep_eval [dict get $corner_grids ref] [dict get $v in] $x 0.0 vth] vth]
             set worst [expr {max($worst, abs($x - $shift - ([dict get $v in] - $vth)))}]
         }
-        if {$best eq {} || $worst < [lindex $best 1]} {
-            set best [list $index $worst]
-        }
+        lappend worsts $worst
     }
-    set chosen_os [lindex $best 0]
+    set chosen_os [least_index $worsts]
 
     # final solve with the chosen devices
     dict set sizes bias [lindex $bias_devices $chosen_bias]

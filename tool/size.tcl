@@ -469,29 +469,12 @@ proc rgc::size_os {design rules sizes est area} {
         set enough [expr {[device_area $os] >= $area}]
         lappend candidates [list $os $enough $inside [expr {$worst <= $tracking}] $worst $spread]
     }
+    set misses {}
     if {$candidates eq {}} {
         fail "no M_OS of lengths [dict get $rules os_l_um] reaches the offset target [format %.1f [expr {1e3 * $target}]] mV at $first"
     }
 
-    # least spread among those that meet area, window and tracking; then
-    # relax tracking, then the window, then the area
-    set misses {}
-    set chosen {}
-    foreach need {{1 1 1} {1 1 0} {1 0 0} {0 0 0}} {
-        set best {}
-        foreach candidate $candidates {
-            lassign $candidate os enough inside tracks worst spread
-            if {$enough < [lindex $need 0] || $inside < [lindex $need 1] || $tracks < [lindex $need 2]} continue
-            set key [expr {[lindex $need 2] ? $spread : $worst}]
-            if {$best eq {} || $key < [lindex $best 1]} {
-                set best [list $candidate $key]
-            }
-        }
-        if {$best ne {}} {
-            set chosen [lindex $best 0]
-            break
-        }
-    }
+    set chosen [os_choice $candidates]
     lassign $chosen os enough inside tracks worst spread
     if {!$enough} {
         lappend misses [list sigma_vxy $first [format "M_OS of %.1f um2 is below the %.1f um2 of the offset budget" [device_area $os] $area]]
@@ -508,6 +491,28 @@ proc rgc::size_os {design rules sizes est area} {
         dict set est $corner in [dict get $ref vgs]
     }
     return [list $os $est $misses]
+}
+
+# Candidate of the least V_DS(REF) spread among those that meet area,
+# window and tracking. Tracking goes first, then the window, then the
+# area, and once tracking is given up the least worst tracking decides.
+# Each candidate is {device enough inside tracks worst spread}.
+proc rgc::os_choice {candidates} {
+    foreach need {{1 1 1} {1 1 0} {1 0 0} {0 0 0}} {
+        set best {}
+        foreach candidate $candidates {
+            lassign $candidate os enough inside tracks worst spread
+            if {$enough < [lindex $need 0] || $inside < [lindex $need 1] || $tracks < [lindex $need 2]} continue
+            set key [expr {[lindex $need 2] ? $spread : $worst}]
+            if {$best eq {} || $key < [lindex $best 1]} {
+                set best [list $candidate $key]
+            }
+        }
+        if {$best ne {}} {
+            return [lindex $best 0]
+        }
+    }
+    fail "no M_OS candidate to choose from"
 }
 
 # ------------------------------------------------------------------------
