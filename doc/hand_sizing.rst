@@ -2,10 +2,15 @@
 Hand sizing of rgc_mirror_10u
 =====================================
 
+These hand sizes were the first design of the block. They were replaced by the
+sizes of ``rgcsize size`` (doc/rgcsize.rst, section 5), which keeps their rules
+for the cascodes, the pmos mirror and both capacitors. The record stays for the
+runs that chose those rules and the power-up scheme.
+
 1 Sizes
 =======
 
-The sizes of designs/rgc_mirror_10u/sizes.tcl were chosen by hand from
+The sizes of designs/rgc_mirror_10u/sizes.tcl were first chosen by hand from
 ngspice operating points, DC sweeps, AC and step runs of a parameterised copy
 of the mirror (doc/hand_sizing/mirror.sp). The script
 doc/hand_sizing/corners.sh runs it at the five sign-off corners, with the
@@ -176,22 +181,6 @@ same capacitor on both cascode gates
 (``doc/hand_sizing/startup_cases.sh attempts/both_gates.sp``, five units a
 gate) gave 183.4 % to 597.3 % for the 1 us ramp and up to 867.9 % after a
 9 us wait, so the asymmetry of C_GO is what makes the fix work.
-
-The fix rests on gco charging much more slowly than gcr, whose own
-capacitance is about 0.41 pF at ff_cold, so capacitance added to gcr by the
-layout eats the margin. With the ideal probe ``cgr_test`` on gcr, 300 fF
-still gave 2.3 % at worst, and 500 fF gave 12.1 % at ff_cold for the 10 ns
-ramp and for the 0.2 us wait (same script and commit). A sixth unit was
-added for this margin, because five units failed the review's cap_bcs case
-with 150 fF on gcr (doc/design_review.rst, section 3).
-
-Smaller units leave the 1 us ramp with the reference on as the worst case:
-``wgo=16u`` (1.9 pF) gave 33.2 % at ff_cold and 42.0 % at ss_cold after a
-9 us wait, and ``wgo=23u`` (4.0 pF) gave 9.3 % at ff_cold, too close to the
-10 % limit before extraction. The same capacitor on both cascode gates
-(``doc/hand_sizing/startup_cases.sh attempts/both_gates.sp``, same commit)
-gave 183.4 % to 597.3 % for the 1 us ramp and up to 867.9 % after a 9 us
-wait, so the asymmetry of C_GO is what makes the fix work.
 
 2.4 Attempts before C_GO
 ------------------------

@@ -109,4 +109,88 @@ test crosscheck-2.4 {sigma estimate within 30 % of the Monte Carlo} -body {
     compare mismatch sigma_pct 0.30 relative
 } -result {}
 
+# ---------------------------------------------------------------- predictions against a direct operating point
+
+# One ngspice operating point of the schematic at tt with the op
+# testbench's sources, reading the node voltages and the device values
+# that sizes.tcl reports and no testbench prints
+proc direct_op {} {
+    require_tool ngspice
+    set netlist [require_file [file join $::build netlist rgc_mirror_10u.spice]]
+    set dir [scratch]
+    file copy [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $dir
+    file copy $netlist [file join $dir cells.spice]
+    set n  @n.xdut.xm_ref.nsg13_lv_nmos
+    set b  @n.xdut.xm_br.nsg13_lv_nmos
+    set pa @n.xdut.xm_par.nsg13_lv_pmos
+    set ps @n.xdut.xm_psr_1.nsg13_lv_pmos
+    set pd @n.xdut.xm_pd.nsg13_lv_pmos
+    spill [file join $dir op.sp] [join [list \
+        "direct operating point at tt" \
+        ".lib cornerMOSlv.lib mos_tt" ".lib cornerCAP.lib cap_typ" ".temp 27" \
+        ".include cells.spice" \
+        "vdd vdd 0 1.2" "iref vdd in 10u" "vout out 0 0.6" \
+        "xdut in out vdd 0 rgc_mirror_10u" \
+        ".control" "set num_threads=1" "op" \
+        "echo \"value vin_mv \$&v(in)\"" \
+        "echo \"value vy_mv \$&v(xdut.y)\"" \
+        "echo \"value ids_ref \$&$n\[ids\]\"" \
+        "echo \"value gm_ref \$&$n\[gm\]\"" \
+        "echo \"value gds_ref \$&$n\[gds\]\"" \
+        "echo \"value vdss_ref \$&$n\[vdss\]\"" \
+        "echo \"value vth_b \$&$b\[vth\]\"" \
+        "echo \"value iaux \$&$pa\[ids\]\"" \
+        "echo \"value ios \$&$ps\[ids\]\"" \
+        "echo \"value ibias \$&$pd\[ids\]\"" \
+        "echo \"value iout \$&i(vout)\"" \
+        ".endc" ".end"] \n]\n
+    set here [pwd]
+    cd $dir
+    set status [catch {exec env PDK=ihp-sg13g2 ngspice -b op.sp 2>@1} output]
+    cd $here
+    if {$status} {
+        error "ngspice failed: $output"
+    }
+    set values {}
+    foreach {- name value} [regexp -all -inline -line {^value (\w+) (\S+)$} $output] {
+        if {![string is double -strict $value]} {
+            error "ngspice printed $name as '$value'"
+        }
+        dict set values $name $value
+    }
+    if {[dict size $values] != 11} {
+        error "ngspice printed [dict size $values] of 11 values"
+    }
+    return $values
+}
+
+# Bounds: 1 mV on node voltages, 1 % on currents and gm/ID, 2 % on g_ds,
+# which a factor of 2 or a wrong branch passes nowhere
+test crosscheck-3.1 {predicted operating point at tt against a direct ngspice operating point} -body {
+    set point [rgc::prediction [rgc::read_dict_file [require_file $sizes_path] sizes] tt]
+    set op [direct_op]
+    dict with op {}
+    set checks [list \
+        vin_mv         [expr {1e3 * $vin_mv}]                  1.0  absolute \
+        vy_mv          [expr {1e3 * $vy_mv}]                   1.0  absolute \
+        vdss_ref_mv    [expr {1e3 * abs($vdss_ref)}]           1.0  absolute \
+        vth_b_mv       [expr {1e3 * abs($vth_b)}]              1.0  absolute \
+        vov_ref_mv     [expr {1e3 * abs($ids_ref / $gm_ref)}]  0.01 relative \
+        gm_id_ref      [expr {abs($gm_ref / $ids_ref)}]        0.01 relative \
+        gds_id_ref     [expr {abs($gds_ref / $ids_ref)}]       0.02 relative \
+        iaux_ua        [expr {1e6 * abs($iaux)}]               0.01 relative \
+        ios_ua         [expr {1e6 * abs($ios)}]                0.01 relative \
+        ibias_ua       [expr {1e6 * abs($ibias)}]              0.01 relative \
+        iout_ratio_pct [expr {-100 * $iout / 10e-6}]           0.01 absolute]
+    set off {}
+    foreach {key simulated tolerance kind} $checks {
+        set predicted [dict get $point $key]
+        set error [expr {$kind eq {relative} ? abs($predicted / $simulated - 1) : abs($predicted - $simulated)}]
+        if {$error > $tolerance} {
+            lappend off [format "%s: predicted %.5g, simulated %.5g" $key $predicted $simulated]
+        }
+    }
+    set off
+} -result {}
+
 cleanupTests

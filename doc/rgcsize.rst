@@ -1,0 +1,264 @@
+===========================================
+rgcsize, the sizing tool of the mirrors
+===========================================
+
+1 Flow
+======
+
+rgcsize sizes the regulated cascode mirror with an offset generator in its
+loop ("Regulated Cascode Current Mirror with Improved Voltage Swing",
+section III, Fig. 7) from gm/ID tables, predicts its operating point at
+every corner, and writes its views. Each stage reads files and writes
+files, as the table below lists, and can run alone.
+
+======================== ================================ ============================================
+stage                    reads                            writes
+======================== ================================ ============================================
+``rgcsize tables``       kit models, corner list          build/tables/DEVICE_CORNER.tsv
+``rgcsize size NAME``    designs/NAME.tcl, the tables     build/views/NAME/sizes.tcl
+``rgcsize emit NAME``    sizes.tcl                        schematic, symbol, testbenches, layout script
+``rgcsize check NAME``   sizes.tcl, a netlist, a corner   vos_error_mv, vds_ref_error_mv,
+                                                          vdsat_tracking_mv
+======================== ================================ ============================================
+
+``make`` runs them in this order and then ``signoff run``. ``make views``
+copies the built views and sizes.tcl into the committed folders. The
+check stage is the predict testbench of signoff, run at every corner on
+the extracted netlist.
+
+2 Tables
+========
+
+ngspice sweeps all 72 geometries of one device kind in one deck, at one
+corner a process and one thread a process, spread over the cores. Each
+row holds I_D/W, gm/ID, g_ds/I_D, C_GG/W (intrinsic with both overlaps),
+C_GD/W (intrinsic with the drain overlap), vth and vdss of PSP. The axes
+are given below. For the pmos, V_GS, V_DS and V_SB are the magnitudes
+V_SG, V_SD and V_BS.
+
+============== ===========================================
+axis           values
+============== ===========================================
+L (um)         0.13 0.26 0.5 1 2 4 6 8 10
+finger (um)    0.15 0.22 0.3 0.5 1 2 5 10
+V_DS (V)       0.05 0.1 0.15 0.2 0.3 0.45 0.6 0.9 1.2
+V_SB (V)       0 0.1 0.2 0.3 0.4
+V_GS (V)       0 to 1.32 in 10 mV steps
+============== ===========================================
+
+Every row has the same length, so a lookup reads the 133 rows of one
+sweep by their place in the file. A lookup by current finds V_GS by linear
+interpolation against ln(I_D/W) in each of the up to 16 neighbouring
+sweeps and blends them linearly in L, in 1/W, in V_DS and in V_SB. A
+value outside an axis, or a current outside a sweep, is an error.
+``make tables-study`` writes the sf and fs tables into build/tables-study.
+
+tests/tables.test compares the tt tables with direct ngspice operating
+points at a 0.22 um finger. On a grid point the errors stay below 0.01 mV
+and 0.01 %. Between grid points (L 1.5 um, V_DS 0.4 V, V_SB 0.15 V) the
+largest were 2.0 mV of V_GS, 2.3 % of gm/ID and 2.9 mV of vth, within the
+test's bounds of 10 mV, 5 % and 10 mV. A factor of 2 in the current
+density moves V_GS by at least 40 mV there.
+
+3 Sizing
+========
+
+The size stage applies the paper's equations (6) to (11) with the
+overdrive taken as I / g_m and V_TH as PSP's vth at the operating point.
+A stack of k segments is looked up as one segment at k times the current,
+which holds for long channels with a shared gate. The steps are listed
+below.
+
+1. M_REF. For an area W L, the length is found at which V_GS - V_TH at tt,
+   with V_DS equal to it, lies 5 mV (the prediction target) above the low
+   end of the tt window. Higher targets in 5 mV steps are tried until every
+   corner lies inside the V_DS(REF) window with its margin. The area is the
+   smallest of the rule's range whose sigma estimate at tt meets its
+   target. The pair, current-factor, width and M_B terms scale as one over
+   the root of the area, so one trial at the low end gives it.
+2. M_B takes W_REF I_AUX / I_REF at the length of M_REF, eq. (11).
+3. The cascodes take W/L = 35 at L = 1.75 um and gain fingers until
+   V_OUT = 0.35 V leaves each one its vdss at every corner.
+4. The V_OS target of eq. (8) is V_TH(B) + I_AUX / g_m(B) - I_REF / g_m(REF)
+   at the drain voltages of the tables' operating point. The budget of
+   sigma(V_X - V_Y), less the M_B and I_AUX terms, is split between M_OS
+   and I_OS for the least total area. For every length of the rule and
+   every stack of 1 to 4 segments, M_OS is given the width whose V_GS at
+   I_OS, with its source at V_DS(REF), meets the target at tt. Among those
+   with enough area, the one with the least spread of V_DS(REF) over the
+   corners is kept, first among those that track V_DSAT(REF) within 10 mV
+   and stay inside the window.
+5. The pmos mirror has M_PD of ten 2 um fingers at L = 2.5 um, M_PA with
+   I_AUX / I_BIAS times those fingers, and M_PS as a stack of s segments of
+   s fingers (I_OS = I_BIAS / 10) with s from its share of the budget.
+   M_BIAS is a stack of M_REF's finger, as many segments as the table gives
+   for I_BIAS. C_OS is three times C_GG(B) + (1 + A) C_GD(B) in 20 um MIM
+   units, with A the self gain of M_B, because the pmos load's r_ds is not
+   trusted. C_GO is ten times the gcr capacitance (cascode gate, drain
+   overlaps of M_B and M_PA, and 0.1 pF of wiring, of which the first
+   extracted layout had 60 fF) in 28 um units.
+
+The rules below are the defaults. A design file can override any of them
+in a dict named rules.
+
+==================== ================ ==============================================
+rule                 default          use
+==================== ================ ==============================================
+ref_area_um2         150 170          range of W L of M_REF
+ref_l_um             1 10             range of the length search of M_REF
+vdsat_step_mv        5                step of the V_GS - V_TH target at tt
+finger_max_um        10               widest finger of the model
+cas_l_um             1.75             cascode length
+cas_ratio            35               cascode W/L before the headroom check
+os_l_um              2 4 6 8 10       segment lengths of M_OS
+os_stack             1 2 3 4          segment counts of M_OS
+pmos_l_um            2.5              length of every bias pmos
+pmos_finger_um       2                finger of every bias pmos
+pd_fingers           10               fingers of M_PD
+sigma_vxy_mv         1.2              budget of sigma(V_X - V_Y)
+cos_unit_um          20               side of a C_OS unit
+cos_factor           3                C_OS over the input of M_B
+cgo_unit_um          28               side of a C_GO unit
+cgo_ratio            10               C_GO over the capacitance of gcr
+cgo_wiring_pf        0.1              wiring on gcr added to the devices
+bias_variants        2                stack counts of M_BIAS swept each side
+os_trim_step         0.04             width step of the M_OS variants
+os_trim_steps        6                M_OS variants each side
+==================== ================ ==============================================
+
+4 Prediction
+============
+
+Every sized device is swept again by ngspice at its exact geometry (the
+whole stack, with its fingers) over V_GS, V_DS and, where its source sits
+above VSS, V_SB, in windows around the tables' operating point. Beside
+the sized M_BIAS, stacks of two segments fewer and more are swept, and
+beside the sized M_OS, widths in steps of 4 % up to 1.27 times each way.
+A damped Newton iteration then solves Kirchhoff's law at the eight nodes
+IN, x, gcr, gbr, pb, y, gco and gbo with the currents interpolated in
+these sweeps (ln I_D linearly). The bias currents, I_AUX and I_OS follow
+from the solve, including the copy errors of the pmos mirror.
+
+The predictor keeps the M_BIAS stack whose I_BIAS at tt lies nearest its
+target, provided I_DD stays within the sizing limit at every corner. It
+then keeps the M_OS width with the least worst abs(V_DS(REF) - V_DSAT(REF))
+over the corners. The tables pick the length and stack of M_OS, and the
+exact sweeps trim its width, because the tables' error in V_OS (a few mV)
+is as large as the tracking target. When a corner cannot be solved, the
+windows are widened twice and four times before the stage fails.
+
+At the solved point the stage reports V_OS, V_DS(REF), V_DSAT(REF) =
+V_GS - vth, I_REF / g_m(REF), the eq. (8) V_OS, I_AUX, I_OS, I_BIAS, I_DD
+(the reference current included) and I_OUT / I_REF. R_OUT comes from the
+small-signal equations of the output half at the solved g_m, g_mb and g_ds
+(M_OS as a two-terminal stack with its body slope). The sigma estimate
+adds in quadrature the pair term sqrt(2) (gm/ID) 3.9 mV um / sqrt(W L),
+the current-factor term, the width and length term with one draw a
+finger, the offset term (g_ds / I_D) sigma(V_X - V_Y) from M_B and M_OS,
+and the I_AUX and I_OS terms through V_GS(B) and V_OS. A target missed at
+any corner (the V_DS(REF) window with its margin, the tt window, tracking
+above 10 mV, I_DD above 15.2 uA, R_OUT below 40 MOhm, sigma above 0.6 %
+at tt) is printed and kept in sizes.tcl, and the design is still written.
+
+5 Results for rgc_mirror_10u
+============================
+
+The sizes that ``rgcsize size rgc_mirror_10u`` chose at commit e6586a7 are
+listed below beside the hand sizes that they replaced.
+
+======== ======================= ======================= ===========================
+device   rgcsize                 hand                    reason of the change
+======== ======================= ======================= ===========================
+M_REF    27.56 / 6.15, 4 fingers 26 / 6, 4 fingers       area from the sigma target
+M_B      5.51 / 6.15             5.2 / 6                 eq. (11)
+M_CAS    61.25 / 1.75, 7 fingers same                    same rule
+M_OS     7.78 / 6, 4 segments    5 / 6, 2 segments       offset budget of 1.2 mV
+M_BIAS   6.89 / 6.15, 6 segments 6.5 / 6, 6 segments     M_REF's finger
+M_PD     20 / 2.5, 10 fingers    same                    same rule
+M_PA     80 / 2.5, 40 fingers    same                    same rule
+M_PS     8 / 2.5, 4 of 4         same                    same rule
+C_OS     two 20 um units         same                    1.2 pF
+C_GO     six 28 um units         same                    7.1 pF
+======== ======================= ======================= ===========================
+
+The table below compares the prediction in sizes.tcl with the predict
+testbench, which runs an operating point of the extracted netlist at every
+corner, from the signoff run of ``make`` at commit e6586a7. Voltages are
+in mV.
+
+======== ======== ======== ======== ======== ========== ========== =========
+corner   V_OS     V_OS     V_DS     V_DS     V_DSAT     V_DSAT     tracking
+         pred.    sim.     pred.    sim.     pred.      sim.       sim.
+======== ======== ======== ======== ======== ========== ========== =========
+tt       171.48   171.485  116.26   116.229  113.07     113.004    3.225
+ss_hot   125.36   125.290  150.71   150.649  149.27     149.192    1.457
+ff_cold  188.66   188.618  94.15    94.135   93.62      93.547     0.588
+ss_cold  252.88   252.894  94.54    94.524   97.46      97.394     2.870
+ff_hot   68.07    67.922   143.44   143.433  144.63     144.504    1.071
+======== ======== ======== ======== ======== ========== ========== =========
+
+The largest V_OS error is 0.148 mV (ff_hot) and the largest V_DS(REF)
+error 0.061 mV (ss_hot), against the 15 mV limit and the 5 mV target.
+The other predicted figures were compared with the signoff testbenches of
+the same run, as the table below shows. tests/crosscheck.test holds these
+comparisons with the bounds given.
+
+=============================== ============= ============= ============ ======
+figure                          predicted     simulated     difference   bound
+=============================== ============= ============= ============ ======
+I_DD at tt (uA)                 14.380        14.380        0.0 %        2 %
+I_DD at ff_cold (uA)            14.463        14.461        0.02 %       2 %
+R_OUT at tt (MOhm)              70.84         71.30         -0.6 %       25 %
+R_OUT at ff_hot (MOhm)          43.42         46.51         -6.6 %       25 %
+sigma of I_OUT / I_REF at tt    0.624 %       0.619 %       +0.8 %       30 %
+=============================== ============= ============= ============ ======
+
+The simulated sigma comes from the 30 Monte Carlo samples of signoff,
+whose own relative spread is about 13 %.
+
+The only predicted miss in sizes.tcl is the sigma target: 0.624 % against
+0.6 % at tt, with M_REF at the 170 um2 end of its area range. The 1 %
+limit holds with 0.619 % in the 30 samples.
+
+6 Benchmark
+===========
+
+``tclsh doc/rgcsize/benchmark.tcl`` at commit 19c1aac, with the 5 tables
+of the sign-off corners and the 4 of ``make tables-study`` built, on this
+machine's 8 cores, gave the times below. It is a benchmark, not a test.
+
+======================================== ==========
+run                                      time
+======================================== ==========
+size stage, 5 corners                    6.47 s
+of which sizing from the tables          1.58 s
+of which exact-geometry sweeps           3.75 s
+size stage, 7 corners (with sf and fs)   6.02 s
+of which sizing from the tables          0.86 s
+of which exact-geometry sweeps           4.33 s
+ngspice operating point of the mirror    0.62 s a corner, 4.35 s for 7
+sf and fs tables (``make tables-study``) 46 s
+======================================== ==========
+
+The size stage at seven corners solves 19 operating points of the whole
+mirror from its sweeps, which as ngspice runs would take about 11.8 s one
+after another, and the table search makes about 1,700 lookups. The goal
+of 2 s at seven corners is missed by a factor of three. The 56
+exact-geometry sweeps are separate ngspice processes, and the start-up of
+each (0.13 s to 0.25 s, loading the PSP model) is about half of their
+time.
+The times of the sign-off tables on two cores are given in the README.
+
+7 Limits
+========
+
+- The tables stop at V_DS = 50 mV and V_SB = 0.4 V. A lookup of M_REF
+  below 50 mV, which only the length search and faulty designs reach,
+  uses the 50 mV sweep.
+- The prediction covers V_OUT = 0.6 V. The I_OUT error over the output
+  range, the step and the power-up cases are left to the testbenches.
+- The settling time of the step (a stretch row) rose from 1358 ns to
+  2932 ns at ff_hot with the larger M_OS, whose gate adds to C_OS on the
+  offset node. The sizing does not take settling into account.
+- The ramp with the reference on gives 4.25 % at ff_cold, against 2.34 %
+  with the hand sizes (limit 10 %).

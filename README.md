@@ -16,7 +16,8 @@ from a pmos mirror biased by M_BIAS, a stack of M_REF's finger on the mirror gat
 block is a two-pin current copier. A MIM capacitor C_GO on the output cascode gate alone
 makes the output loop slower than the reference loop, so at power-up, and when I_REF
 turns on from zero, the reference loop closes before M_OUT conducts, and I_OUT stays
-within 2.4 % of I_REF after extraction (doc/hand_sizing.rst, section 2.3).
+within 4.3 % of I_REF after extraction (section 4; the scheme is recorded in
+doc/hand_sizing.rst, section 2.3).
 
 The block has the pins below.
 
@@ -31,7 +32,7 @@ The mirrors are listed below.
 
 | cell | I_REF | I_AUX | I_OS | sizes | state |
 |------|-------|-------|------|-------|-------|
-| rgc_mirror_10u  | 10 uA  | 2 uA  | 50 nA | hand-written (doc/hand_sizing.rst) | laid out, SIGNOFF OPEN in CI (section 4) |
+| rgc_mirror_10u  | 10 uA  | 2 uA  | 50 nA | `rgcsize size` (doc/rgcsize.rst) | laid out, SIGNOFF PASS (section 4) |
 | rgc_mirror_100u | 100 uA | 20 uA | 0.5 uA | not sized yet | listed in signoff/pending |
 
 The specification and the corners are in signoff/NAME.limits.toml, copied unchanged
@@ -40,16 +41,20 @@ doc/design_review.rst lists the review findings and the runs that cover them.
 
 ## 2 Flow
 
-`rgcsize emit DESIGN` reads designs/DESIGN.tcl and designs/DESIGN/sizes.tcl, and writes
-the xschem schematic and symbol, the ngspice testbenches (op, dc, ac, tran, startup) and
-a Magic Tcl layout script into build/views/DESIGN/. xschem netlists the schematic into
-build/netlist/, and Magic runs the layout script with the kit's device generators into
-build/gds/. `make views` copies the emitted views into xschem/, benches/ and layout/,
-where they are committed; sign-off holds the committed copies equal to the build.
+`rgcsize`, the sizing tool, runs in four stages, which doc/rgcsize.rst describes.
 
-The sizing stages (`rgcsize tables`, `rgcsize size`) and the prediction check
-(`rgcsize check`) are not built yet. `rgcsize check` exits 1, so the prediction rows
-stay open in signoff/pending.
+| stage | writes |
+|-------|--------|
+| `rgcsize tables` | gm/ID tables of both devices at the five corners, from ngspice sweeps, in build/tables/ |
+| `rgcsize size DESIGN` | sizes and the predicted operating point of every corner, build/views/DESIGN/sizes.tcl |
+| `rgcsize emit DESIGN` | xschem schematic and symbol, ngspice testbenches (op, dc, ac, tran, startup) and a Magic Tcl layout script, in build/views/DESIGN/ |
+| `rgcsize check DESIGN` | prediction errors against an operating point of a netlist; the predict testbench of signoff |
+
+xschem netlists the schematic into build/netlist/, and Magic runs the layout script with
+the kit's device generators into build/gds/. `make views` copies the emitted views and
+sizes.tcl into xschem/, benches/, layout/ and designs/DESIGN/, where they are committed;
+sign-off holds the committed copies equal to the build. `make tables-study` adds the sf
+and fs tables in build/tables-study/, outside the sign-off flow.
 
 ## 3 Use
 
@@ -62,7 +67,7 @@ Set-up, once per shell:
     export PDK=ihp-sg13g2
     mkdir -p $HOME/.xschem
 
-Build the paper's case (rgc_mirror_10u) and sign it off:
+Build the paper's case (rgc_mirror_10u) from the tables up and sign it off:
 
     make
 
@@ -75,32 +80,35 @@ SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed st
 signoff/pending, and CI accepts it; SIGNOFF FAIL stops `make`.
 
 CI runs .ci/run, which installs what is missing, runs `make` and then `make check`,
-prints signoff/pending and ends with the line "N passed, N failed". At commit c9c2b22,
-.ci/run on a clean clone with an empty HOME took 69 s on this machine's 8 cores and
-164 s with `taskset -c 0,1` on two cores.
+prints signoff/pending and ends with the line "N passed, N failed". CI_TIMES
 
 ## 4 Results
 
 The figures below are the worst over the five corners after extraction, from the
-report.json of `signoff run signoff/rgc_mirror_10u.toml` in the two-core CI run of
-commit c9c2b22. The mismatch row is the sigma of 30 samples at tt.
+report.json of `signoff run signoff/rgc_mirror_10u.toml` in `make` at commit e6586a7.
+The mismatch row is the sigma of 30 samples at tt.
 
 | row | limit | worst | where | state |
 |-----|-------|-------|-------|-------|
-| iout_error | at most 1 % | 0.199 % | ff_hot | met |
-| rout | at least 20 MOhm | 52.0 MOhm | ff_hot | met |
-| mismatch | at most 1 % | 0.701 % | tt | met |
-| vds_ref | 60 mV to 200 mV | 95.8 mV to 155.9 mV | ss_cold, ss_hot | met |
-| supply | at most 16 uA | 14.45 uA | ff_cold | met |
-| overshoot (own) | at most 10 % | 1.27 % | ss_cold | met |
-| turnon_overshoot (own), 9 us after VDD | at most 10 % | 2.14 % | ff_cold | met |
-| early_turnon_overshoot (own), 0.2 us after VDD | at most 10 % | 2.38 % | ff_hot | met |
-| rampon_overshoot (own), reference on during the ramp | at most 10 % | 2.34 % | ff_hot | met |
-| startup (own) | at most 10 us | 2.89 us | ss_hot | met |
-| vos_prediction, vds_ref_prediction, vdsat_tracking | 15 mV, 15 mV, 25 mV | not measured | | open, no predictor yet |
-| settling (stretch) | none | 981 ns at tt, 1358 ns worst | | measured |
+| iout_error | at most 1 % | 0.221 % | ff_hot | met |
+| rout | at least 20 MOhm | 46.5 MOhm | ff_hot | met |
+| mismatch | at most 1 % | 0.619 % | tt | met |
+| vds_ref | 60 mV to 200 mV | 94.1 mV to 150.6 mV | ff_cold, ss_hot | met |
+| supply | at most 16 uA | 14.46 uA | ff_cold | met |
+| vos_prediction | at most 15 mV | 0.148 mV | ff_hot | met |
+| vds_ref_prediction | at most 15 mV | 0.061 mV | ss_hot | met |
+| vdsat_tracking (own) | at most 25 mV | 3.2 mV | tt | met |
+| overshoot (own) | at most 10 % | 1.52 % | ff_hot | met |
+| turnon_overshoot (own), 9 us after VDD | at most 10 % | 1.95 % | ff_hot | met |
+| early_turnon_overshoot (own), 0.2 us after VDD | at most 10 % | 2.29 % | ff_hot | met |
+| rampon_overshoot (own), reference on during the ramp | at most 10 % | 4.25 % | ff_cold | met |
+| startup (own) | at most 10 us | 4.00 us | ss_hot | met |
+| settling (stretch) | none | 1021 ns at tt, 2932 ns worst | ff_hot | measured |
 
-DRC, LVS and PEX pass on the 95.96 um by 133.9 um layout (12849 um2, 690 fF of
-extracted wiring), and both planted faults (the gco wire left out of the layout, a
-committed bench edited apart from its generator) are caught. The verdict is
-SIGNOFF OPEN, because the three prediction rows wait for the sizing tool.
+DRC, LVS and PEX pass on the 120.44 um by 136.17 um layout (16400 um2, 765 fF of
+extracted wiring). All six planted faults are caught: the gco wire left out of the layout
+(lvs), a committed bench edited apart from its generator (rebuilt), and the four sizing
+faults of doc/rgcsize.rst (M_B doubled and W_OS divided by 8, each in the sizing code and
+in the emitted views only). The verdict is SIGNOFF PASS. The sizes replaced the hand sizes
+of doc/hand_sizing.rst, and the block grew from 12849 um2, mainly by a larger M_OS for the
+offset budget, which also slowed the settling at ff_hot (1358 ns before).
