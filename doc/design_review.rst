@@ -247,3 +247,123 @@ L3   low      V_OUT held at 0 V while VDD ramps    Accepted, because V_OUT below
 L4   low      With I_REF = 0, I_OUT is 263 nA at   Accepted, not caused by C_GO.        None.
               ff_hot (M_OUT below threshold).
 ==== ======== ==================================== ==================================== ============================================
+
+4 Sizing method: choices on the exact sweeps
+============================================
+
+4.1 Change
+----------
+
+The tables size every device, but two choices are made on the exact
+sweeps of the prediction. Stacks of M_BIAS two segments shorter and longer,
+and widths of M_OS in 4 % steps up to 1.27 times each way, are swept beside
+the sized devices. The predictor keeps the M_BIAS stack whose I_BIAS lies
+nearest its value within the supply limit, and trims M_OS for the least
+worst V_DS(REF) - V_DSAT(REF). Without these, the first sizing gave seven
+M_BIAS segments (I_AUX 1.69 uA) and 11 mV to 18 mV of tracking error. The
+candidates of M_OS in the tables are ranked by the spread of that error
+over the corners. doc/rgcsize.rst, sections 3 and 4, describes the method.
+
+4.2 Findings
+------------
+
+The change was reviewed in three independent passes, each given the plan,
+the change and the built design, and each hunting one kind of failure by
+reading, hand calculation and runs of the tool's procedures and of ngspice
+(ordinary operation O, limits and mode changes L, budgets B). Their
+findings, and what was done with each, are listed below.
+
+==== ======== ==================================== ==================================== ============================================
+id   severity failing case                         disposition                          test or run here
+==== ======== ==================================== ==================================== ============================================
+O1   medium   The width trim of M_OS looked at     The trim keeps only widths whose     predict.test cases predict-8.2 to
+              tracking alone. The width of the     V_DS(REF) stays inside the window    predict-8.4.
+              tables would have given V_DS(REF) of with its margin and inside the tt
+              108.8 mV at tt, below the 110 mV     window, then takes the least worst
+              window, and R_OUT of 35.4 MOhm at    tracking, and records a miss when no
+              ff_hot.                              width qualifies. R_OUT stays out of
+                                                   the trim, because it needs a solve a
+                                                   width, and is checked as a predicted
+                                                   miss.
+O2   medium   The candidates of the tables were    Ranked by the spread of V_X -        predict.test cases predict-7.4 to
+              ranked by the spread of V_DS(REF),   V_DSAT(REF) over the corners, the    predict-7.7.
+              which is 56 mV to 59 mV for all of   error that the trim leaves. The
+              them because V_DSAT(REF) itself      choice for rgc_mirror_10u is
+              spreads, while the trim removes any  unchanged (6 um, four segments, 5.3
+              common offset.                       mV).
+O3   medium   M_OS is sized for the eq. (8)        eq. (8) keeps setting the width, as  predict.test case predict-8.5.
+              target, and the trim used four of    the paper does. A trim at the edge
+              its six steps with no flag at the    of its range is a predicted miss.
+              edge. The tables agree with the      doc/rgcsize.rst gives the reason:
+              exact eq. (8) within 1.3 mV, so the  eq. (8) with V_OV = I / g_m leaves
+              reason first given for the trim was  V_DS(REF) 5.7 mV to 11 mV below
+              wrong.                               V_DSAT(REF) on this kit.
+O4   low      M_BIAS and the supply limit were     M_BIAS and the trim are chosen       Spec row supply at every corner after
+L7            judged with the untrimmed M_OS,      twice, the second time on the        extraction.
+              which moves I_BIAS from 0.480 uA to  trimmed M_OS, and the final solve
+              0.470 uA at tt.                      gives the recorded I_DD.
+O5   low      A variant that could not be solved   Dropped variants are printed and     sizes.tcl of rgc_mirror_10u lists none.
+              was dropped without a record, and a  kept in sizes.tcl. A window error
+              window error of one variant could    retries the whole prediction with
+              hand the choice to another.          wider windows only where no choice
+                                                   can be made.
+O6   low      sizes.tcl names vos_target_mv as a   Kept, because eq. (8) is the paper's None.
+              target, 7.5 mV from the trimmed      target, with a comment that it set
+              V_OS.                                the width before the trim.
+L1   high     At 100 uA the best M_OS width lies   A trim at the edge of its range is a Pending row rgc_mirror_100u:*; predict-8.5.
+              past the trim range, and the best    predicted miss. The range of the 100
+              inside it leaves 15 mV of tracking.  uA mirror is left to its own work.
+L2   medium   The finger count of the M_OS         Every variant keeps the sized finger Sweep decks of the size stage.
+              variants stepped up at each 10 um of count unless a finger would pass 10
+              width and moved V_OS against the     um.
+              trend.
+L3   medium   wb_doubled_in_sizing is caught at    Range kept at 1.27 times each way.   [[fault]] wb_doubled_in_sizing.
+              45.1 mV only because the trim range  Any wider range must rerun the
+              is bounded. A range of 2.5 times     faults check.
+              would bring it to 27.6 mV.
+L4   medium   The sweeps at twice the window       The warning is no longer an error. A tables.test and size runs.
+              failed on a singular matrix warning  failed run still shows in its exit
+              at ss_cold, from which ngspice       status, an abort line or a short row
+              recovers by gmin stepping.           count.
+L5   medium   The retry and the variant loops      Only tool errors are caught, only    predict.test cases predict-1.3 and
+              caught every error, so an internal   window errors retried, and the       predict-1.4.
+              error came out as a missing stack of message names every attempt.
+              M_BIAS.
+L6   medium   At 100 uA the steps of the M_BIAS    An I_BIAS more than 10 % from its    predict.test case predict-4.9.
+              stack are coarse (I_BIAS 18 % low,   value is a predicted miss. Parallel
+              I_AUX 17 % low) and nothing is       stacks are left to the 100 uA
+              flagged.                             mirror.
+L8   low      The first corner of the design file  tt must be among the corners and is  design.test case design-5.17.
+              was taken to be tt.                  used by name.
+B1   high     With the r_ds of M_PA brought down   Open. The study run with limited     Pending row study:crossings.
+              to an nmos's, the tool's R_OUT falls pmos r_ds decides it.
+              to 23.2 MOhm at ss_hot and 22.8 MOhm
+              at ff_hot, 12 % to 16 % above the 20
+              MOhm limit.
+B2   medium   The 0.6 % sigma target needs about   Area rule kept. The target miss is   Spec row mismatch; sizes.tcl misses.
+              185 um2 of M_REF, above the 150 um2  recorded (0.624 %), and the 1 %
+              to 170 um2 of the rule.              limit holds (0.619 % in 30 samples).
+B3   medium   The 1.2 mV budget of V_X - V_Y made  Budget kept. The 200-sample          Pending row study:crossings; crosscheck-2.4.
+              M_OS 187 um2 for 0.015 points of     comparison of the study will
+              sigma, and the estimate read 1.34 mV calibrate the estimate.
+              on the hand sizes against 1.19 mV in
+              100 samples.
+B4   medium   The block grew 28 %, mostly as empty Left to the matched layout, which    Block area in the signoff figures.
+              width beside the second nmos row,    places every row again.
+              which now holds 16 units.
+B5   medium   The settling time was blamed on the  doc/rgcsize.rst corrected. The       Stretch row settling.
+              gate of M_OS. A quarter of that area testbench is unchanged, because
+              still gives 2783 ns. The reading is  settling is a stretch row.
+              on a knife edge (I_OUT peaks 0.04 %
+              above the 1 % band) and the tail is
+              V_OS recovering with C_OS / g_os of
+              about 1.1 us.
+B6   low      The ramp with the reference on rose  Accepted as the cost of the M_OS     Own row rampon_overshoot.
+              from 2.34 % to 4.25 % at ff_cold,    size, 2.35 times inside the 10 %
+              2.83 % with a quarter-area M_OS.     limit.
+B7   low      After the trim nothing checked       A sigma(V_X - V_Y) above the budget  predict.test case predict-4.10.
+              sigma(V_X - V_Y) against its budget. at tt is a predicted miss.
+B8   medium   The size stage takes 4.8 s to 7.0 s  Reported, not changed. CI took 590 s doc/rgcsize.rst, section 6; README.
+              against its 2 s goal, and CI time    on two cores at commit 19c1aac.
+              was not measured with the tables.
+==== ======== ==================================== ==================================== ============================================

@@ -85,9 +85,12 @@ below.
    and I_OS for the least total area. For every length of the rule and
    every stack of 1 to 4 segments, M_OS is given the width whose V_GS at
    I_OS, with its source at V_DS(REF), meets the target at tt. Among those
-   with enough area, the one with the least spread of V_DS(REF) over the
-   corners is kept, first among those that track V_DSAT(REF) within 10 mV
-   and stay inside the window.
+   with enough area, the one with the least spread of V_DS(REF) -
+   V_DSAT(REF) over the corners is kept, first among those whose spread
+   the width trim of section 4 can bring within the 10 mV tracking target
+   and whose V_DS(REF) stays inside the window. The plan ranks by the
+   spread of V_DS(REF) alone, which is 56 mV to 59 mV for every candidate
+   here, because V_DSAT(REF) itself spreads over the corners.
 5. The pmos mirror has M_PD of ten 2 um fingers at L = 2.5 um, M_PA with
    I_AUX / I_BIAS times those fingers, and M_PS as a stack of s segments of
    s fingers (I_OS = I_BIAS / 10) with s from its share of the budget.
@@ -141,11 +144,20 @@ from the solve, including the copy errors of the pmos mirror.
 
 The predictor keeps the M_BIAS stack whose I_BIAS at tt lies nearest its
 target, provided I_DD stays within the sizing limit at every corner. It
-then keeps the M_OS width with the least worst abs(V_DS(REF) - V_DSAT(REF))
-over the corners. The tables pick the length and stack of M_OS, and the
-exact sweeps trim its width, because the tables' error in V_OS (a few mV)
-is as large as the tracking target. When a corner cannot be solved, the
-windows are widened twice and four times before the stage fails.
+then trims M_OS: among the widths whose V_DS(REF) stays inside the window
+with its margin at every corner and inside the tt window at tt, it keeps
+the one with the least worst abs(V_DS(REF) - V_DSAT(REF)), each V_X moved
+by the change of V_OS at the same I_OS. Both choices are made twice, the
+second time on the trimmed M_OS. The tables pick the length and stack of
+M_OS, and the exact sweeps trim its width, because eq. (8) with V_OV taken
+as I / g_m leaves V_DS(REF) 5.7 mV to 11 mV below V_DSAT(REF) on this kit
+(the tables agree with the exact sweeps on the eq. (8) target within
+1.3 mV). A trim that ends at the edge of its range, or finds no width
+inside the windows, is a predicted miss. A variant that cannot be solved
+is printed and kept under dropped in sizes.tcl. When no choice can be
+made because the solution leaves the swept windows, the windows are
+widened twice and four times before the stage fails, and other errors
+stop it at once.
 
 At the solved point the stage reports V_OS, V_DS(REF), V_DSAT(REF) =
 V_GS - vth, I_REF / g_m(REF), the eq. (8) V_OS, I_AUX, I_OS, I_BIAS, I_DD
@@ -157,8 +169,10 @@ the current-factor term, the width and length term with one draw a
 finger, the offset term (g_ds / I_D) sigma(V_X - V_Y) from M_B and M_OS,
 and the I_AUX and I_OS terms through V_GS(B) and V_OS. A target missed at
 any corner (the V_DS(REF) window with its margin, the tt window, tracking
-above 10 mV, I_DD above 15.2 uA, R_OUT below 40 MOhm, sigma above 0.6 %
-at tt) is printed and kept in sizes.tcl, and the design is still written.
+above 10 mV, I_DD above 15.2 uA, R_OUT below 40 MOhm, I_BIAS more than
+10 % from its value, sigma above 0.6 % and sigma(V_X - V_Y) above 1.2 mV at
+tt) is printed and kept in sizes.tcl, and the design is still written.
+A design file must list tt among its corners.
 
 5 Results for rgc_mirror_10u
 ============================
@@ -238,7 +252,11 @@ of which sizing from the tables          0.86 s
 of which exact-geometry sweeps           4.33 s
 ngspice operating point of the mirror    0.62 s a corner, 4.35 s for 7
 sf and fs tables (``make tables-study``) 46 s
+sign-off tables (``make tables``)        71 s
 ======================================== ==========
+
+The time of the sign-off tables comes from the ``make`` run that rebuilt
+them, on the working tree later committed as e6586a7, on the same cores.
 
 The size stage at seven corners solves 19 operating points of the whole
 mirror from its sweeps, which as ngspice runs would take about 11.8 s one
@@ -246,8 +264,8 @@ after another, and the table search makes about 1,700 lookups. The goal
 of 2 s at seven corners is missed by a factor of three. The 56
 exact-geometry sweeps are separate ngspice processes, and the start-up of
 each (0.13 s to 0.25 s, loading the PSP model) is about half of their
-time.
-The times of the sign-off tables on two cores are given in the README.
+time. In .ci/run on a clean clone at commit 19c1aac, limited to two cores,
+the five sign-off tables took 135 s.
 
 7 Limits
 ========
@@ -257,8 +275,23 @@ The times of the sign-off tables on two cores are given in the README.
   uses the 50 mV sweep.
 - The prediction covers V_OUT = 0.6 V. The I_OUT error over the output
   range, the step and the power-up cases are left to the testbenches.
-- The settling time of the step (a stretch row) rose from 1358 ns to
-  2932 ns at ff_hot with the larger M_OS, whose gate adds to C_OS on the
-  offset node. The sizing does not take settling into account.
+- The settling time of the step (a stretch row) reads 2932 ns at ff_hot,
+  against 1358 ns with the hand sizes. The reading sits on a knife edge:
+  I_OUT peaks at 10.104 uA, 0.04 % above the 1 % band. After the step V_OS
+  must recover from 43 mV to 68 mV, because I_OS follows I_REF, with a time
+  constant C_OS / g_os of about 1.1 us. An M_OS of a quarter of the area
+  still gave 2783 ns in a trial run of the review (doc/design_review.rst,
+  section 4). The sizing does not take settling into account.
 - The ramp with the reference on gives 4.25 % at ff_cold, against 2.34 %
-  with the hand sizes (limit 10 %).
+  with the hand sizes (limit 10 %). The larger M_OS is part of the cost
+  (2.83 % with a quarter of its area in the same trial).
+- R_OUT rests on the r_ds of the pmos load of M_B, which the model
+  overstates. With that r_ds brought down to an nmos's, the small-signal
+  R_OUT of the tool falls to 22.8 MOhm at ff_hot (limit 20 MOhm). The study
+  with limited pmos r_ds is pending.
+- The block grew from 12849 um2 to 16400 um2, mostly as empty width beside
+  the second nmos row, which holds the six M_BIAS and eight M_OS segments.
+- The trim range of M_OS (1.27 times each way) was used four steps out of
+  six. A wider range would let the trim hide a doubled M_B from the
+  vdsat_tracking row (27.6 mV at 2.5 times), so a change of the range must
+  rerun the faults check.

@@ -190,6 +190,10 @@ test design-5.16 {garbled gco capacitor fails} -body {
 test design-5.12 {vdd_min above vdd_max fails} -body {
     load_texts [set_key $design_text vdd_min 1.33] $sizes_text
 } -returnCodes error -match glob -result "*vdd_min is above vdd_max*"
+test design-5.17 {corners without tt fail} -body {
+    load_texts [set_key $design_text corners {ss_hot ff_hot}] $sizes_text
+} -returnCodes error -match glob -result "*corners lack tt*"
+
 test design-5.13 {unknown corner fails} -body {
     load_texts [set_key $design_text corners {tt nn_hot}] $sizes_text
 } -returnCodes error -match glob -result "*unknown corner 'nn_hot'*"

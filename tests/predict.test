@@ -26,6 +26,25 @@ test predict-1.2 {a singular system fails} -body {
     rgc::solve_linear {{1 2} {2 4}} {1 2}
 } -returnCodes error -match glob -result "*singular*"
 
+proc broken_current {role vgs vds vsb} {
+    error "broken model of $role"
+}
+proc outside_current {role vgs vds vsb} {
+    return -code error -errorcode {RGC WINDOW} "outside the sweep of $role"
+}
+set case_bias {vdd 1.2 vout 0.6 iref 10e-6 iaux 2e-6 ios 50e-9 ibias 0.5e-6}
+set case_guess {in 0.3 x 0.12 gcr 0.6 gbr 0.3 pb 0.8 y 0.12 gco 0.6 gbo 0.3}
+
+test predict-1.3 {an error of the device model is passed on, not taken for a window} -body {
+    catch {rgc::solve_op broken_current $case_bias $case_guess} message options
+    list $message [lrange [dict get $options -errorcode] 0 1]
+} -result {{broken model of ref} NONE}
+
+test predict-1.4 {a first guess outside the device data is a window error} -body {
+    catch {rgc::solve_op outside_current $case_bias $case_guess} message options
+    list [string match "*first guess lies outside*" $message] [lrange [dict get $options -errorcode] 0 1]
+} -result {1 {RGC WINDOW}}
+
 # ---------------------------------------------------------------- output resistance
 
 # With M_B off (no gain) and the offset diode open, the output is a plain
@@ -103,14 +122,14 @@ test predict-3.4 {a larger M_REF lowers the pair term by the square root of the 
 
 # ---------------------------------------------------------------- predicted misses
 
-set case_design [dict create name case_mirror corners {tt ss_hot} targets {
+set case_design [dict create name case_mirror corners {tt ss_hot} i_bias_ua 0.5 targets {
     iout_error_pct 0.5 rout_mohm 40 sigma_pct 0.6 vds_ref_tt_mv {110 150}
     vds_ref_window_mv {60 200} vds_ref_margin_mv 20 vdsat_tracking_mv 10
     prediction_mv 5 idd_ua 15.2}]
 
 proc case_point {args} {
     return [dict merge [dict create vds_ref_mv 120.0 vdsat_ref_mv 118.0 idd_ua 14.4 \
-        rout_mohm 60.0 sigma_pct 0.55] $args]
+        rout_mohm 60.0 sigma_pct 0.55 ibias_ua 0.5 sigma_vxy_mv 1.0] $args]
 }
 
 proc miss_rows {tt hot} {
@@ -155,6 +174,26 @@ test predict-4.7 {R_OUT of 40 MOhm passes, 39.99 MOhm is flagged} -body {
     list [miss_rows [case_point rout_mohm 40.0] [case_point]] \
          [miss_rows [case_point rout_mohm 39.99] [case_point]]
 } -result {{} {{rout tt}}}
+
+proc rule_rows {tt hot} {
+    set design $::case_design
+    set rows {}
+    foreach miss [rgc::predicted_misses $design [dict create tt $tt ss_hot $hot] {sigma_vxy_mv 1.2}] {
+        lappend rows [lrange $miss 0 1]
+    }
+    return $rows
+}
+
+test predict-4.9 {I_BIAS 10 % from its value passes, just past is flagged, at either corner} -body {
+    list [rule_rows [case_point ibias_ua 0.55] [case_point ibias_ua 0.45]] \
+         [rule_rows [case_point ibias_ua 0.5501] [case_point ibias_ua 0.5]] \
+         [rule_rows [case_point ibias_ua 0.5] [case_point ibias_ua 0.4499]]
+} -result {{} {{bias tt}} {{bias ss_hot}}}
+
+test predict-4.10 {sigma(V_X - V_Y) of 1.2 mV passes, 1.201 mV is flagged} -body {
+    list [rule_rows [case_point sigma_vxy_mv 1.2] [case_point]] \
+         [rule_rows [case_point sigma_vxy_mv 1.201] [case_point]]
+} -result {{} {{sigma_vxy tt}}}
 
 test predict-4.8 {sigma of 0.6 % passes, 0.601 % is flagged, at tt only} -body {
     list [miss_rows [case_point sigma_pct 0.6] [case_point]] \
@@ -247,33 +286,80 @@ test predict-7.3 {stacks of M_BIAS are tried nearest first, in either order} -bo
          [rgc::nearest_order {Inf Inf}]
 } -result {{1 3 0} {2 0 3} {}}
 
-# candidate: device enough inside tracks worst spread
+# candidate: device enough tracks inside spread
 test predict-7.4 {the least spread wins among candidates that meet every need, in either order} -body {
-    set a {A 1 1 1 0.004 0.030}
-    set b {B 1 1 1 0.006 0.020}
+    set a {A 1 1 1 0.008}
+    set b {B 1 1 1 0.005}
     list [lindex [rgc::os_choice [list $a $b]] 0] [lindex [rgc::os_choice [list $b $a]] 0]
 } -result {B B}
 
-test predict-7.5 {a candidate that tracks beats one of less spread that does not} -body {
-    set a {A 1 1 0 0.012 0.010}
-    set b {B 1 1 1 0.008 0.040}
+test predict-7.5 {a candidate inside the window beats one of less spread outside it} -body {
+    set a {A 1 1 0 0.004}
+    set b {B 1 1 1 0.008}
     list [lindex [rgc::os_choice [list $a $b]] 0] [lindex [rgc::os_choice [list $b $a]] 0]
 } -result {B B}
 
-test predict-7.6 {without tracking the least worst tracking wins, in either order} -body {
-    set a {A 1 1 0 0.015 0.010}
-    set b {B 1 1 0 0.012 0.040}
+test predict-7.6 {the window goes before the tracking, in either order} -body {
+    set a {A 1 0 1 0.025}
+    set b {B 1 1 0 0.012}
     list [lindex [rgc::os_choice [list $a $b]] 0] [lindex [rgc::os_choice [list $b $a]] 0]
 } -result {B B}
 
 test predict-7.7 {area goes last: a small M_OS is taken only when no large one exists} -body {
-    set a {A 0 1 1 0.002 0.010}
-    set b {B 1 0 0 0.030 0.050}
+    set a {A 0 1 1 0.002}
+    set b {B 1 0 0 0.030}
     list [lindex [rgc::os_choice [list $a $b]] 0] [lindex [rgc::os_choice [list $a]] 0]
 } -result {B A}
 
 test predict-7.8 {no candidate fails} -body {
     rgc::os_choice {}
 } -returnCodes error -match glob -result "*no M_OS candidate*"
+
+# ---------------------------------------------------------------- width trim of M_OS
+
+# tracks of the sized width and of one step down and one up, corner ->
+# {V_X V_DSAT} in mV
+proc trim {tracks} {
+    return [rgc::trim_choice $::case_design $tracks {-2 -1 1 2} 2]
+}
+proc track {tt hot} {
+    return [dict create tt $tt ss_hot $hot]
+}
+
+test predict-8.1 {the least worst tracking wins, in either order} -body {
+    set sized [track {120 112} {150 144}]
+    set good  [track {118 112} {146 144}]
+    list [lindex [trim [list $sized $good {} {} {}]] 0] [lindex [trim [list $good $sized {} {} {}]] 0]
+} -result {1 0}
+
+test predict-8.2 {a width that leaves the tt window is passed over} -body {
+    set inside  [track {112 110} {150 146}]
+    set outside [track {108 109} {146 146}]
+    trim [list $inside $outside {} {} {}]
+} -result {0 {}}
+
+test predict-8.3 {a width past the window edge with its margin is passed over} -body {
+    set inside  [track {120 118} {180.0 170}]
+    set outside [track {120 118} {180.1 178}]
+    list [trim [list $inside $outside {} {} {}]] [lindex [trim [list $outside $inside {} {} {}]] 0]
+} -result {{0 {}} 1}
+
+test predict-8.4 {with no width inside the windows the least worst is taken and flagged} -body {
+    set a [track {108 100} {150 146}]
+    set b [track {109 108} {150 146}]
+    lassign [trim [list $a $b {} {} {}]] index misses
+    list $index [lindex $misses 0 0]
+} -result {1 os_trim}
+
+test predict-8.5 {a width at the edge of the trim range is flagged} -body {
+    set sized [track {120 110} {150 140}]
+    set edge  [track {115 114} {145 144}]
+    lassign [trim [list $sized {} {} {} $edge]] index misses
+    list $index [string match "*edge of its trim range (2 steps)*" [lindex $misses 0 2]]
+} -result {4 1}
+
+test predict-8.6 {no width that can be evaluated fails} -body {
+    trim {{} {} {} {} {}}
+} -returnCodes error -match glob -result "*no width of M_OS could be evaluated*"
 
 cleanupTests

@@ -148,6 +148,9 @@ proc rgc::load_design {path} {
             fail "$where: unknown corner '$corner'"
         }
     }
+    if {{tt} ni $corners} {
+        fail "$where: corners lack tt, where the typical targets apply"
+    }
 
     set targets [dict get $design targets]
     if {[catch {llength $targets} count] || $count % 2} {

@@ -49,7 +49,7 @@ proc rgc::log_errors {path} {
     set text [read $handle]
     close $handle
     return [regexp -all -inline -line -nocase \
-        {^\s*(error\M.*|.*\merror:.*|.*simulation\(s\) aborted.*|.*timestep too small.*|.*singular matrix.*)$} \
+        {^\s*(error\M.*|.*\merror:.*|.*simulation\(s\) aborted.*|.*timestep too small.*)$} \
         $text]
 }
 

@@ -66,6 +66,22 @@ proc rgc::residuals {current bias v} {
 # ------------------------------------------------------------------------
 # Newton solve
 
+proc rgc::fail_with {code message} {
+    return -code error -errorcode [list RGC $code] $message
+}
+
+# Residuals, or {} where a bias lies outside the device data. Any other
+# error is passed on.
+proc rgc::residuals_inside {current bias v} {
+    if {[catch {residuals $current $bias $v} result options]} {
+        if {[lrange [dict get $options -errorcode] 0 1] eq {RGC WINDOW}} {
+            return {}
+        }
+        return -options $options $result
+    }
+    return $result
+}
+
 proc rgc::solve_linear {matrix vector} {
     set size [llength $vector]
     for {set row 0} {$row < $size} {incr row} {
@@ -79,7 +95,7 @@ proc rgc::solve_linear {matrix vector} {
             }
         }
         if {abs([lindex $matrix $pivot $column]) < 1e-300} {
-            fail "operating point: singular Jacobian"
+            fail_with SOLVE "operating point: singular Jacobian"
         }
         set swap [lindex $matrix $pivot]
         lset matrix $pivot [lindex $matrix $column]
@@ -117,8 +133,10 @@ proc rgc::solve_op {current bias guess} {
     variable newton_tolerance
 
     set v $guess
-    if {[catch {residuals $current $bias $v} f]} {
-        fail "operating point: the first guess lies outside the device data ($f)"
+    set f [residuals_inside $current $bias $v]
+    if {$f eq {}} {
+        catch {residuals $current $bias $v} reason
+        fail_with WINDOW "operating point: the first guess lies outside the device data ($reason)"
     }
     for {set iteration 1} {$iteration <= $newton_limit} {incr iteration} {
         set norm 0.0
@@ -132,7 +150,8 @@ proc rgc::solve_op {current bias guess} {
             set delta 1e-6
             set shifted $v
             dict set shifted $node [expr {[dict get $v $node] + $delta}]
-            if {[catch {residuals $current $bias $shifted} moved]} {
+            set moved [residuals_inside $current $bias $shifted]
+            if {$moved eq {}} {
                 set delta -1e-6
                 dict set shifted $node [expr {[dict get $v $node] + $delta}]
                 set moved [residuals $current $bias $shifted]
@@ -165,7 +184,8 @@ proc rgc::solve_op {current bias guess} {
             foreach node $nodes value $step {
                 dict set trial $node [expr {[dict get $v $node] + $scale * $value}]
             }
-            if {![catch {residuals $current $bias $trial} next]} {
+            set next [residuals_inside $current $bias $trial]
+            if {$next ne {}} {
                 set next_norm 0.0
                 foreach value $next {
                     set next_norm [expr {max($next_norm, abs($value))}]
@@ -174,7 +194,7 @@ proc rgc::solve_op {current bias guess} {
             }
             set scale [expr {$scale / 2.0}]
             if {$scale < 1e-6} {
-                fail "operating point: no step stays inside the device data after $iteration iterations"
+                fail_with WINDOW "operating point: no step stays inside the device data after $iteration iterations"
             }
         }
         set v $trial
@@ -183,7 +203,7 @@ proc rgc::solve_op {current bias guess} {
             return $v
         }
     }
-    fail "operating point: Newton iteration did not converge in $newton_limit steps"
+    fail_with SOLVE "operating point: Newton iteration did not converge in $newton_limit steps"
 }
 
 # ------------------------------------------------------------------------
@@ -355,10 +375,23 @@ proc rgc::solve_corner {design grids corner bias_index os_index guess} {
     dict set grids bias [sweep_variant [dict get $grids bias] $bias_index]
     dict set grids os   [sweep_variant [dict get $grids os] $os_index]
     set bias [design_bias $design $corner]
-    if {[catch {solve_op [list rgc::sweep_current $grids] $bias $guess} v]} {
-        fail "prediction at $corner: $v"
+    if {[catch {solve_op [list rgc::sweep_current $grids] $bias $guess} v options]} {
+        dict set options -errorinfo "prediction at $corner: $v"
+        return -options $options "prediction at $corner: $v"
     }
     return [list $v $grids $bias]
+}
+
+# Runs SCRIPT in the caller. A tool error gives {0 message}, a result gives
+# {1 result}, and any other error goes on.
+proc rgc::attempt {script} {
+    if {[catch {uplevel 1 $script} result options]} {
+        if {[lindex [dict get $options -errorcode] 0] ne {RGC}} {
+            return -options $options $result
+        }
+        return [list 0 $result [dict get $options -errorcode]]
+    }
+    return [list 1 $result {}]
 }
 
 # V_GS of a swept diode at a current and V_SB, by bisection on its grid
@@ -367,7 +400,7 @@ proc rgc::diode_vgs {grid current vsb} {
     set low $first
     set high [expr {$first + ($count - 1) * $step}]
     if {[sweep_id $grid $low $low $vsb] > $current || [sweep_id $grid $high $high $vsb] < $current} {
-        fail "current [format %.3g $current] A lies outside the sweep of [dict get $grid role]"
+        fail_with WINDOW "current [format %.3g $current] A lies outside the sweep of [dict get $grid role]"
     }
     for {set round 0} {$round < 32} {incr round} {
         set middle [expr {($low + $high) / 2.0}]
@@ -408,7 +441,9 @@ proc rgc::nearest_order {distances} {
 }
 
 # Neighbours of M_BIAS (other stack counts) and of M_OS (widths in steps
-# of a few percent) that are swept beside the sized devices
+# of a few percent, with the sized fingers unless a finger would pass the
+# model's limit) that are swept beside the sized devices. Returns the
+# variants and the trim step of every M_OS device, the sized one first.
 proc rgc::predict_variants {sizes rules} {
     set bias [dict get $sizes bias]
     set count [dict get $bias stack]
@@ -425,60 +460,87 @@ proc rgc::predict_variants {sizes rules} {
     set step [dict get $rules os_trim_step]
     set reach [dict get $rules os_trim_steps]
     set list {}
+    set steps 0
     for {set index -$reach} {$index <= $reach} {incr index} {
         if {$index == 0} continue
         set w [expr {[dict get $os w] * (1.0 + $step) ** $index}]
-        lappend list [fet $w [dict get $os l] [any_fingers $w $rules] [dict get $os stack]]
+        set fingers [expr {max([dict get $os nf], [any_fingers $w $rules])}]
+        lappend list [fet $w [dict get $os l] $fingers [dict get $os stack]]
+        lappend steps $index
     }
     dict set variants os $list
-    return $variants
+    return [list $variants $steps $reach]
 }
 
-# Sweeps at every corner, the choice of M_BIAS and M_OS among their
-# variants, and the solve of each corner. Returns the sizes as chosen and
-# corner -> figures.
-proc rgc::predict_all {design sizes est dir rules} {
-    foreach scale {1 2 4} {
-        if {![catch {predict_try $design $sizes $est $dir $rules $scale} result options]} {
-            return $result
+# The M_OS width among its variants. TRACKS holds, for each variant, a dict
+# corner -> {V_X V_DSAT} in mV, or {} where the variant could not be
+# evaluated. Only widths that keep V_DS(REF) inside the window with its
+# margin at every corner, and inside the tt window at tt, are taken, and
+# among them the least worst abs(V_X - V_DSAT). Returns the index and the
+# misses.
+proc rgc::trim_choice {design tracks steps reach} {
+    set targets [dict get $design targets]
+    lassign [dict get $targets vds_ref_tt_mv] tt_low tt_high
+    lassign [dict get $targets vds_ref_window_mv] low high
+    set margin [dict get $targets vds_ref_margin_mv]
+
+    set worsts {}
+    set inside {}
+    foreach track $tracks {
+        if {$track eq {}} {
+            lappend worsts Inf
+            lappend inside 0
+            continue
         }
-        if {[lindex [dict get $options -errorcode] 0] ne {RGC}} {
-            return -options $options $result
+        set worst 0.0
+        set keeps 1
+        dict for {corner point} $track {
+            lassign $point x vdsat
+            set worst [expr {max($worst, abs($x - $vdsat))}]
+            if {$x < $low + $margin || $x > $high - $margin} {
+                set keeps 0
+            }
+            if {$corner eq {tt} && ($x < $tt_low || $x > $tt_high)} {
+                set keeps 0
+            }
         }
+        lappend worsts $worst
+        lappend inside $keeps
     }
-    return -options $options $result
+    if {[llength [lsearch -all -exact $worsts Inf]] == [llength $worsts]} {
+        fail_with WINDOW "no width of M_OS could be evaluated at every corner"
+    }
+
+    set misses {}
+    set eligible [lmap worst $worsts keeps $inside {expr {$keeps ? $worst : "Inf"}}]
+    if {[llength [lsearch -all -exact $eligible Inf]] == [llength $eligible]} {
+        set eligible $worsts
+        lappend misses [list os_trim tt "no width of M_OS keeps V_DS(REF) inside its windows"]
+    }
+    set best [least_index [lmap value $eligible {expr {$value eq {Inf} ? 1e300 : $value}}]]
+    set step [expr {$best == 0 ? 0 : [lindex $steps [expr {$best - 1}]]}]
+    if {abs($step) == $reach} {
+        lappend misses [list os_trim tt "the M_OS width ends at the edge of its trim range ($step steps)"]
+    }
+    return [list $best $misses]
 }
 
-proc rgc::predict_try {design sizes est dir rules scale} {
-    variable predict_vout
+# M_BIAS: the stack whose I_BIAS at tt lies nearest its target, provided
+# I_DD stays within the sizing limit at every corner. Returns the index,
+# the solved corners and the dropped stacks.
+proc rgc::choose_bias {design grids guesses os_index} {
     set corners [dict get $design corners]
-    set first [lindex $corners 0]
-    set windows {}
-    set guesses {}
-    foreach corner $corners {
-        set bias [design_bias $design $corner]
-        # M_REF carries I_REF, so V_X stays above zero even where a
-        # faulty M_OS drives the table estimate below it
-        set point [dict create in [dict get $est $corner in] \
-            x [expr {max(0.02, [dict get $est $corner x])}] \
-            gcr [dict get $est $corner gcr] gbr [dict get $est $corner gbr] \
-            pb [dict get $est $corner pb]]
-        dict set windows $corner [predict_windows $point [dict get $bias vdd] $predict_vout $scale]
-        dict set guesses $corner [dict merge $point [dict create \
-            y [dict get $point x] gco [dict get $point gcr] gbo [dict get $point gbr]]]
-    }
-    set variants [predict_variants $sizes $rules]
-    set grids [sweep_all $sizes $corners $windows $dir $variants]
-    set bias_devices [dict get $grids $first bias devices]
-    set os_devices [dict get $grids $first os devices]
-
-    # M_BIAS: I_BIAS nearest its target at the first corner, within the
-    # supply limit at every corner
     set target [expr {1e-6 * [dict get $design i_bias_ua]}]
+    set limit [expr {1e-6 * [dict get $design targets idd_ua]}]
+    set count [llength [dict get $grids tt bias devices]]
+    set dropped {}
+
     set distances {}
-    for {set index 0} {$index < [llength $bias_devices]} {incr index} {
-        if {[catch {solve_corner $design [dict get $grids $first] $first $index 0 \
-                [dict get $guesses $first]} result]} {
+    for {set index 0} {$index < $count} {incr index} {
+        lassign [attempt {solve_corner $design [dict get $grids tt] tt $index $os_index \
+            [dict get $guesses tt]}] ok result
+        if {!$ok} {
+            lappend dropped [list bias $index tt $result]
             lappend distances Inf
             continue
         }
@@ -486,20 +548,17 @@ proc rgc::predict_try {design sizes est dir rules scale} {
         set current [dict get [branch_currents [list rgc::sweep_current $corner_grids] $bias $v] pd]
         lappend distances [expr {abs($current - $target)}]
     }
-    set order [nearest_order $distances]
-    if {$order eq {}} {
-        fail "prediction at $first: no stack of M_BIAS gives an operating point"
-    }
-    set limit [expr {1e-6 * [dict get $design targets idd_ua]}]
-    set chosen_bias {}
-    set solved {}
-    foreach index $order {
+
+    set fallback {}
+    foreach index [nearest_order $distances] {
         set within 1
         set points {}
         foreach corner $corners {
-            if {[catch {solve_corner $design [dict get $grids $corner] $corner $index 0 \
-                    [dict get $guesses $corner]} result]} {
-                set within 0
+            lassign [attempt {solve_corner $design [dict get $grids $corner] $corner $index \
+                $os_index [dict get $guesses $corner]}] ok result
+            if {!$ok} {
+                lappend dropped [list bias $index $corner $result]
+                set points {}
                 break
             }
             lassign $result v corner_grids bias
@@ -511,53 +570,107 @@ proc rgc::predict_try {design sizes est dir rules scale} {
             }
             dict set points $corner $result
         }
-        if {$chosen_bias eq {} && [dict size $points] == [llength $corners]} {
-            set chosen_bias $index
-            set solved $points
-        }
+        if {$points eq {}} continue
         if {$within} {
-            set chosen_bias $index
-            set solved $points
-            break
+            return [list $index $points $dropped]
+        }
+        if {$fallback eq {}} {
+            set fallback [list $index $points $dropped]
         }
     }
-    if {$chosen_bias eq {}} {
-        fail "prediction: no stack of M_BIAS solves at every corner"
+    if {$fallback ne {}} {
+        return $fallback
     }
+    lassign [lindex $dropped 0] role index corner reason
+    fail_with WINDOW "no stack of M_BIAS solves at every corner (first failure: $reason)"
+}
 
-    # M_OS: the width with the least worst V_DS(REF) - V_DSAT(REF) over
-    # the corners, each V_X moved by the change of V_OS at the same I_OS
-    set worsts {}
-    for {set index 0} {$index < [llength $os_devices]} {incr index} {
-        set worst 0.0
-        foreach corner $corners {
+# V_X and V_DSAT(REF) of every M_OS variant at every corner, moving each
+# solved V_X by the change of V_OS at the same I_OS
+proc rgc::trim_tracks {design grids solved base} {
+    set count [llength [dict get $grids tt os devices]]
+    set tracks {}
+    set dropped {}
+    for {set index 0} {$index < $count} {incr index} {
+        set track {}
+        foreach corner [dict get $design corners] {
             lassign [dict get $solved $corner] v corner_grids bias
             set i [branch_currents [list rgc::sweep_current $corner_grids] $bias $v]
             set grid [dict get $grids $corner os]
             set x [dict get $v x]
-            if {[catch {
-                set shift [expr {[diode_vgs [sweep_variant $grid $index] [dict get $i osr] $x] \
-                    - [diode_vgs [sweep_variant $grid 0] [dict get $i osr] $x]}]
-            }]} {
-                set worst Inf
+            lassign [attempt {expr {[diode_vgs [sweep_variant $grid $index] [dict get $i osr] $x] \
+                - [diode_vgs [sweep_variant $grid $base] [dict get $i osr] $x]}}] ok shift
+            if {!$ok} {
+                lappend dropped [list os $index $corner $shift]
+                set track {}
                 break
             }
             set vth [dict get [sweep_eval [dict get $corner_grids ref] [dict get $v in] $x 0.0 vth] vth]
-            set worst [expr {max($worst, abs($x - $shift - ([dict get $v in] - $vth)))}]
+            dict set track $corner [list [expr {1e3 * ($x - $shift)}] \
+                [expr {1e3 * ([dict get $v in] - $vth)}]]
         }
-        lappend worsts $worst
+        lappend tracks $track
     }
-    set chosen_os [least_index $worsts]
+    return [list $tracks $dropped]
+}
 
-    # final solve with the chosen devices
-    dict set sizes bias [lindex $bias_devices $chosen_bias]
-    dict set sizes os [lindex $os_devices $chosen_os]
+# Sweeps at every corner, the choice of M_BIAS and M_OS among their
+# variants, and the solve of each corner. Windows that are too narrow for
+# the solution are widened twice and four times. Returns the sizes as
+# chosen, corner -> figures, the misses of the choices and the variants
+# that were dropped.
+proc rgc::predict_all {design sizes est dir rules} {
+    set failures {}
+    foreach scale {1 2 4} {
+        if {![catch {predict_try $design $sizes $est $dir $rules $scale} result options]} {
+            return $result
+        }
+        if {[lrange [dict get $options -errorcode] 0 1] ne {RGC WINDOW}} {
+            return -options $options $result
+        }
+        lappend failures "windows x$scale: $result"
+    }
+    fail "prediction failed with every window: [join $failures {; }]"
+}
+
+proc rgc::predict_try {design sizes est dir rules scale} {
+    variable predict_vout
+    set corners [dict get $design corners]
+    set windows {}
+    set guesses {}
+    foreach corner $corners {
+        set bias [design_bias $design $corner]
+
+        # M_REF carries I_REF, so V_X stays above zero even where a
+        # faulty M_OS drives the table estimate below it
+        set point [dict create in [dict get $est $corner in] \
+            x [expr {max(0.02, [dict get $est $corner x])}] \
+            gcr [dict get $est $corner gcr] gbr [dict get $est $corner gbr] \
+            pb [dict get $est $corner pb]]
+        dict set windows $corner [predict_windows $point [dict get $bias vdd] $predict_vout $scale]
+        dict set guesses $corner [dict merge $point [dict create \
+            y [dict get $point x] gco [dict get $point gcr] gbo [dict get $point gbr]]]
+    }
+    lassign [predict_variants $sizes $rules] variants steps reach
+    set grids [sweep_all $sizes $corners $windows $dir $variants]
+
+    # M_BIAS on the sized M_OS, the trim, then both again on the trimmed one
+    set os_index 0
+    foreach pass {1 2} {
+        lassign [choose_bias $design $grids $guesses $os_index] bias_index solved dropped
+        lassign [trim_tracks $design $grids $solved $os_index] tracks trim_dropped
+        lassign [trim_choice $design $tracks $steps $reach] os_index misses
+    }
+    lappend dropped {*}$trim_dropped
+
+    dict set sizes bias [lindex [dict get $grids tt bias devices] $bias_index]
+    dict set sizes os [lindex [dict get $grids tt os devices] $os_index]
     set result {}
     foreach corner $corners {
         lassign [dict get $solved $corner] start
-        lassign [solve_corner $design [dict get $grids $corner] $corner $chosen_bias $chosen_os $start] \
+        lassign [solve_corner $design [dict get $grids $corner] $corner $bias_index $os_index $start] \
             v corner_grids bias
         dict set result $corner [predict_corner $design $sizes $corner_grids $bias $v]
     }
-    return [list $sizes $result]
+    return [list $sizes $result $misses $dropped]
 }

@@ -149,7 +149,7 @@ proc rgc::ref_point {corner device current} {
 proc rgc::ref_for {design rules area target} {
     set current [expr {1e-6 * ([dict get $design i_ref_ua] + [dict get $design i_os_ua])}]
     lassign [dict get $rules ref_l_um] low high
-    set corner [lindex [dict get $design corners] 0]
+    set corner tt
     for {set step 0} {$step < 40} {incr step} {
         set l [expr {($low + $high) / 2.0}]
         set w [expr {$area / $l}]
@@ -282,7 +282,7 @@ proc rgc::size_rest {design rules ref} {
 
     # offset budget of V_X - V_Y left for M_OS and I_OS, split to the
     # least total area
-    set first [lindex $corners 0]
+    set first tt
     set budget [expr {1e-3 * [dict get $rules sigma_vxy_mv]}]
     set gm_id_b  [dict get $est $first b gm_id]
     set gm_id_pa [dict get $est $first pa gm_id]
@@ -387,7 +387,7 @@ proc rgc::loop_vx {corner sizes est os ios} {
     return [list $x1 $point]
 }
 
-# M_OS of a given length and stack whose V_GS at the first corner meets
+# M_OS of a given length and stack whose V_GS at tt meets
 # the offset target, or {} when no width within the finger limits does.
 # The first step on ln(W) takes gm/ID as the slope, the later ones the
 # secant.
@@ -398,7 +398,8 @@ proc rgc::os_width {design rules corner target l stack vsb ios} {
     set previous {}
     for {set step 0} {$step < 20} {incr step} {
         set device [dict create w $w l $l nf [any_fingers $w $rules] stack $stack]
-        if {[catch {diode_at nmos $corner $device $vsb $ios} point]} {
+        lassign [attempt {diode_at nmos $corner $device $vsb $ios}] ok point
+        if {!$ok} {
             return {}
         }
         set error [expr {[dict get $point vgs] - $target}]
@@ -422,7 +423,7 @@ proc rgc::os_width {design rules corner target l stack vsb ios} {
 
 proc rgc::size_os {design rules sizes est area} {
     set corners [dict get $design corners]
-    set first [lindex $corners 0]
+    set first tt
     set ios [expr {1e-6 * [dict get $design i_os_ua]}]
     set targets [dict get $design targets]
     set tracking [expr {1e-3 * [dict get $targets vdsat_tracking_mv]}]
@@ -445,29 +446,31 @@ proc rgc::size_os {design rules sizes est area} {
         set widths $large
     }
 
+    # The width trim of the prediction shifts V_X - V_DSAT(REF) at every
+    # corner alike, so the spread of that error over the corners is what
+    # a candidate leaves behind.
     set candidates {}
     foreach os $widths {
-        set worst 0.0
-        set xs {}
+        set errors {}
         set inside 1
         set usable 1
         foreach corner $corners {
-            if {[catch {loop_vx $corner $sizes $est $os $ios} result]} {
+            set result [attempt {loop_vx $corner $sizes $est $os $ios}]
+            if {![lindex $result 0]} {
                 set usable 0
                 break
             }
-            lassign $result x point
-            lappend xs $x
-            set worst [expr {max($worst, abs($x - [dict get $est $corner x]))}]
+            lassign [lindex $result 1] x point
+            lappend errors [expr {$x - [dict get $est $corner ref vdsat]}]
             set mv [expr {1e3 * $x}]
             if {$mv < $low + $margin || $mv > $high - $margin} {
                 set inside 0
             }
         }
         if {!$usable} continue
-        set spread [expr {[tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs]}]
+        set spread [expr {[tcl::mathfunc::max {*}$errors] - [tcl::mathfunc::min {*}$errors]}]
         set enough [expr {[device_area $os] >= $area}]
-        lappend candidates [list $os $enough $inside [expr {$worst <= $tracking}] $worst $spread]
+        lappend candidates [list $os $enough [expr {$spread / 2.0 <= $tracking}] $inside $spread]
     }
     set misses {}
     if {$candidates eq {}} {
@@ -475,7 +478,7 @@ proc rgc::size_os {design rules sizes est area} {
     }
 
     set chosen [os_choice $candidates]
-    lassign $chosen os enough inside tracks worst spread
+    lassign $chosen os enough tracks inside spread
     if {!$enough} {
         lappend misses [list sigma_vxy $first [format "M_OS of %.1f um2 is below the %.1f um2 of the offset budget" [device_area $os] $area]]
     }
@@ -493,19 +496,19 @@ proc rgc::size_os {design rules sizes est area} {
     return [list $os $est $misses]
 }
 
-# Candidate of the least V_DS(REF) spread among those that meet area,
-# window and tracking. Tracking goes first, then the window, then the
-# area, and once tracking is given up the least worst tracking decides.
-# Each candidate is {device enough inside tracks worst spread}.
+# Candidate of the least spread of V_X - V_DSAT(REF) over the corners
+# among those with enough area, a spread that the trim can bring within
+# the tracking target, and V_DS(REF) inside the window. The window is
+# given up first, then the tracking, then the area. Each candidate is
+# {device enough tracks inside spread}.
 proc rgc::os_choice {candidates} {
     foreach need {{1 1 1} {1 1 0} {1 0 0} {0 0 0}} {
         set best {}
         foreach candidate $candidates {
-            lassign $candidate os enough inside tracks worst spread
-            if {$enough < [lindex $need 0] || $inside < [lindex $need 1] || $tracks < [lindex $need 2]} continue
-            set key [expr {[lindex $need 2] ? $spread : $worst}]
-            if {$best eq {} || $key < [lindex $best 1]} {
-                set best [list $candidate $key]
+            lassign $candidate os enough tracks inside spread
+            if {$enough < [lindex $need 0] || $tracks < [lindex $need 1] || $inside < [lindex $need 2]} continue
+            if {$best eq {} || $spread < [lindex $best 1]} {
+                set best [list $candidate $spread]
             }
         }
         if {$best ne {}} {
@@ -525,7 +528,7 @@ proc rgc::os_choice {candidates} {
 proc rgc::size_design {design rules} {
     lassign [dict get $rules ref_area_um2] low high
     set target [dict get $design targets sigma_pct]
-    set first [lindex [dict get $design corners] 0]
+    set first tt
 
     set ref [size_ref $design $rules $low]
     lassign [size_rest $design $rules $ref] sizes est misses

@@ -44,10 +44,11 @@ proc rgc::stage_size {design_path tables_dir out} {
     set sizes [dict merge [dict create design $name kit [dict get $design kit]] $sizes]
     check_sizes $sizes "sizes of $name" $design
 
-    lassign [predict_all $design $sizes $est $out.sweeps $rules] sizes predictions
+    lassign [predict_all $design $sizes $est $out.sweeps $rules] sizes predictions trim_misses dropped
     check_sizes $sizes "sizes of $name" $design
+    lappend misses {*}$trim_misses
 
-    lappend misses {*}[predicted_misses $design $predictions]
+    lappend misses {*}[predicted_misses $design $predictions $rules]
     set checksums {}
     variable handles
     foreach kind {nmos pmos} {
@@ -59,17 +60,18 @@ proc rgc::stage_size {design_path tables_dir out} {
 
     file mkdir $out
     write_file [file join $out sizes.tcl] \
-        [sizes_text $design $sizes $est $predictions $misses $checksums]
-    print_summary $design $sizes $predictions $misses
+        [sizes_text $design $sizes $est $predictions $misses $dropped $checksums]
+    print_summary $design $sizes $predictions $misses $dropped
 }
 
-# Targets of the design checked against the prediction of every corner
-proc rgc::predicted_misses {design predictions} {
+# Targets of the design checked against the prediction of every corner.
+# The bias currents may stray 10 % from the design's values.
+proc rgc::predicted_misses {design predictions {rules {}}} {
     set targets [dict get $design targets]
     lassign [dict get $targets vds_ref_tt_mv] tt_low tt_high
     lassign [dict get $targets vds_ref_window_mv] low high
     set margin [dict get $targets vds_ref_margin_mv]
-    set first [lindex [dict get $design corners] 0]
+    set first tt
     set misses {}
     dict for {corner point} $predictions {
         set vds [dict get $point vds_ref_mv]
@@ -98,6 +100,16 @@ proc rgc::predicted_misses {design predictions} {
             lappend misses [list sigma $corner [format "sigma %.3f %% above %g %%" \
                 [dict get $point sigma_pct] [dict get $targets sigma_pct]]]
         }
+        if {$corner eq $first && [dict exists $rules sigma_vxy_mv]
+                && [dict get $point sigma_vxy_mv] > [dict get $rules sigma_vxy_mv]} {
+            lappend misses [list sigma_vxy $corner [format "sigma(V_X - V_Y) %.3f mV above %g mV" \
+                [dict get $point sigma_vxy_mv] [dict get $rules sigma_vxy_mv]]]
+        }
+        set error [expr {[dict get $point ibias_ua] / [dict get $design i_bias_ua] - 1}]
+        if {abs($error) > 0.1 + 1e-9} {
+            lappend misses [list bias $corner [format "I_BIAS %.4f uA is %+.1f %% from %g uA" \
+                [dict get $point ibias_ua] [expr {100 * $error}] [dict get $design i_bias_ua]]]
+        }
     }
     return $misses
 }
@@ -105,7 +117,7 @@ proc rgc::predicted_misses {design predictions} {
 # ------------------------------------------------------------------------
 # Text
 
-proc rgc::sizes_text {design sizes est predictions misses checksums} {
+proc rgc::sizes_text {design sizes est predictions misses dropped checksums} {
     variable tool_version
     variable device_order
     variable prediction_format
@@ -137,7 +149,8 @@ proc rgc::sizes_text {design sizes est predictions misses checksums} {
             [dict get $cap w] [dict get $cap l] [dict get $cap units]]
     }
 
-    append text "\n# offset target of eq. (8) from the tables, mV\nvos_target_mv {"
+    append text "\n# offset target of eq. (8) from the tables, which set the width of M_OS\n"
+    append text "# before its trim on the exact sweeps, mV\nvos_target_mv {"
     foreach corner [dict get $design corners] {
         append text [format " %s %.2f" $corner [expr {1e3 * [dict get $est $corner vos_target]}]]
     }
@@ -158,11 +171,16 @@ proc rgc::sizes_text {design sizes est predictions misses checksums} {
         lassign $miss row corner reason
         append text [format "    {%-15s %-8s {%s}}\n" $row $corner $reason]
     }
+    append text "}\n\n# variants of M_BIAS and M_OS that could not be solved\ndropped {\n"
+    foreach entry $dropped {
+        lassign $entry role index corner reason
+        append text [format "    {%-4s %2d %-8s {%s}}\n" $role $index $corner $reason]
+    }
     append text "}\n"
     return $text
 }
 
-proc rgc::print_summary {design sizes predictions misses} {
+proc rgc::print_summary {design sizes predictions misses dropped} {
     variable device_order
     puts "sized [dict get $design name]"
     foreach role $device_order {
@@ -184,5 +202,9 @@ proc rgc::print_summary {design sizes predictions misses} {
     foreach miss $misses {
         lassign $miss row corner reason
         puts "  predicted miss: $row at $corner: $reason"
+    }
+    foreach entry $dropped {
+        lassign $entry role index corner reason
+        puts "  dropped: $role variant $index at $corner: $reason"
     }
 }

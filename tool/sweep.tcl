@@ -290,8 +290,9 @@ proc rgc::sweep_place {axis value what grid} {
     set position [expr {($value - $first) / $step}]
     if {$position < -1e-6 || $position > $count - 1 + 1e-6} {
         set last [expr {$first + ($count - 1) * $step}]
-        fail [format "%s = %.4f V lies outside the sweep of %s (%.4f V to %.4f V)" \
-            $what $value [dict get $grid role] $first $last]
+        return -code error -errorcode {RGC WINDOW} \
+            [format "%s = %.4f V lies outside the sweep of %s (%.4f V to %.4f V)" \
+                $what $value [dict get $grid role] $first $last]
     }
     set index [expr {min($count - 2, max(0, int(floor($position))))}]
     return [list $index [expr {$position - $index}]]

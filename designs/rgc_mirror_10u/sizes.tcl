@@ -35,7 +35,8 @@ ps      {w 8       l 2.5    nf 4   stack 4}
 cos     {w 20      l 20     units 2}
 cgo     {w 28      l 28     units 6}
 
-# offset target of eq. (8) from the tables, mV
+# offset target of eq. (8) from the tables, which set the width of M_OS
+# before its trim on the exact sweeps, mV
 vos_target_mv { tt 179.01 ss_hot 133.19 ff_cold 192.81 ss_cold 257.43 ff_hot 69.69 }
 
 predictions {
@@ -158,4 +159,8 @@ predictions {
 
 misses {
     {sigma           tt       {sigma 0.624 % above 0.6 %}}
+}
+
+# variants of M_BIAS and M_OS that could not be solved
+dropped {
 }

@@ -80,7 +80,9 @@ SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed st
 signoff/pending, and CI accepts it; SIGNOFF FAIL stops `make`.
 
 CI runs .ci/run, which installs what is missing, runs `make` and then `make check`,
-prints signoff/pending and ends with the line "N passed, N failed". CI_TIMES
+prints signoff/pending and ends with the line "N passed, N failed". At commit 19c1aac,
+.ci/run on a clean clone with an empty HOME took 590 s under `taskset -c 0,1` on two
+cores (make 574 s, of which the tables 135 s and the signoff spec check 366 s).
 
 ## 4 Results
 
@@ -110,5 +112,5 @@ extracted wiring). All six planted faults are caught: the gco wire left out of t
 (lvs), a committed bench edited apart from its generator (rebuilt), and the four sizing
 faults of doc/rgcsize.rst (M_B doubled and W_OS divided by 8, each in the sizing code and
 in the emitted views only). The verdict is SIGNOFF PASS. The sizes replaced the hand sizes
-of doc/hand_sizing.rst, and the block grew from 12849 um2, mainly by a larger M_OS for the
-offset budget, which also slowed the settling at ff_hot (1358 ns before).
+of doc/hand_sizing.rst, and the block grew from 12849 um2, mainly as row width beside the
+larger M_OS of the offset budget. doc/rgcsize.rst, section 7, lists the known limits.
