@@ -264,8 +264,8 @@ after another, and the table search makes about 1,700 lookups. The goal
 of 2 s at seven corners is missed by a factor of three. The 56
 exact-geometry sweeps are separate ngspice processes, and the start-up of
 each (0.13 s to 0.25 s, loading the PSP model) is about half of their
-time. In .ci/run on a clean clone at commit 19c1aac, limited to two cores,
-the five sign-off tables took 135 s.
+time. In .ci/run on a clean clone at commit 0260ada, limited to two cores,
+the ten sign-off tables took 87 s.
 
 7 Limits
 ========

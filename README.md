@@ -80,9 +80,10 @@ SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed st
 signoff/pending, and CI accepts it; SIGNOFF FAIL stops `make`.
 
 CI runs .ci/run, which installs what is missing, runs `make` and then `make check`,
-prints signoff/pending and ends with the line "N passed, N failed". At commit 19c1aac,
-.ci/run on a clean clone with an empty HOME took 590 s under `taskset -c 0,1` on two
-cores (make 574 s, of which the tables 135 s and the signoff spec check 366 s).
+prints signoff/pending and ends with the line "N passed, N failed". At commit 0260ada,
+.ci/run on a clean clone with an empty HOME took 515 s under `taskset -c 0,1` on two
+cores (make 493 s, of which the tables 87 s, the signoff spec check 344 s and the faults
+54 s), and ended with 329 passed, 0 failed.
 
 ## 4 Results
 
