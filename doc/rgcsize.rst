@@ -53,11 +53,12 @@ sweeps and blends them linearly in L, in 1/W, in V_DS and in V_SB. A
 value outside an axis, or a current outside a sweep, is an error.
 ``make tables-study`` writes the sf and fs tables into build/tables-study.
 
-tests/tables.test compares the tt tables with direct ngspice operating
-points at a 0.22 um finger. On a grid point the errors stay below 0.01 mV
+tests/tables.test (cases tables-4.1 and tables-4.2) compares the tt tables
+with direct ngspice operating points at a 0.22 um finger. In a run of those
+cases at commit f3214c3, the errors on a grid point stayed below 0.01 mV
 and 0.01 %. Between grid points (L 1.5 um, V_DS 0.4 V, V_SB 0.15 V) the
-largest were 2.0 mV of V_GS, 2.3 % of gm/ID and 2.9 mV of vth, within the
-test's bounds of 10 mV, 5 % and 10 mV. A factor of 2 in the current
+largest were 2.03 mV of V_GS, 2.28 % of gm/ID and 2.92 mV of vth, within
+the test's bounds of 10 mV, 5 % and 10 mV. A factor of 2 in the current
 density moves V_GS by at least 40 mV there.
 
 3 Sizing
@@ -237,7 +238,7 @@ limit holds with 0.619 % in the 30 samples.
 6 Benchmark
 ===========
 
-``tclsh doc/rgcsize/benchmark.tcl`` at commit 19c1aac, with the 5 tables
+``tclsh doc/rgcsize/benchmark.tcl`` at commit 19c1aac, with the 10 tables
 of the sign-off corners and the 4 of ``make tables-study`` built, on this
 machine's 8 cores, gave the times below. It is a benchmark, not a test.
 
