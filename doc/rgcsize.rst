@@ -258,7 +258,7 @@ sign-off tables (``make tables``)        71 s
 
 The size stage at seven corners solves 31 operating points of the whole
 mirror from its sweeps, which as ngspice runs would take about 20 s one
-after another, and the table search makes about 1,700 lookups. The goal
+after another. The table search made 1,728 lookups at five corners. The goal
 of 2 s at seven corners is missed by a factor of four. The 56
 exact-geometry sweeps are separate ngspice processes, and the start-up of
 each (0.13 s to 0.25 s, loading the PSP model) is about half of their
@@ -267,15 +267,6 @@ the ten sign-off tables took 87 s.
 
 The time of the sign-off tables comes from the ``make`` run that rebuilt
 them, on the working tree later committed as e6586a7, on the same cores.
-
-The size stage at seven corners solves 19 operating points of the whole
-mirror from its sweeps, which as ngspice runs would take about 11.8 s one
-after another, and the table search makes about 1,700 lookups. The goal
-of 2 s at seven corners is missed by a factor of three. The 56
-exact-geometry sweeps are separate ngspice processes, and the start-up of
-each (0.13 s to 0.25 s, loading the PSP model) is about half of their
-time. In .ci/run on a clean clone at commit 0260ada, limited to two cores,
-the ten sign-off tables took 87 s.
 
 7 Limits
 ========
