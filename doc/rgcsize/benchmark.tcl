@@ -34,6 +34,12 @@ foreach folder {build/tables build/tables-study} {
 # ---------------------------------------------------------------- counted stages
 
 set solves 0
+set lookups 0
+rename rgc::lookup rgc::lookup_counted
+proc rgc::lookup {args} {
+    incr ::lookups
+    return [rgc::lookup_counted {*}$args]
+}
 rename rgc::solve_op rgc::solve_op_counted
 proc rgc::solve_op {args} {
     incr ::solves
@@ -60,11 +66,12 @@ proc size_at {corners} {
     close $handle
 
     set ::solves 0
+    set ::lookups 0
     set ::spent {}
     set start [clock milliseconds]
     rgc::stage_size [file join $folder designs rgc_mirror_10u.tcl] $tables [file join $folder out]
     set total [expr {[clock milliseconds] - $start}]
-    return [list $total $::solves $::spent]
+    return [list $total $::solves $::spent $::lookups]
 }
 
 # ---------------------------------------------------------------- ngspice operating points
@@ -98,10 +105,10 @@ set seven [concat $five sf fs]
 set workers [rgc::job_limit]
 
 foreach corners [list $five $seven] {
-    lassign [size_at $corners] total solves spent
-    puts [format "size at %d corners: %.2f s in all, tables %.2f s, sweeps %.2f s, %d operating points solved (%d workers)" \
+    lassign [size_at $corners] total solves spent lookups
+    puts [format "size at %d corners: %.2f s in all, tables %.2f s, sweeps %.2f s, %d table lookups, %d operating points solved (%d workers)" \
         [llength $corners] [expr {$total / 1e3}] [expr {[dict get $spent size_design] / 1e3}] \
-        [expr {[dict get $spent sweep_all] / 1e3}] $solves $workers]
+        [expr {[dict get $spent sweep_all] / 1e3}] $lookups $solves $workers]
 }
 set milliseconds [ngspice_ops $seven]
 puts [format "ngspice operating point of the mirror: %.2f s for seven corners, %.3f s each, one after another" \
