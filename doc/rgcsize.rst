@@ -238,32 +238,32 @@ limit holds with 0.619 % in the 30 samples.
 6 Benchmark
 ===========
 
-``tclsh doc/rgcsize/benchmark.tcl`` at commit 0beec15, with the 10 tables
+``tclsh doc/rgcsize/benchmark.tcl`` at commit c70f29b, with the 10 tables
 of the sign-off corners and the 4 of ``make tables-study`` built, on this
 machine's 8 cores, gave the times below. It is a benchmark, not a test.
 
 ======================================== ==========
 run                                      time
 ======================================== ==========
-size stage, 5 corners                    6.43 s
-of which sizing from the tables          1.68 s
-of which exact-geometry sweeps           3.37 s
-size stage, 7 corners (with sf and fs)   7.87 s
-of which sizing from the tables          0.92 s
-of which exact-geometry sweeps           4.92 s
-ngspice operating point of the mirror    0.66 s a corner, 4.59 s for 7
+size stage, 5 corners                    7.09 s
+of which sizing from the tables          1.57 s
+of which exact-geometry sweeps           3.86 s
+size stage, 7 corners (with sf and fs)   7.55 s
+of which sizing from the tables          0.87 s
+of which exact-geometry sweeps           4.74 s
+ngspice operating point of the mirror    0.56 s a corner, 3.88 s for 7
 sf and fs tables (``make tables-study``) 46 s
 sign-off tables (``make tables``)        71 s
 ======================================== ==========
 
-The size stage at seven corners solves 31 operating points of the whole
-mirror from its sweeps, which as ngspice runs would take about 20 s one
-after another. The table search made 1,728 lookups at five corners. The goal
-of 2 s at seven corners is missed by a factor of four. The 56
-exact-geometry sweeps are separate ngspice processes, and the start-up of
-each (0.13 s to 0.25 s, loading the PSP model) is about half of their
-time. In .ci/run on a clean clone at commit 0260ada, limited to two cores,
-the ten sign-off tables took 87 s.
+The size stage at seven corners made 2,032 table lookups and solved 31
+operating points of the whole mirror from its sweeps, which as ngspice
+runs would take about 17 s one after another. The goal of 2 s at seven
+corners is missed by a factor of nearly four. The 56 exact-geometry
+sweeps are separate ngspice processes, and the start-up of each (0.13 s
+to 0.25 s, loading the PSP model) is about half of their time. In .ci/run
+on a clean clone at commit 0260ada, limited to two cores, the ten sign-off
+tables took 87 s.
 
 The time of the sign-off tables comes from the ``make`` run that rebuilt
 them, on the working tree later committed as e6586a7, on the same cores.
