@@ -301,12 +301,11 @@ proc mirror_figures {} {
 # the second simulation of the stage's own operating point
 proc op_vds_ref {} {
     set path [file join $::build signoff rgc_mirror_10u spec values.csv]
-    foreach line [split [slurp $path] \n] {
-        if {[regexp {^vds_ref,tt,([^,]+),} $line - value]} {
-            return $value
-        }
+    set values [read_values $path]
+    if {![dict exists $values vds_ref tt]} {
+        error "no vds_ref at tt in $path"
     }
-    error "no vds_ref at tt in $path"
+    return [dict get $values vds_ref tt]
 }
 
 proc stage_vds_ref {output} {

@@ -106,3 +106,24 @@ proc set_key {text path value} {
     dict set body {*}$path $value
     return $body
 }
+
+# Rows of spec/values.csv as row -> where -> value. The mismatch row is
+# keyed by its corner alone.
+proc read_values {path} {
+    set lines [split [string trim [slurp $path]] \n]
+    if {[lindex $lines 0] ne {row,where,value,unit,netlist}} {
+        error "values file $path has the header '[lindex $lines 0]'"
+    }
+    set values {}
+    foreach line [lrange $lines 1 end] {
+        if {![regexp {^([a-z_]+),("[^"]*"|[^,]*),([^,]+),([^,]*),([a-z]+)$} $line - row where value]} {
+            error "values file $path has a garbled line: $line"
+        }
+        if {![string is double -strict $value]} {
+            error "values file $path has a value that is not a number: $line"
+        }
+        set where [lindex [split [string trim $where \"] ,] 0]
+        dict set values $row $where $value
+    }
+    return $values
+}

@@ -9,27 +9,6 @@ set design_name rgc_mirror_10u
 set sizes_path  [file join $build views $design_name sizes.tcl]
 set values_path [file join $build signoff $design_name spec values.csv]
 
-# Rows of spec/values.csv as row -> where -> value. The mismatch row is
-# keyed by its corner alone.
-proc read_values {path} {
-    set lines [split [string trim [slurp $path]] \n]
-    if {[lindex $lines 0] ne {row,where,value,unit,netlist}} {
-        error "values file $path has the header '[lindex $lines 0]'"
-    }
-    set values {}
-    foreach line [lrange $lines 1 end] {
-        if {![regexp {^([a-z_]+),("[^"]*"|[^,]*),([^,]+),([^,]*),([a-z]+)$} $line - row where value]} {
-            error "values file $path has a garbled line: $line"
-        }
-        if {![string is double -strict $value]} {
-            error "values file $path has a value that is not a number: $line"
-        }
-        set where [lindex [split [string trim $where \"] ,] 0]
-        dict set values $row $where $value
-    }
-    return $values
-}
-
 # The sign-off run must be newer than the sizes it judged
 proc fresh {} {
     if {[file mtime [require_file $::values_path]] < [file mtime [require_file $::sizes_path]]} {

@@ -222,18 +222,11 @@ proc rgc::vth_vector {ref} {
 # mos_tt, mos_ss (125 C), mos_ff (-40 C) and mos_sf, so vth is read as is.
 proc rgc::run_check {dir design corner header netlist refs} {
     set kit [dict get $design kit]
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq {}} {
-        fail "PDK_ROOT is not set, so the .spiceinit of $kit cannot be found"
-    }
-    set init [file join $::env(PDK_ROOT) $kit libs.tech ngspice .spiceinit]
-    if {![file isfile $init]} {
-        fail "the kit has no $init"
-    }
     if {[auto_execok ngspice] eq {}} {
         fail "ngspice is not on the PATH"
     }
 
-    file copy -force $init [file join $dir .spiceinit]
+    spice_folder $dir
     write_file [file join $dir check.sp] [check_deck $design $corner $header $netlist $refs]
 
     # The kit's .spiceinit finds its OSDI models through PDK, which may
