@@ -66,7 +66,7 @@ netlist: $(DESIGNS:%=build/netlist/%.spice)
 
 # ---------------------------------------------------------------- layout
 
-build/gds/%.gds: build/views/%/stamp
+build/gds/%.gds: build/views/%/stamp tool/layout_library.tcl
 	@mkdir -p build/gds/$*
 	cd build/gds/$* && magic -dnull -noconsole -rcfile $(MAGICRC) \
 	    ../../views/$*/layout.tcl < /dev/null > magic.log 2>&1 \

@@ -48,7 +48,7 @@ proc rgc::micro_value {value} {
 
 proc rgc::bench_head {design bench title} {
     set text "[dict get $design name] $title\n"
-    foreach line [banner_lines $design $bench.sp] {
+    foreach line [banner_lines $design benches/[dict get $design name]/$bench.sp] {
         append text "* $line\n"
     }
     return $text

@@ -32,7 +32,7 @@ proc rgc::xschem_quote {text} {
 proc rgc::xschem_header {design file} {
     variable xschem_version
     set text "v \{$xschem_version\n"
-    foreach line [banner_lines $design $file] {
+    foreach line [banner_lines $design xschem/$file] {
         append text "* [xschem_quote $line]\n"
     }
     append text "\}\n"
