@@ -15,8 +15,9 @@ XSCHEMRC   := $(TECH)/xschem/xschemrc
 SIZE_TOOL  := tool/rgcsize $(addprefix tool/,corners.tcl design.tcl jobs.tcl tables.tcl \
               sweep.tcl size.tcl predict.tcl sigma.tcl sizes_file.tcl)
 EMIT_TOOL  := tool/rgcsize tool/design.tcl $(wildcard tool/emit*.tcl)
+LAYOUT_TOOL := tool/layout_library.tcl tool/match.tcl
 
-.PHONY: all tables tables-study sizes emit netlist gds signoff views check clean
+.PHONY: all tables tables-study sizes emit netlist gds signoff views gradient check clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -66,12 +67,14 @@ netlist: $(DESIGNS:%=build/netlist/%.spice)
 
 # ---------------------------------------------------------------- layout
 
-build/gds/%.gds: build/views/%/stamp tool/layout_library.tcl
+build/gds/%.gds: build/views/%/stamp $(LAYOUT_TOOL)
 	@mkdir -p build/gds/$*
 	cd build/gds/$* && magic -dnull -noconsole -rcfile $(MAGICRC) \
 	    ../../views/$*/layout.tcl < /dev/null > magic.log 2>&1 \
 	    || { tail -n 30 magic.log; exit 1; }
 	test -s build/gds/$*/$*.gds
+	$(TCLSH) tool/rgcsize match $* --table build/gds/$*/match.txt
+	cp build/gds/$*/match.txt build/views/$*/match.txt
 	cp build/gds/$*/$*.gds $@
 
 gds: $(DESIGNS:%=build/gds/%.gds)
@@ -85,14 +88,29 @@ signoff: netlist gds
 
 # ---------------------------------------------------------------- views
 
-views: emit
+views: emit gds
 	@for design in $(DESIGNS); do \
 	    built=build/views/$$design; \
 	    mkdir -p xschem benches/$$design layout designs/$$design; \
 	    cp $$built/$$design.sch $$built/$$design.sym xschem/; \
 	    cp $$built/benches/*.sp benches/$$design/; \
 	    cp $$built/layout.tcl layout/$$design.tcl; \
+	    cp $$built/match.txt layout/$$design.match.txt; \
 	    cp $$built/sizes.tcl designs/$$design/sizes.tcl; \
+	done
+
+# ---------------------------------------------------------------- studies
+
+# Ratio and offset under a V_TH gradient, on the netlist that the last
+# signoff run extracted
+gradient:
+	@mkdir -p build/gradient
+	@for design in $(DESIGNS); do \
+	    cells=build/signoff/$$design/cells/$$design; \
+	    $(TCLSH) study/gradient.tcl --ext $$cells/flat.ext --flat $$cells/flat.spice \
+	        --netlist build/signoff/$$design/netlists/$$design.spice --cell $$design \
+	        --out build/gradient/$$design > build/gradient/$$design.txt || exit 1; \
+	    cat build/gradient/$$design.txt; \
 	done
 
 # ---------------------------------------------------------------- tests

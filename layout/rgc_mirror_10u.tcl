@@ -28,50 +28,60 @@ proc lay::main {} {
     lay::unit M_OUT_F1 sg13_lv_nmos {w 6.89 l 6.15 nf 1 botc 0} {D y G IN S VSS} 0
     lay::unit M_OUT_F2 sg13_lv_nmos {w 6.89 l 6.15 nf 1 botc 0} {D y G IN S VSS} 0
     lay::unit M_REF_F2 sg13_lv_nmos {w 6.89 l 6.15 nf 1 botc 0} {D x G IN S VSS} 0
-    lay::unit M_REF_F3 sg13_lv_nmos {w 6.89 l 6.15 nf 1 botc 0} {D x G IN S VSS} 0
     lay::unit M_OUT_F3 sg13_lv_nmos {w 6.89 l 6.15 nf 1 botc 0} {D y G IN S VSS} 0
-    lay::unit M_OUT_F4 sg13_lv_nmos {w 6.89 l 6.15 nf 1 botc 0} {D y G IN S VSS} 0
+    lay::unit M_REF_F3 sg13_lv_nmos {w 6.89 l 6.15 nf 1 botc 0} {D x G IN S VSS} 0
     lay::unit M_REF_F4 sg13_lv_nmos {w 6.89 l 6.15 nf 1 botc 0} {D x G IN S VSS} 0
+    lay::unit M_OUT_F4 sg13_lv_nmos {w 6.89 l 6.15 nf 1 botc 0} {D y G IN S VSS} 0
     lay::unit M_DUMMY_2 sg13_lv_nmos {w 6.89 l 6.15 nf 1 botc 0} {D VSS G VSS S VSS} 0
     lay::unit M_BIAS_1 sg13_lv_nmos {w 6.89 l 6.15 nf 1 botc 0} {D pb G IN S bias_1} 0
     lay::unit M_BIAS_2 sg13_lv_nmos {w 6.89 l 6.15 nf 1 botc 0} {D bias_1 G IN S bias_2} 0
     lay::unit M_BIAS_3 sg13_lv_nmos {w 6.89 l 6.15 nf 1 botc 0} {D bias_2 G IN S bias_3} 0
-    lay::unit M_DUMMY_3 sg13_lv_nmos {w 7.78 l 6 nf 1 botc 0} {D VSS G VSS S VSS} 0
-    lay::unit M_OSR_1 sg13_lv_nmos {w 7.78 l 6 nf 1 botc 0} {D gbr G gbr S osr_1} 0
-    lay::unit M_OSO_4 sg13_lv_nmos {w 7.78 l 6 nf 1 botc 0} {D oso_3 G gbo S y} 1
-    lay::unit M_OSR_2 sg13_lv_nmos {w 7.78 l 6 nf 1 botc 0} {D osr_1 G gbr S osr_2} 0
-    lay::unit M_OSO_3 sg13_lv_nmos {w 7.78 l 6 nf 1 botc 0} {D oso_2 G gbo S oso_3} 1
-    lay::unit M_OSR_3 sg13_lv_nmos {w 7.78 l 6 nf 1 botc 0} {D osr_2 G gbr S osr_3} 0
-    lay::unit M_OSO_2 sg13_lv_nmos {w 7.78 l 6 nf 1 botc 0} {D oso_1 G gbo S oso_2} 1
-    lay::unit M_OSR_4 sg13_lv_nmos {w 7.78 l 6 nf 1 botc 0} {D osr_3 G gbr S x} 0
-    lay::unit M_OSO_1 sg13_lv_nmos {w 7.78 l 6 nf 1 botc 0} {D gbo G gbo S oso_1} 1
-    lay::unit M_DUMMY_4 sg13_lv_nmos {w 7.78 l 6 nf 1 botc 0} {D VSS G VSS S VSS} 0
+    lay::unit M_DUMMY_3 sg13_lv_nmos {w 6.28 l 6 nf 1 botc 0} {D VSS G VSS S VSS} 0
+    lay::unit M_OSR_1_F1 sg13_lv_nmos {w 6.28 l 6 nf 1 botc 0} {D gbr G gbr S osr_1} 0
+    lay::unit M_OSO_1_F1 sg13_lv_nmos {w 6.28 l 6 nf 1 botc 0} {D gbo G gbo S oso_1} 0
+    lay::unit M_OSO_2_F1 sg13_lv_nmos {w 6.28 l 6 nf 1 botc 0} {D oso_1 G gbo S oso_2} 0
+    lay::unit M_OSR_2_F1 sg13_lv_nmos {w 6.28 l 6 nf 1 botc 0} {D osr_1 G gbr S osr_2} 0
+    lay::unit M_OSO_3_F1 sg13_lv_nmos {w 6.28 l 6 nf 1 botc 0} {D oso_2 G gbo S oso_3} 0
+    lay::unit M_OSR_3_F1 sg13_lv_nmos {w 6.28 l 6 nf 1 botc 0} {D osr_2 G gbr S osr_3} 0
+    lay::unit M_OSR_4_F1 sg13_lv_nmos {w 6.28 l 6 nf 1 botc 0} {D osr_3 G gbr S x} 0
+    lay::unit M_OSO_4_F1 sg13_lv_nmos {w 6.28 l 6 nf 1 botc 0} {D oso_3 G gbo S y} 0
+    lay::unit M_DUMMY_4 sg13_lv_nmos {w 6.28 l 6 nf 1 botc 0} {D VSS G VSS S VSS} 0
     lay::unit M_BIAS_4 sg13_lv_nmos {w 6.89 l 6.15 nf 1 botc 0} {D bias_3 G IN S bias_4} 0
     lay::unit M_BIAS_5 sg13_lv_nmos {w 6.89 l 6.15 nf 1 botc 0} {D bias_4 G IN S bias_5} 0
     lay::unit M_BIAS_6 sg13_lv_nmos {w 6.89 l 6.15 nf 1 botc 0} {D bias_5 G IN S VSS} 0
     lay::unit M_CASR sg13_lv_nmos {w 8.75 l 1.75 nf 7 botc 0} {D IN G gcr S x} 0
-    lay::unit M_DUMMY_5 sg13_lv_nmos {w 5.51 l 6.15 nf 1 botc 0} {D VSS G VSS S VSS} 0
-    lay::unit M_BR_F1 sg13_lv_nmos {w 5.51 l 6.15 nf 1 botc 0} {D gcr G gbr S VSS} 0
-    lay::unit M_BO_F1 sg13_lv_nmos {w 5.51 l 6.15 nf 1 botc 0} {D gco G gbo S VSS} 1
-    lay::unit M_DUMMY_6 sg13_lv_nmos {w 5.51 l 6.15 nf 1 botc 0} {D VSS G VSS S VSS} 0
-    lay::unit M_CASO sg13_lv_nmos {w 8.75 l 1.75 nf 7 botc 0} {D OUT G gco S y} 1
+    lay::unit M_DUMMY_5 sg13_lv_nmos {w 2.76 l 6.15 nf 1 botc 0} {D VSS G VSS S VSS} 0
+    lay::unit M_BR_F1 sg13_lv_nmos {w 2.76 l 6.15 nf 1 botc 0} {D gcr G gbr S VSS} 0
+    lay::unit M_BO_F1 sg13_lv_nmos {w 2.76 l 6.15 nf 1 botc 0} {D gco G gbo S VSS} 0
+    lay::unit M_BO_F2 sg13_lv_nmos {w 2.76 l 6.15 nf 1 botc 0} {D gco G gbo S VSS} 0
+    lay::unit M_BR_F2 sg13_lv_nmos {w 2.76 l 6.15 nf 1 botc 0} {D gcr G gbr S VSS} 0
+    lay::unit M_DUMMY_6 sg13_lv_nmos {w 2.76 l 6.15 nf 1 botc 0} {D VSS G VSS S VSS} 0
+    lay::unit M_CASO sg13_lv_nmos {w 8.75 l 1.75 nf 7 botc 0} {D OUT G gco S y} 0
+    lay::unit M_DUMMY_9 sg13_lv_pmos {w 2 l 2.5 nf 1 botc 0} {D VDD G VDD S VDD} 0
     lay::unit M_PAR_P1 sg13_lv_pmos {w 2 l 2.5 nf 10 botc 0} {D gcr G pb S VDD} 0
-    lay::unit M_PD sg13_lv_pmos {w 2 l 2.5 nf 10 botc 0} {D pb G pb S VDD} 0
-    lay::unit M_PAO_P1 sg13_lv_pmos {w 2 l 2.5 nf 10 botc 0} {D gco G pb S VDD} 1
+    lay::unit M_PAO_P1 sg13_lv_pmos {w 2 l 2.5 nf 10 botc 0} {D gco G pb S VDD} 0
+    lay::unit M_PAO_P2 sg13_lv_pmos {w 2 l 2.5 nf 10 botc 0} {D gco G pb S VDD} 0
     lay::unit M_PAR_P2 sg13_lv_pmos {w 2 l 2.5 nf 10 botc 0} {D gcr G pb S VDD} 0
-    lay::unit M_PAO_P2 sg13_lv_pmos {w 2 l 2.5 nf 10 botc 0} {D gco G pb S VDD} 1
-    lay::unit M_PAR_P3 sg13_lv_pmos {w 2 l 2.5 nf 10 botc 0} {D gcr G pb S VDD} 0
-    lay::unit M_PAO_P3 sg13_lv_pmos {w 2 l 2.5 nf 10 botc 0} {D gco G pb S VDD} 1
-    lay::unit M_PSR_2 sg13_lv_pmos {w 2 l 2.5 nf 4 botc 0} {D psr_1 G pb S psr_2} 0
+    lay::unit M_DUMMY_10 sg13_lv_pmos {w 2 l 2.5 nf 1 botc 0} {D VDD G VDD S VDD} 0
+    lay::unit M_DUMMY_7 sg13_lv_pmos {w 2 l 2.5 nf 1 botc 0} {D VDD G VDD S VDD} 0
+    lay::unit M_PSO_1 sg13_lv_pmos {w 2 l 2.5 nf 4 botc 0} {D gbo G pb S pso_1} 0
     lay::unit M_PSR_1 sg13_lv_pmos {w 2 l 2.5 nf 4 botc 0} {D gbr G pb S psr_1} 0
+    lay::unit M_PD sg13_lv_pmos {w 2 l 2.5 nf 10 botc 0} {D pb G pb S VDD} 0
+    lay::unit M_PSR_2 sg13_lv_pmos {w 2 l 2.5 nf 4 botc 0} {D psr_1 G pb S psr_2} 0
+    lay::unit M_PSO_2 sg13_lv_pmos {w 2 l 2.5 nf 4 botc 0} {D pso_1 G pb S pso_2} 0
+    lay::unit M_DUMMY_8 sg13_lv_pmos {w 2 l 2.5 nf 1 botc 0} {D VDD G VDD S VDD} 0
+    lay::unit M_DUMMY_11 sg13_lv_pmos {w 2 l 2.5 nf 1 botc 0} {D VDD G VDD S VDD} 0
+    lay::unit M_PAO_P3 sg13_lv_pmos {w 2 l 2.5 nf 10 botc 0} {D gco G pb S VDD} 0
+    lay::unit M_PAR_P3 sg13_lv_pmos {w 2 l 2.5 nf 10 botc 0} {D gcr G pb S VDD} 0
     lay::unit M_PAR_P4 sg13_lv_pmos {w 2 l 2.5 nf 10 botc 0} {D gcr G pb S VDD} 0
-    lay::unit M_PAO_P4 sg13_lv_pmos {w 2 l 2.5 nf 10 botc 0} {D gco G pb S VDD} 1
-    lay::unit M_PSO_1 sg13_lv_pmos {w 2 l 2.5 nf 4 botc 0} {D gbo G pb S pso_1} 1
-    lay::unit M_PSO_2 sg13_lv_pmos {w 2 l 2.5 nf 4 botc 0} {D pso_1 G pb S pso_2} 1
-    lay::unit M_PSR_4 sg13_lv_pmos {w 2 l 2.5 nf 4 botc 0} {D psr_3 G pb S VDD} 0
+    lay::unit M_PAO_P4 sg13_lv_pmos {w 2 l 2.5 nf 10 botc 0} {D gco G pb S VDD} 0
+    lay::unit M_DUMMY_12 sg13_lv_pmos {w 2 l 2.5 nf 1 botc 0} {D VDD G VDD S VDD} 0
+    lay::unit M_DUMMY_13 sg13_lv_pmos {w 2 l 2.5 nf 1 botc 0} {D VDD G VDD S VDD} 0
     lay::unit M_PSR_3 sg13_lv_pmos {w 2 l 2.5 nf 4 botc 0} {D psr_2 G pb S psr_3} 0
-    lay::unit M_PSO_3 sg13_lv_pmos {w 2 l 2.5 nf 4 botc 0} {D pso_2 G pb S pso_3} 1
-    lay::unit M_PSO_4 sg13_lv_pmos {w 2 l 2.5 nf 4 botc 0} {D pso_3 G pb S VDD} 1
+    lay::unit M_PSO_3 sg13_lv_pmos {w 2 l 2.5 nf 4 botc 0} {D pso_2 G pb S pso_3} 0
+    lay::unit M_PSO_4 sg13_lv_pmos {w 2 l 2.5 nf 4 botc 0} {D pso_3 G pb S VDD} 0
+    lay::unit M_PSR_4 sg13_lv_pmos {w 2 l 2.5 nf 4 botc 0} {D psr_3 G pb S VDD} 0
+    lay::unit M_DUMMY_14 sg13_lv_pmos {w 2 l 2.5 nf 1 botc 0} {D VDD G VDD S VDD} 0
     lay::unit C_OSR_1 cap_cmim {w 20 l 20} {PLUS gbr MINUS x} 0
     lay::unit C_OSR_2 cap_cmim {w 20 l 20} {PLUS gbr MINUS x} 0
     lay::unit C_OSO_1 cap_cmim {w 20 l 20} {PLUS gbo MINUS y} 1
@@ -84,14 +94,13 @@ proc lay::main {} {
     lay::unit C_GO_6 cap_cmim {w 28 l 28} {PLUS gco MINUS VSS} 0
 
     # Rows, bottom up
-    lay::row nmos {M_DUMMY_1 M_REF_F1 M_OUT_F1 M_OUT_F2 M_REF_F2 M_REF_F3 M_OUT_F3 M_OUT_F4 M_REF_F4 M_DUMMY_2}
-    lay::row nmos {M_BIAS_1 M_BIAS_2 M_BIAS_3 M_DUMMY_3 M_OSR_1 M_OSO_4 M_OSR_2 M_OSO_3 M_OSR_3 M_OSO_2 M_OSR_4 M_OSO_1 M_DUMMY_4 M_BIAS_4 M_BIAS_5 M_BIAS_6}
-    lay::row nmos {M_CASR M_DUMMY_5 M_BR_F1 M_BO_F1 M_DUMMY_6 M_CASO}
-    lay::row pmos {M_PAR_P1 M_PD M_PAO_P1}
-    lay::row pmos {M_PAR_P2 M_PAO_P2}
-    lay::row pmos {M_PAR_P3 M_PAO_P3}
-    lay::row pmos {M_PSR_2 M_PSR_1 M_PAR_P4 M_PAO_P4 M_PSO_1 M_PSO_2}
-    lay::row pmos {M_PSR_4 M_PSR_3 M_PSO_3 M_PSO_4}
+    lay::row nmos {M_DUMMY_1 M_REF_F1 M_OUT_F1 M_OUT_F2 M_REF_F2 M_OUT_F3 M_REF_F3 M_REF_F4 M_OUT_F4 M_DUMMY_2}
+    lay::row nmos {M_BIAS_1 M_BIAS_2 M_BIAS_3 M_DUMMY_3 M_OSR_1_F1 M_OSO_1_F1 M_OSO_2_F1 M_OSR_2_F1 M_OSO_3_F1 M_OSR_3_F1 M_OSR_4_F1 M_OSO_4_F1 M_DUMMY_4 M_BIAS_4 M_BIAS_5 M_BIAS_6}
+    lay::row nmos {M_CASR M_DUMMY_5 M_BR_F1 M_BO_F1 M_BO_F2 M_BR_F2 M_DUMMY_6 M_CASO}
+    lay::row pmos {M_DUMMY_9 M_PAR_P1 M_PAO_P1 M_PAO_P2 M_PAR_P2 M_DUMMY_10}
+    lay::row pmos {M_DUMMY_7 M_PSO_1 M_PSR_1 M_PD M_PSR_2 M_PSO_2 M_DUMMY_8}
+    lay::row pmos {M_DUMMY_11 M_PAO_P3 M_PAR_P3 M_PAR_P4 M_PAO_P4 M_DUMMY_12}
+    lay::row pmos {M_DUMMY_13 M_PSR_3 M_PSO_3 M_PSO_4 M_PSR_4 M_DUMMY_14}
     lay::caprow {C_OSR_1 C_OSR_2} {C_OSO_1 C_OSO_2}
     lay::capgrid {C_GO_1 C_GO_2 C_GO_3 C_GO_4 C_GO_5 C_GO_6}
 
@@ -108,6 +117,13 @@ proc lay::main {} {
     lay::pair psr_3 pso_3
     lay::pin IN
     lay::pin OUT
+
+    # Matched groups
+    lay::group ref_out M_REF {M_REF_F1 M_REF_F2 M_REF_F3 M_REF_F4} M_OUT {M_OUT_F1 M_OUT_F2 M_OUT_F3 M_OUT_F4}
+    lay::group b M_BR {M_BR_F1 M_BR_F2} M_BO {M_BO_F1 M_BO_F2}
+    lay::group os M_OSR {M_OSR_1_F1 M_OSR_2_F1 M_OSR_3_F1 M_OSR_4_F1} M_OSO {M_OSO_1_F1 M_OSO_2_F1 M_OSO_3_F1 M_OSO_4_F1}
+    lay::group pa M_PAR {M_PAR_P1 M_PAR_P2 M_PAR_P3 M_PAR_P4} M_PAO {M_PAO_P1 M_PAO_P2 M_PAO_P3 M_PAO_P4}
+    lay::group ps M_PSR {M_PSR_1 M_PSR_2 M_PSR_3 M_PSR_4} M_PSO {M_PSO_1 M_PSO_2 M_PSO_3 M_PSO_4}
 
     # Placement and taps
     lay::plan
@@ -156,6 +172,7 @@ proc lay::main {} {
     lay::supply_pin VDD pmos
 
     # Output
+    lay::match_table match.txt rgc_mirror_10u
     select top cell
     gds write rgc_mirror_10u.gds
 }

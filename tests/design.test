@@ -31,7 +31,7 @@ test design-1.2 {device list of the case} -body {
 } -result [lsort {M_REF M_CASR M_BR M_OSR_1 M_OSR_2 M_PAR C_OSR_1 C_OSR_2
                   M_OUT M_CASO M_BO M_OSO_1 M_OSO_2 M_PAO C_OSO_1 C_OSO_2
                   M_BIAS_1 M_BIAS_2 M_BIAS_3 M_BIAS_4 M_BIAS_5 M_BIAS_6 M_PD
-                  M_PSR M_PSO C_GO_1 C_GO_2 C_GO_3 C_GO_4 C_GO_5}]
+                  M_PSR_1 M_PSR_2 M_PSO_1 M_PSO_2 C_GO_1 C_GO_2 C_GO_3 C_GO_4 C_GO_5}]
 
 test design-1.5 {the gco capacitor sits on the output side alone} -body {
     set pins {}

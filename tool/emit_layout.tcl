@@ -6,6 +6,15 @@
 namespace eval rgc {
     # Widest generated pmos cell, um
     variable part_width 30.0
+
+    # Matched groups and the devices of their two sides
+    variable matched_groups {
+        ref_out M_REF M_OUT
+        b       M_BR  M_BO
+        os      M_OSR M_OSO
+        pa      M_PAR M_PAO
+        ps      M_PSR M_PSO
+    }
 }
 
 # ------------------------------------------------------------------------
@@ -91,17 +100,83 @@ proc rgc::layout_row_width {units} {
 }
 
 proc rgc::layout_dummy {name device} {
+    set net [expr {[dict get $device model] eq "sg13_lv_pmos" ? "VDD" : "VSS"}]
     set dummy [dict merge $device [dict create name $name \
-        pins {VSS VSS VSS VSS} w [expr {double([dict get $device w]) / [dict get $device nf]}] nf 1]]
+        pins [list $net $net $net $net] w [expr {double([dict get $device w]) / [dict get $device nf]}] nf 1]]
     return [layout_unit $name $dummy 1]
+}
+
+# Units of one side of a matched group: the fingers of each segment, or
+# the segment whole when it has one finger
+proc rgc::layout_side {named names} {
+    set list {}
+    foreach name [lsort -dictionary $names] {
+        lappend list {*}[layout_fingers [dict get $named $name]]
+    }
+    return $list
+}
+
+# Blocks of two equal sides, ABBA and BAAB in turn from PHASE. Every
+# block is symmetric, so the sides share their centroid in any row built
+# of blocks. Alternate blocks also give both sides the same spread, which
+# a steep gradient would otherwise turn into a second-order error.
+proc rgc::layout_abba {side_a side_b {phase 0}} {
+    if {[llength $side_a] != [llength $side_b] || [llength $side_a] % 2} {
+        return -code error -errorcode {RGC LAYOUT} \
+            "a matched row needs an even and equal count of units on each side, not [llength $side_a] and [llength $side_b]"
+    }
+    set row {}
+    set block $phase
+    foreach {a1 a2} $side_a {b1 b2} $side_b {
+        if {$block % 2} {
+            lappend row $b1 $a1 $a2 $b2
+        } else {
+            lappend row $a1 $b1 $b2 $a2
+        }
+        incr block
+    }
+    return $row
+}
+
+proc rgc::layout_framed {row dummy_device first} {
+    upvar $first count
+    return [concat [list [layout_dummy M_DUMMY_[incr count] $dummy_device]] $row \
+        [list [layout_dummy M_DUMMY_[incr count] $dummy_device]]]
+}
+
+# M_PA in an even count of equal parts of at most part_width
+proc rgc::layout_even_parts {device} {
+    variable part_width
+    set name [dict get $device name]
+    set fingers [dict get $device nf]
+    set most [expr {max(1, int($part_width / ([dict get $device l] + 0.38)))}]
+    set parts [expr {($fingers + $most - 1) / $most}]
+    if {$parts % 2} {
+        incr parts
+    }
+    while {$parts <= $fingers && $fingers % $parts} {
+        incr parts 2
+    }
+    if {$parts > $fingers} {
+        return -code error -errorcode {RGC LAYOUT} \
+            "$name of $fingers fingers cannot be cut in an even count of equal parts"
+    }
+    set list {}
+    for {set part 1} {$part <= $parts} {incr part} {
+        lappend list [layout_unit ${name}_P$part $device [expr {$fingers / $parts}]]
+    }
+    return $list
 }
 
 # ------------------------------------------------------------------------
 # Floorplan
 
-# Rows from the bottom: the matched M_REF and M_OUT row, the M_OS stacks
-# with M_BIAS, the M_B pair with the cascodes, then the pmos rows. The
-# r half is drawn left of the axis and the o half mirrored to the right.
+# Rows from the bottom: the M_REF and M_OUT row, the M_OS stacks with
+# M_BIAS, the M_B pair with the cascodes, then the pmos rows. Every
+# matched row is built of ABBA blocks in one orientation with a dummy at
+# each end, so both sides of a group share their centroid. The pmos rows
+# are the M_PA rows below and above the row of M_PD, which carries M_PS
+# beside it, and any M_PS left over goes to rows of its own on top.
 proc rgc::layout_floorplan {sizes} {
     set devices [instances $sizes]
     foreach device $devices {
@@ -116,46 +191,23 @@ proc rgc::layout_floorplan {sizes} {
             lappend half_o ${stem}O$tail
         }
     }
+    proc side {roles role pattern} {
+        lsearch -all -inline -regexp [dict get $roles $role] $pattern
+    }
 
     set rows {}
     set dummies 0
 
-    # Matched row, ABBA ABBA with a dummy at each end
-    set reference [layout_fingers [dict get $named M_REF]]
-    set output    [layout_fingers [dict get $named M_OUT]]
-    set row {}
-    set count [llength $reference]
-    for {set slot 0} {$slot < 2 * $count} {incr slot} {
-        if {$slot % 4 == 0 || $slot % 4 == 3} {
-            set reference [lassign $reference unit]
-        } else {
-            set output [lassign $output unit]
-        }
-        lappend row $unit
-    }
-    set edge [dict get $named M_REF]
-    set row [concat [list [layout_dummy M_DUMMY_[incr dummies] $edge]] $row \
-        [list [layout_dummy M_DUMMY_[incr dummies] $edge]]]
-    lappend rows [list nmos $row]
+    # M_REF and M_OUT
+    set row [layout_abba [layout_fingers [dict get $named M_REF]] \
+        [layout_fingers [dict get $named M_OUT]]]
+    lappend rows [list nmos [layout_framed $row [dict get $named M_REF] dummies]]
 
-    # M_OS stacks interleaved, segment i of M_OSO mirroring segment i of M_OSR
-    set left  [lsort -dictionary [lsearch -all -inline -regexp [dict get $roles os] {^M_OSR}]]
-    set right [lsort -dictionary [lsearch -all -inline -regexp [dict get $roles os] {^M_OSO}]]
-    set segments [llength $left]
-    set group [lrepeat [expr {2 * $segments}] {}]
-    for {set index 0} {$index < $segments} {incr index} {
-        lset group [expr {2 * $index}] \
-            [layout_unit [lindex $left $index] [dict get $named [lindex $left $index]] \
-                [dict get $named [lindex $left $index] nf]]
-        lset group [expr {2 * $segments - 1 - 2 * $index}] \
-            [layout_unit [lindex $right $index] [dict get $named [lindex $right $index]] \
-                [dict get $named [lindex $right $index] nf] 1]
-    }
-    set edge [dict get $named [lindex $left 0]]
-    set group [concat [list [layout_dummy M_DUMMY_[incr dummies] $edge]] $group \
-        [list [layout_dummy M_DUMMY_[incr dummies] $edge]]]
-
-    # M_BIAS segments split to both sides of the M_OS group
+    # M_OS stacks, M_BIAS segments split to both sides
+    set os_r [side $roles os {^M_OSR}]
+    set os_o [side $roles os {^M_OSO}]
+    set group [layout_abba [layout_side $named $os_r] [layout_side $named $os_o]]
+    set group [layout_framed $group [dict get $named [lindex $os_r 0]] dummies]
     set bias {}
     foreach name [lsort -dictionary [dict get $roles bias]] {
         lappend bias [layout_unit $name [dict get $named $name] [dict get $named $name nf]]
@@ -164,53 +216,94 @@ proc rgc::layout_floorplan {sizes} {
     lappend rows [list nmos [concat [lrange $bias 0 [expr {$split - 1}]] $group \
         [lrange $bias $split end]]]
 
-    # M_B pair interdigitated between the cascodes
-    set pair {}
-    set fingers_r [layout_fingers [dict get $named M_BR]]
-    set fingers_o [layout_fingers [dict get $named M_BO] 1]
-    foreach unit_r $fingers_r unit_o $fingers_o {
-        lappend pair $unit_r $unit_o
-    }
-    set edge [dict get $named M_BR]
+    # M_B pair between the cascodes
+    set pair [layout_abba [layout_fingers [dict get $named M_BR]] \
+        [layout_fingers [dict get $named M_BO]]]
     set row [concat \
         [layout_parts [dict get $named M_CASR]] \
-        [list [layout_dummy M_DUMMY_[incr dummies] $edge]] $pair \
-        [list [layout_dummy M_DUMMY_[incr dummies] $edge]] \
-        [layout_parts [dict get $named M_CASO] 1]]
+        [layout_framed $pair [dict get $named M_BR] dummies] \
+        [layout_parts [dict get $named M_CASO]]]
     lappend rows [list nmos $row]
 
-    # pmos: M_PD in the middle of the first row, then M_PA and M_PS parts
-    # outwards, a new row where the widest row so far ends
-    foreach role {pd pa ps} {
-        set parts($role,r) {}
-        set parts($role,o) {}
-        foreach name [lsort -dictionary [dict get $roles $role]] {
-            if {[regexp {O(_\d+)?$} $name] && $role ne "pd"} {
-                lappend parts($role,o) {*}[layout_parts [dict get $named $name] 1]
-            } else {
-                lappend parts($role,r) {*}[layout_parts [dict get $named $name]]
-            }
-        }
-    }
+    # Widest row so far sets the limit of the pmos rows
     set limit 0
     foreach row $rows {
         set limit [expr {max($limit, [layout_row_width [lindex $row 1]])}]
     }
-    set row $parts(pd,r)
-    set width [layout_row_width $row]
-    set first [concat [lrange $parts(pa,r) 0 0] $row [lrange $parts(pa,o) 0 0]]
-    set limit [expr {max($limit, [layout_row_width $first])}]
-    foreach unit_r [concat $parts(pa,r) $parts(ps,r)] unit_o [concat $parts(pa,o) $parts(ps,o)] {
-        set pair [expr {2 * ([layout_row_width [list $unit_r]] + 0.6)}]
-        if {[llength $row] && $width + $pair > $limit + 1e-6} {
-            lappend rows [list pmos $row]
-            set row {}
-            set width -0.6
+
+    # M_PA in rows of ABBA blocks
+    set pa_r [layout_even_parts [dict get $named M_PAR]]
+    set pa_o [layout_even_parts [dict get $named M_PAO]]
+    set edge [dict get $named M_PAR]
+    set blocks [layout_abba $pa_r $pa_o]
+    set block_width [layout_row_width [lrange $blocks 0 3]]
+    set limit [expr {max($limit, [layout_row_width [layout_framed [lrange $blocks 0 3] $edge none]])}]
+    set pa_rows {}
+    set row {}
+    foreach {a1 b1 b2 a2} $blocks {
+        set trial [concat $row [list $a1 $b1 $b2 $a2]]
+        if {[llength $row] && [layout_row_width [layout_framed $trial $edge none]] > $limit + 1e-6} {
+            lappend pa_rows $row
+            set trial [list $a1 $b1 $b2 $a2]
         }
-        set row [concat [list $unit_r] $row [list $unit_o]]
-        set width [expr {$width + $pair}]
+        set row $trial
     }
-    lappend rows [list pmos $row]
+    lappend pa_rows $row
+
+    # M_PD row, M_PS pairs outwards from M_PD while they fit
+    set ps_r [lmap name [lsort -dictionary [dict get $roles ps]] {
+        if {![string match M_PSR* $name]} continue
+        set name
+    }]
+    set ps_o [lmap name [lsort -dictionary [dict get $roles ps]] {
+        if {![string match M_PSO* $name]} continue
+        set name
+    }]
+    set ps_r [concat {*}[lmap name $ps_r {layout_parts [dict get $named $name]}]]
+    set ps_o [concat {*}[lmap name $ps_o {layout_parts [dict get $named $name]}]]
+    if {[llength $ps_r] != [llength $ps_o] || [llength $ps_r] % 2} {
+        return -code error -errorcode {RGC LAYOUT} \
+            "M_PS needs an even and equal count of parts on each side, not [llength $ps_r] and [llength $ps_o]"
+    }
+    set edge_ps [dict get $named [lindex [dict get $roles ps] 0]]
+    set centre [layout_parts [dict get $named M_PD]]
+    while {[llength $ps_r]} {
+        lassign $ps_r r1 r2
+        lassign $ps_o o1 o2
+        set trial [concat [list $o1 $r1] $centre [list $r2 $o2]]
+        if {[layout_row_width [layout_framed $trial $edge_ps none]] > $limit + 1e-6} break
+        set centre $trial
+        set ps_r [lrange $ps_r 2 end]
+        set ps_o [lrange $ps_o 2 end]
+    }
+    set centre [layout_framed $centre $edge_ps dummies]
+
+    # M_PS left over, in ABBA rows of their own
+    set ps_rows {}
+    set row {}
+    foreach {a1 b1 b2 a2} [layout_abba $ps_r $ps_o] {
+        set trial [concat $row [list $a1 $b1 $b2 $a2]]
+        if {[llength $row] && [layout_row_width [layout_framed $trial $edge_ps none]] > $limit + 1e-6} {
+            lappend ps_rows $row
+            set trial [list $a1 $b1 $b2 $a2]
+        }
+        set row $trial
+    }
+    if {[llength $row]} {
+        lappend ps_rows $row
+    }
+
+    set below [expr {([llength $pa_rows] + 1) / 2}]
+    foreach row [lrange $pa_rows 0 [expr {$below - 1}]] {
+        lappend rows [list pmos [layout_framed $row $edge dummies]]
+    }
+    lappend rows [list pmos $centre]
+    foreach row [lrange $pa_rows $below end] {
+        lappend rows [list pmos [layout_framed $row $edge dummies]]
+    }
+    foreach row $ps_rows {
+        lappend rows [list pmos [layout_framed $row $edge_ps dummies]]
+    }
 
     # MIM units, first unit of each half next to the axis
     set caps_r {}
@@ -223,7 +316,7 @@ proc rgc::layout_floorplan {sizes} {
         }
     }
 
-    # C_GO units, placed clear of the nmos rows
+    # C_GO units, placed clear of every transistor row
     set grid {}
     foreach name [lsort -dictionary [dict get $roles cgo]] {
         lappend grid [layout_unit $name [dict get $named $name] 1]
@@ -252,6 +345,30 @@ proc rgc::layout_floorplan {sizes} {
 
     return [dict create rows $rows caps [list $caps_r $caps_o] grid $grid \
         pairs $pairs nets $nets]
+}
+
+# Units of each matched group, side by side
+proc rgc::layout_groups {plan} {
+    variable matched_groups
+    set names {}
+    foreach row [dict get $plan rows] {
+        foreach unit [lindex $row 1] {
+            lappend names [lindex $unit 0]
+        }
+    }
+    set list {}
+    foreach {group side_a side_b} $matched_groups {
+        set entry [list $group]
+        foreach side [list $side_a $side_b] {
+            set members [lsearch -all -inline -regexp $names "^${side}(_\\d+)?(_\[FP\]\\d+)?\$"]
+            if {![llength $members]} {
+                return -code error -errorcode {RGC LAYOUT} "matched side $side has no unit"
+            }
+            lappend entry $side $members
+        }
+        lappend list $entry
+    }
+    return $list
 }
 
 # ------------------------------------------------------------------------
@@ -298,6 +415,11 @@ proc rgc::emit_layout {design sizes dir} {
     }
     lappend body "lay::pin IN" "lay::pin OUT"
 
+    lappend body {} "# Matched groups"
+    foreach group [layout_groups $plan] {
+        lappend body "lay::group $group"
+    }
+
     lappend body {} "# Placement and taps" "lay::plan" "lay::pads" "lay::taps"
 
     # Every net but the feedback nets
@@ -314,11 +436,11 @@ proc rgc::emit_layout {design sizes dir} {
     lappend body {} "# Feedback wire gco" "lay::wire gco"
 
     # C_GO plates, joined to VSS and landed on the gco trunk by vias of
-    # their own, so the gco wire stays the mirror image of gcr
+    # their own above the pmos area
     lappend body {} "# C_GO plates" "lay::capgrid_wire"
 
     lappend body {} "# Pins" "lay::supply_pin VSS nmos" "lay::supply_pin VDD pmos"
-    lappend body {} "# Output" "select top cell" "gds write $cell.gds"
+    lappend body {} "# Output" "lay::match_table match.txt $cell" "select top cell" "gds write $cell.gds"
 
     set text {}
     foreach line [banner_lines $design layout/$cell.tcl] {

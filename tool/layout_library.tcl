@@ -48,6 +48,8 @@ namespace eval lay {
     variable channels  {}
     variable trunks    {}
     variable areas     {}
+    variable groups    {}
+    variable painted   {}
 }
 
 # ------------------------------------------------------------------------
@@ -62,6 +64,10 @@ proc lay::rect {layer x1 y1 x2 y2} {
     if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
     box values [um $x1] [um $y1] [um $x2] [um $y2]
     paint $layer
+    if {$layer in {m1 m2 m3 m4 m5 m6}} {
+        variable painted
+        dict lappend painted $layer [list $x1 $y1 $x2 $y2]
+    }
 }
 
 proc lay::square {layer x y size} {
@@ -294,7 +300,98 @@ proc lay::pack {spans} {
     return [list [llength $tracks] $result]
 }
 
+# Spans of x that a trunk must not pass over in each row: the gates of
+# every unit of a matched group, widened by half a trunk and a margin
+proc lay::blocked_spans {} {
+    variable rows
+    variable groups
+    variable trunk_width
+    set members {}
+    foreach entry $groups {
+        lassign $entry group side_a units_a side_b units_b
+        lappend members {*}$units_a {*}$units_b
+    }
+    set widen [expr {$trunk_width / 2.0 + 0.05}]
+    set blocked {}
+    foreach row $rows {
+        set spans {}
+        foreach name [dict get $row units] {
+            if {$name ni $members} continue
+            set x1 1e9
+            set x2 -1e9
+            foreach gate [gates $name] {
+                set x1 [expr {min($x1, [lindex $gate 0])}]
+                set x2 [expr {max($x2, [lindex $gate 2])}]
+            }
+            lappend spans [list [expr {$x1 - $widen}] [expr {$x2 + $widen}]]
+        }
+        lappend blocked $spans
+    }
+    return $blocked
+}
+
+# Blocked spans of the rows between the lowest and highest place of a
+# net. Row i lies between its channels i,b and i,t, the pins below
+# every row, and the cap channel and the cap grid above them.
+proc lay::crossed_spans {blocked places} {
+    set top [expr {2 * [llength $blocked] + 1}]
+    set levels {}
+    foreach place $places {
+        switch -- $place {
+            pin     { lappend levels -1 }
+            cap     -
+            grid    { lappend levels $top }
+            default {
+                lassign [split $place ,] index side
+                lappend levels [expr {2 * $index + ($side eq "t" ? 2 : 0)}]
+            }
+        }
+    }
+    set low [tcl::mathfunc::min {*}$levels]
+    set high [tcl::mathfunc::max {*}$levels]
+    set spans {}
+    for {set index 0} {$index < [llength $blocked]} {incr index} {
+        set level [expr {2 * $index + 1}]
+        if {$low < $level && $level < $high} {
+            lappend spans {*}[lindex $blocked $index]
+        }
+    }
+    return $spans
+}
+
+# Trunk x nearest WANT on a 0.05 um grid: a pitch clear of the trunks
+# taken, outside the spans of its rows, and for a mirrored pair with -x
+# outside the mate's spans. SIGN keeps a pair's trunk on its own half.
+proc lay::trunk_place {want sign taken spans mate_spans mirrored} {
+    variable trunk_pitch
+    set start [expr {round($want / 0.05)}]
+    for {set step 0} {$step < 8000} {incr step} {
+        foreach direction {1 -1} {
+            set x [expr {($start + $direction * $step) * 0.05}]
+            if {$sign != 0 && $sign * $x < $trunk_pitch / 2.0 - 1e-6} continue
+            set free 1
+            foreach used $taken {
+                if {abs($used - $x) < $trunk_pitch - 1e-6} { set free 0 }
+                if {$mirrored && abs($used + $x) < $trunk_pitch - 1e-6} { set free 0 }
+            }
+            foreach span $spans {
+                lassign $span x1 x2
+                if {$x > $x1 && $x < $x2} { set free 0 }
+            }
+            foreach span $mate_spans {
+                lassign $span x1 x2
+                if {-$x > $x1 && -$x < $x2} { set free 0 }
+            }
+            if {$free} {
+                return $x
+            }
+        }
+    }
+    error "no place for a trunk near x = $want"
+}
+
 proc lay::plan {} {
+    variable trunk_width
     variable units
     variable rows
     variable caps
@@ -371,8 +468,26 @@ proc lay::plan {} {
         dict lappend places $net pin
     }
 
+    if {[llength $grid]} {
+        dict lappend places [dict get $units [lindex $grid 0] pins PLUS] grid
+    }
+
     # A net in more than one channel gets a Metal4 trunk. Trunks of a
-    # pair lie mirrored about x = 0.
+    # pair lie mirrored about x = 0, and no trunk passes over a gate of a
+    # matched group in any row that it crosses.
+    set blocked [blocked_spans]
+
+    # The ring columns carry via stacks up to Metal4 (the cap grid's
+    # bottom plates land on one), so no trunk runs along them
+    set columns {}
+    dict for {type width} $widest {
+        if {$width <= 0} continue
+        set centre [expr {$width / 2.0 + $ring_margin + $strip_height / 2.0}]
+        set reach [expr {$strip_height / 2.0 + $trunk_width / 2.0 + 0.25}]
+        lappend columns [list [expr {-$centre - $reach}] [expr {-$centre + $reach}]] \
+            [list [expr {$centre - $reach}] [expr {$centre + $reach}]]
+    }
+    set blocked [lmap row_spans $blocked {concat $row_spans $columns}]
     set trunks {}
     set taken {}
     foreach net [lsort [dict keys $places]] {
@@ -390,25 +505,18 @@ proc lay::plan {} {
         set want [expr {$count ? $sum / $count : 0.0}]
         set index [lsearch -exact $pairs $net]
         set mate {}
+        set sign 0
         if {$index >= 0} {
             set mate [lindex $pairs [expr {$index ^ 1}]]
-            if {$index % 2 == 0} {
-                set want [expr {min($want, -$trunk_pitch)}]
-            } else {
-                set want [expr {max($want, $trunk_pitch)}]
-            }
+            set sign [expr {$index % 2 == 0 ? -1 : 1}]
+            set want [expr {$sign * max($sign * $want, $trunk_pitch / 2.0)}]
         }
-        set step [expr {$want < 0 ? -$trunk_pitch : $trunk_pitch}]
-        set x [expr {round($want / $trunk_pitch) * $trunk_pitch}]
-        while 1 {
-            set free 1
-            foreach used $taken {
-                if {abs($used - $x) < $trunk_pitch - 1e-6} { set free 0 }
-                if {$mate ne {} && abs($used + $x) < $trunk_pitch - 1e-6} { set free 0 }
-            }
-            if {$free} break
-            set x [expr {$x + $step}]
+        set crossed [crossed_spans $blocked [dict get $places $net]]
+        set mate_crossed {}
+        if {$mate ne {} && [dict exists $places $mate]} {
+            set mate_crossed [crossed_spans $blocked [dict get $places $mate]]
         }
+        set x [trunk_place $want $sign $taken $crossed $mate_crossed [expr {$mate ne {}}]]
         dict set trunks $net $x
         lappend taken $x
         if {$mate ne {} && [dict exists $places $mate]} {
@@ -418,6 +526,7 @@ proc lay::plan {} {
     }
 
     # Track spans, including the trunk
+    set spans {}
     set channels {}
     dict for {key list} $xs {
         set parts [split $key ,]
@@ -580,12 +689,11 @@ proc lay::plan {} {
     }
 }
 
-# Cap grid in rows of its own from the bottom of the pmos area up, so no
-# unit lies over an nmos row. The rows are centred on x = 0, so the
-# plates cover both halves alike, and the column count keeps the block
-# nearest to square. The top plates land on the trunk of their net in the
-# gap below the grid, and the bottom plates reach the ring of the area
-# whose tap net they share. Returns the top of the grid.
+# Cap grid in rows of its own above every transistor row, so no plate
+# lies over a gate. The column count keeps the block nearest to square.
+# The top plates land on the trunk of their net in the gap below the
+# grid, and the bottom plates reach the ring of the area whose tap net
+# they share. Returns the top of the grid.
 proc lay::place_grid {} {
     variable units
     variable grid
@@ -598,6 +706,7 @@ proc lay::place_grid {} {
     variable cap_edge
     variable cap_pitch
     variable landing_gap
+    variable well_margin
 
     set first [lindex $grid 0]
     set kind [kindof $first]
@@ -619,22 +728,18 @@ proc lay::place_grid {} {
         error "top plate net $plus of the cap grid has no trunk"
     }
 
-    # Landing on the trunk, between the nmos and pmos areas
-    set base [dict get $areas pmos bottom]
-    set landing [expr {$base - $landing_gap / 2.0}]
-    if {$landing < [dict get $areas $area top]} {
-        error "the cap grid leaves no room for its landing above the $area area"
-    }
-    set stops {}
-    dict for {channel data} $channels {
-        if {$channel ne "cap" && [dict exists $data y $plus]} {
-            lappend stops [dict get $data y $plus]
+    # Grid above every transistor area, the landing on the trunk in the
+    # gap below it
+    set roof 0.0
+    dict for {type data} $areas {
+        set edge [dict get $data top]
+        if {$type eq "pmos"} {
+            set edge [expr {$edge + $well_margin}]
         }
+        set roof [expr {max($roof, $edge)}]
     }
-    if {![llength $stops] || $landing < [tcl::mathfunc::min {*}$stops]
-            || $landing > [tcl::mathfunc::max {*}$stops]} {
-        error "the trunk of $plus does not pass the landing of the cap grid"
-    }
+    set base [expr {$roof + $landing_gap}]
+    set landing [expr {$roof + $landing_gap / 2.0}]
 
     # Width and height of the rest of the block
     set room 0
@@ -688,7 +793,7 @@ proc lay::place_grid {} {
     }
 
     set grid_plan [dict create area $area left $left mids $mids lines $line_units \
-        landing [list [dict get $trunks $plus] $landing]]
+        plus $plus landing [list [dict get $trunks $plus] $landing]]
     return [expr {$base + $lines * $pitch_y - $cap_gap}]
 }
 
@@ -786,6 +891,7 @@ proc lay::strip_centre {type y direction} {
 # wire NET: Metal2 from each terminal to its track or tap strip, Metal3
 # tracks, the Metal4 trunk, and the Metal5 and TopMetal1 cap connections
 proc lay::wire {net} {
+    variable grid_plan
     variable units
     variable rows
     variable caps
@@ -902,6 +1008,11 @@ proc lay::wire {net} {
         }
     }
 
+    # Landing of the cap grid's top plates
+    if {[dict exists $grid_plan plus] && [dict get $grid_plan plus] eq $net} {
+        lappend stops [lindex [dict get $grid_plan landing] 1]
+    }
+
     # Pin pad below the nmos area
     if {$net in $pins && [dict exists $trunks $net]} {
         set py [expr {[dict get $areas nmos bottom] - 2.0}]
@@ -949,7 +1060,10 @@ proc lay::capgrid_wire {} {
     set width [dict get [kindof [lindex $lines 0 0]] width]
     set ring_x [expr {[dict get $area left] + $strip_height / 2.0}]
     set ring_y [expr {[dict get $area top] - $strip_height / 2.0}]
-    set spine [expr {$left + $spine_width / 2.0}]
+
+    # The spine runs down the outermost ring column, clear of every row
+    set outer [tcl::mathfunc::min {*}[lmap type [dict keys $areas] {dict get $areas $type left}]]
+    set spine [expr {$outer + $strip_height / 2.0}]
     set riser [expr {-$left - $plate_inset + $tab_space + $tab_width / 2.0 + 0.1}]
 
     # Bottom plates
@@ -966,7 +1080,7 @@ proc lay::capgrid_wire {} {
 
     # The stub always spans the whole spine, so no narrow Metal5 jog is
     # left where the ring column and the spine nearly line up.
-    hwire m5 $ring_y [expr {min($ring_x, $left)}] [expr {max($ring_x, $spine)}] $spine_width
+    hwire m5 $ring_y [expr {min($ring_x, $spine)}] [expr {max($ring_x, $spine)}] $spine_width
 
     # Top plates
     foreach mid $mids names $lines {
@@ -992,19 +1106,201 @@ proc lay::pin_label {net x y} {
     select clear
 }
 
-# Supply pin on the left side of a ring, which no other wire reaches
+# Supply pin on the outer corner of a ring. Tracks that run out to a
+# trunk past the ring cross its columns, but never its strips.
 proc lay::supply_pin {net type} {
     variable areas
     variable strip_height
     variable via_size
     set x [expr {[dict get $areas $type left] + $strip_height / 2.0}]
     if {$type eq "nmos"} {
-        set y [expr {[dict get $areas $type bottom] + $strip_height + 1.0}]
+        set y [expr {[dict get $areas $type bottom] + $strip_height / 2.0}]
     } else {
-        set y [expr {[dict get $areas $type top] - $strip_height - 1.0}]
+        set y [expr {[dict get $areas $type top] - $strip_height / 2.0}]
     }
     square via1 $x $y $via_size
     square m2 $x $y 0.4
     square via2 $x $y $via_size
     pin_label $net $x $y
+}
+
+# ------------------------------------------------------------------------
+# Matched groups
+
+# group NAME SIDE UNITS SIDE UNITS
+proc lay::group {name side_a units_a side_b units_b} {
+    variable groups
+    lappend groups [list $name $side_a $units_a $side_b $units_b]
+}
+
+# Gate rectangles of a placed transistor unit, x1 y1 x2 y2 in um. The
+# channel is centred on the source and drain labels.
+proc lay::gates {name} {
+    variable units
+    lassign [dict get $units $name kind] model params
+    set half_l [expr {[dict get $params l] / 2.0}]
+    set half_w [expr {[dict get $params w] / 2.0}]
+    set middle {}
+    set xs {}
+    foreach term [terminals $name] {
+        lassign $term net x y direction
+        if {$direction eq "up"} {
+            lappend xs $x
+        } elseif {$middle eq {}} {
+            set middle $y
+        }
+    }
+    set list {}
+    foreach x $xs {
+        lappend list [list [expr {$x - $half_l}] [expr {$middle - $half_w}] \
+            [expr {$x + $half_l}] [expr {$middle + $half_w}]]
+    }
+    return $list
+}
+
+# Area of the union of rectangles, by slabs between their x edges
+proc lay::union_area {rects} {
+    set xs {}
+    foreach rect $rects {
+        lappend xs [lindex $rect 0] [lindex $rect 2]
+    }
+    set xs [lsort -real -unique $xs]
+    set area 0.0
+    foreach xa [lrange $xs 0 end-1] xb [lrange $xs 1 end] {
+        set spans {}
+        foreach rect $rects {
+            lassign $rect x1 y1 x2 y2
+            if {$x1 <= $xa && $x2 >= $xb} {
+                lappend spans [list $y1 $y2]
+            }
+        }
+        set top -1e9
+        set covered 0.0
+        foreach span [lsort -real -index 0 $spans] {
+            lassign $span y1 y2
+            if {$y2 <= $top} continue
+            set covered [expr {$covered + $y2 - max($y1, $top)}]
+            set top $y2
+        }
+        set area [expr {$area + $covered * ($xb - $xa)}]
+    }
+    return $area
+}
+
+# Area of a layer over a gate
+proc lay::covered {layer gate} {
+    variable painted
+    lassign $gate gx1 gy1 gx2 gy2
+    set pieces {}
+    if {[dict exists $painted $layer]} {
+        foreach rect [dict get $painted $layer] {
+            lassign $rect x1 y1 x2 y2
+            set x1 [expr {max($x1, $gx1)}]
+            set x2 [expr {min($x2, $gx2)}]
+            set y1 [expr {max($y1, $gy1)}]
+            set y2 [expr {min($y2, $gy2)}]
+            if {$x2 > $x1 && $y2 > $y1} {
+                lappend pieces [list $x1 $y1 $x2 $y2]
+            }
+        }
+    }
+    return [union_area $pieces]
+}
+
+# Table of the matched groups: gate-area centroid and orientation of each
+# side, their distance, and the share of the gate area under each metal.
+# The cap units are counted as plates on Metal5 and TopMetal1 over their
+# whole cell, because their metal is the generator's, not the script's.
+proc lay::match_table {path cell} {
+    variable groups
+    variable units
+    variable painted
+    variable caps
+    variable grid
+    set layers {m1 m2 m3 m4 m5 m6}
+
+    foreach name [concat {*}$caps $grid] {
+        set kind [kindof $name]
+        set x [dict get $units $name x]
+        set y [dict get $units $name y]
+        set box [list $x $y [expr {$x + [dict get $kind width]}] [expr {$y + [dict get $kind height]}]]
+        dict lappend painted m5 $box
+        dict lappend painted m6 $box
+    }
+
+    set lines {}
+    lappend lines "# Matched groups of $cell, written by its layout script" \
+        "# Centroids are weighted by gate area, in um. Cover gives the share of" \
+        "# each side's gate area under a metal layer, in percent." \
+        "#" \
+        [format "# %-8s %-10s %-8s %7s %9s %9s %9s  %s" \
+            kind group side fingers gate_um2 x_um y_um orientation]
+    set covers {}
+    set distances {}
+    foreach entry $groups {
+        lassign $entry group side_a units_a side_b units_b
+        set centre {}
+        foreach side [list $side_a $side_b] names [list $units_a $units_b] {
+            set area 0.0
+            set sum_x 0.0
+            set sum_y 0.0
+            set fingers 0
+            set turns {}
+            foreach layer $layers {
+                set cover($layer) 0.0
+            }
+            foreach name $names {
+                set turn [expr {[dict get $units $name flip] ? "FN" : "N"}]
+                if {$turn ni $turns} {
+                    lappend turns $turn
+                }
+                foreach gate [gates $name] {
+                    lassign $gate x1 y1 x2 y2
+                    set piece [expr {($x2 - $x1) * ($y2 - $y1)}]
+                    set area [expr {$area + $piece}]
+                    set sum_x [expr {$sum_x + $piece * ($x1 + $x2) / 2.0}]
+                    set sum_y [expr {$sum_y + $piece * ($y1 + $y2) / 2.0}]
+                    incr fingers
+                    foreach layer $layers {
+                        set cover($layer) [expr {$cover($layer) + [covered $layer $gate]}]
+                    }
+                }
+            }
+            if {$area <= 0} {
+                error "matched group $group has no gate on side $side"
+            }
+            set x [expr {$sum_x / $area}]
+            set y [expr {$sum_y / $area}]
+
+            # Rounding leaves -0.000 on the axis otherwise
+            if {abs($x) < 5e-4} { set x 0.0 }
+            if {abs($y) < 5e-4} { set y 0.0 }
+            lappend centre $x $y
+            lappend lines [format "centroid %-10s %-8s %7d %9.3f %9.3f %9.3f  %s" \
+                $group $side $fingers $area $x $y [join $turns ,]]
+            foreach layer $layers {
+                dict set covers $group $layer $side [expr {100.0 * $cover($layer) / $area}]
+            }
+        }
+        lassign $centre xa ya xb yb
+        dict set distances $group [expr {hypot($xa - $xb, $ya - $yb)}]
+    }
+
+    lappend lines "#" [format "# %-8s %-10s %11s" kind group distance_um]
+    dict for {group distance} $distances {
+        lappend lines [format "distance %-10s %11.3f" $group $distance]
+    }
+
+    lappend lines "#" [format "# %-8s %-10s %-6s %9s %9s" kind group layer side_a side_b]
+    foreach entry $groups {
+        lassign $entry group side_a units_a side_b units_b
+        foreach layer $layers {
+            lappend lines [format "cover    %-10s %-6s %9.3f %9.3f" $group $layer \
+                [dict get $covers $group $layer $side_a] [dict get $covers $group $layer $side_b]]
+        }
+    }
+
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
 }

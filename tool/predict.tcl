@@ -464,7 +464,7 @@ proc rgc::predict_variants {sizes rules} {
     for {set index -$reach} {$index <= $reach} {incr index} {
         if {$index == 0} continue
         set w [expr {[dict get $os w] * (1.0 + $step) ** $index}]
-        set fingers [expr {max([dict get $os nf], [any_fingers $w $rules])}]
+        set fingers [expr {max([dict get $os nf], [os_fingers $w [dict get $os stack] $rules])}]
         lappend list [fet $w [dict get $os l] $fingers [dict get $os stack]]
         lappend steps $index
     }

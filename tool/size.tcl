@@ -16,7 +16,7 @@ namespace eval rgc {
         cas_l_um            1.75
         cas_ratio           35
         os_l_um             {2 4 6 8 10}
-        os_stack            {1 2 3 4}
+        os_stack            {2 4}
         pmos_l_um           2.5
         pmos_finger_um      2
         pd_fingers          10
@@ -127,6 +127,15 @@ proc rgc::any_fingers {w rules} {
     return [expr {max(1, int(ceil($w / double($most) - 1e-9)))}]
 }
 
+# Segments of an odd stack take an even finger count, so each side of
+# the ABBA row still has an even count of units
+proc rgc::os_fingers {w stack rules} {
+    if {$stack % 2} {
+        return [even_fingers $w $rules]
+    }
+    return [any_fingers $w $rules]
+}
+
 # ------------------------------------------------------------------------
 # Step 1: M_REF
 
@@ -222,7 +231,7 @@ proc rgc::size_rest {design rules ref} {
 
     # M_B by eq. (11) at the length of M_REF
     set wb [expr {[dict get $ref w] * $iaux / $iref}]
-    dict set sizes b [fet $wb [dict get $ref l] [any_fingers $wb $rules]]
+    dict set sizes b [fet $wb [dict get $ref l] [even_fingers $wb $rules]]
 
     # cascodes in weak inversion, widened until the headroom holds
     set lcas [dict get $rules cas_l_um]
@@ -306,6 +315,7 @@ proc rgc::size_rest {design rules ref} {
     # M_PS: s segments of s fingers for I_OS = I_BIAS / 10 at 10 fingers of M_PD
     set unit [expr {$fp * $lp}]
     set segments [expr {max(1, int(ceil(sqrt($area_ps / $unit) - 1e-9)))}]
+    set segments [expr {$segments + $segments % 2}]
     set fingers [expr {max(1, int(round($segments * $npd * $ios / $ibias)))}]
     dict set sizes ps [fet [expr {$fingers * $fp}] $lp $fingers $segments]
 
@@ -397,14 +407,14 @@ proc rgc::os_width {design rules corner target l stack vsb ios} {
     set w 5.0
     set previous {}
     for {set step 0} {$step < 20} {incr step} {
-        set device [dict create w $w l $l nf [any_fingers $w $rules] stack $stack]
+        set device [dict create w $w l $l nf [os_fingers $w $stack $rules] stack $stack]
         lassign [attempt {diode_at nmos $corner $device $vsb $ios}] ok point
         if {!$ok} {
             return {}
         }
         set error [expr {[dict get $point vgs] - $target}]
         if {abs($error) < 1e-4} {
-            return [fet $w $l [any_fingers $w $rules] $stack]
+            return [fet $w $l [os_fingers $w $stack $rules] $stack]
         }
         if {$previous eq {}} {
             set next [expr {log($w) + $error * [dict get $point gm_id]}]

@@ -26,8 +26,8 @@ tables {
 
 ref     {w 27.56   l 6.15   nf 4   stack 1}
 cas     {w 61.25   l 1.75   nf 7   stack 1}
-b       {w 5.51    l 6.15   nf 1   stack 1}
-os      {w 7.78    l 6      nf 1   stack 4}
+b       {w 5.52    l 6.15   nf 2   stack 1}
+os      {w 6.28    l 6      nf 1   stack 4}
 bias    {w 6.89    l 6.15   nf 1   stack 6}
 pd      {w 20      l 2.5    nf 10  stack 1}
 pa      {w 80      l 2.5    nf 40  stack 1}
@@ -37,128 +37,128 @@ cgo     {w 28      l 28     units 6}
 
 # offset target of eq. (8) from the tables, which set the width of M_OS
 # before its trim on the exact sweeps, mV
-vos_target_mv { tt 179.01 ss_hot 133.19 ff_cold 192.81 ss_cold 257.43 ff_hot 69.69 }
+vos_target_mv { tt 189.93 ss_hot 146.10 ff_cold 201.84 ss_cold 269.61 ff_hot 79.45 }
 
 predictions {
     tt {
-        vos_mv          171.48
-        vds_ref_mv      116.26
-        vdsat_ref_mv    113.07
-        vov_ref_mv      76.35
-        vos_eq8_mv      180.35
+        vos_mv          184.14
+        vds_ref_mv      115.59
+        vdsat_ref_mv    113.20
+        vov_ref_mv      76.50
+        vos_eq8_mv      192.93
         vth_ref_mv      182.38
-        vth_b_mv        187.54
-        vdss_ref_mv     154.14
-        vin_mv          295.44
-        vy_mv           116.48
-        gm_id_ref       13.098
-        gds_id_ref      2.390
-        iaux_ua         1.9081
-        ios_ua          0.04694
-        ibias_ua        0.4699
-        idd_ua          14.380
-        iout_ratio_pct  100.054
-        rout_mohm       70.84
-        sigma_pct       0.624
-        sigma_vxy_mv    1.156
-        sigma_terms    { pair 0.555 beta 0.054 width 0.047 offset 0.247 iaux 0.096 ios 0.078 }
+        vth_b_mv        199.92
+        vdss_ref_mv     154.20
+        vin_mv          295.57
+        vy_mv           115.81
+        gm_id_ref       13.071
+        gds_id_ref      2.441
+        iaux_ua         1.9116
+        ios_ua          0.04702
+        ibias_ua        0.4707
+        idd_ua          14.388
+        iout_ratio_pct  100.053
+        rout_mohm       69.23
+        sigma_pct       0.628
+        sigma_vxy_mv    1.175
+        sigma_terms    { pair 0.554 beta 0.054 width 0.047 offset 0.257 iaux 0.099 ios 0.082 }
     }
     ss_hot {
-        vos_mv          125.36
-        vds_ref_mv      150.71
-        vdsat_ref_mv    149.27
-        vov_ref_mv      104.57
-        vos_eq8_mv      132.55
+        vos_mv          140.54
+        vds_ref_mv      149.28
+        vdsat_ref_mv    149.58
+        vov_ref_mv      104.94
+        vos_eq8_mv      147.12
         vth_ref_mv      137.71
-        vth_b_mv        143.60
-        vdss_ref_mv     202.71
-        vin_mv          286.99
-        vy_mv           151.07
-        gm_id_ref       9.563
-        gds_id_ref      2.002
-        iaux_ua         1.8884
-        ios_ua          0.04768
-        ibias_ua        0.4664
-        idd_ua          14.339
-        iout_ratio_pct  100.066
-        rout_mohm       55.92
-        sigma_pct       0.473
-        sigma_vxy_mv    1.160
-        sigma_terms    { pair 0.405 beta 0.054 width 0.047 offset 0.208 iaux 0.083 ios 0.063 }
+        vth_b_mv        158.25
+        vdss_ref_mv     202.86
+        vin_mv          287.29
+        vy_mv           149.64
+        gm_id_ref       9.529
+        gds_id_ref      2.069
+        iaux_ua         1.8945
+        ios_ua          0.04782
+        ibias_ua        0.4679
+        idd_ua          14.353
+        iout_ratio_pct  100.081
+        rout_mohm       54.04
+        sigma_pct       0.477
+        sigma_vxy_mv    1.181
+        sigma_terms    { pair 0.404 beta 0.054 width 0.047 offset 0.218 iaux 0.086 ios 0.068 }
     }
     ff_cold {
-        vos_mv          188.66
-        vds_ref_mv      94.15
-        vdsat_ref_mv    93.62
-        vov_ref_mv      60.17
-        vos_eq8_mv      193.72
+        vos_mv          199.17
+        vds_ref_mv      93.92
+        vdsat_ref_mv    93.65
+        vov_ref_mv      60.22
+        vos_eq8_mv      204.35
         vth_ref_mv      194.35
-        vth_b_mv        198.89
-        vdss_ref_mv     123.63
-        vin_mv          287.97
-        vy_mv           94.31
-        gm_id_ref       16.619
-        gds_id_ref      2.795
-        iaux_ua         1.9466
-        ios_ua          0.04706
-        ibias_ua        0.4749
-        idd_ua          14.463
+        vth_b_mv        209.17
+        vdss_ref_mv     123.64
+        vin_mv          288.01
+        vy_mv           94.08
+        gm_id_ref       16.607
+        gds_id_ref      2.818
+        iaux_ua         1.9478
+        ios_ua          0.04708
+        ibias_ua        0.4752
+        idd_ua          14.465
         iout_ratio_pct  100.041
-        rout_mohm       82.40
-        sigma_pct       0.778
-        sigma_vxy_mv    1.152
-        sigma_terms    { pair 0.704 beta 0.054 width 0.047 offset 0.288 iaux 0.112 ios 0.089 }
+        rout_mohm       81.76
+        sigma_pct       0.781
+        sigma_vxy_mv    1.172
+        sigma_terms    { pair 0.704 beta 0.054 width 0.047 offset 0.296 iaux 0.114 ios 0.093 }
     }
     ss_cold {
-        vos_mv          252.88
-        vds_ref_mv      94.54
-        vdsat_ref_mv    97.46
-        vov_ref_mv      62.31
-        vos_eq8_mv      256.92
+        vos_mv          264.24
+        vds_ref_mv      96.35
+        vdsat_ref_mv    97.15
+        vov_ref_mv      61.92
+        vos_eq8_mv      271.13
         vth_ref_mv      257.83
-        vth_b_mv        263.16
-        vdss_ref_mv     125.56
-        vin_mv          355.28
-        vy_mv           94.67
-        gm_id_ref       16.048
-        gds_id_ref      2.909
-        iaux_ua         1.8996
-        ios_ua          0.04613
-        ibias_ua        0.4698
-        idd_ua          14.362
+        vth_b_mv        276.66
+        vdss_ref_mv     125.41
+        vin_mv          354.98
+        vy_mv           96.49
+        gm_id_ref       16.149
+        gds_id_ref      2.717
+        iaux_ua         1.8895
+        ios_ua          0.04589
+        ibias_ua        0.4674
+        idd_ua          14.339
         iout_ratio_pct  100.035
-        rout_mohm       76.51
-        sigma_pct       0.762
-        sigma_vxy_mv    1.154
-        sigma_terms    { pair 0.680 beta 0.054 width 0.047 offset 0.300 iaux 0.118 ios 0.093 }
+        rout_mohm       81.86
+        sigma_pct       0.758
+        sigma_vxy_mv    1.174
+        sigma_terms    { pair 0.684 beta 0.054 width 0.047 offset 0.285 iaux 0.111 ios 0.089 }
     }
     ff_hot {
-        vos_mv          68.07
-        vds_ref_mv      143.44
-        vdsat_ref_mv    144.63
-        vov_ref_mv      102.98
-        vos_eq8_mv      69.20
+        vos_mv          80.54
+        vds_ref_mv      141.61
+        vdsat_ref_mv    145.04
+        vov_ref_mv      103.48
+        vos_eq8_mv      80.43
         vth_ref_mv      75.12
-        vth_b_mv        80.22
-        vdss_ref_mv     200.31
-        vin_mv          219.75
-        vy_mv           144.19
-        gm_id_ref       9.711
-        gds_id_ref      2.253
-        iaux_ua         1.9306
-        ios_ua          0.04886
-        ibias_ua        0.4732
-        idd_ua          14.433
-        iout_ratio_pct  100.163
-        rout_mohm       43.42
-        sigma_pct       0.491
-        sigma_vxy_mv    1.147
-        sigma_terms    { pair 0.411 beta 0.054 width 0.047 offset 0.233 iaux 0.093 ios 0.061 }
+        vth_b_mv        91.66
+        vdss_ref_mv     200.51
+        vin_mv          220.17
+        vy_mv           142.34
+        gm_id_ref       9.664
+        gds_id_ref      2.344
+        iaux_ua         1.9391
+        ios_ua          0.04906
+        ibias_ua        0.4752
+        idd_ua          14.452
+        iout_ratio_pct  100.160
+        rout_mohm       41.39
+        sigma_pct       0.498
+        sigma_vxy_mv    1.169
+        sigma_terms    { pair 0.409 beta 0.054 width 0.047 offset 0.247 iaux 0.097 ios 0.069 }
     }
 }
 
 misses {
-    {sigma           tt       {sigma 0.624 % above 0.6 %}}
+    {sigma           tt       {sigma 0.628 % above 0.6 %}}
 }
 
 # variants of M_BIAS and M_OS that could not be solved
