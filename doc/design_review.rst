@@ -367,3 +367,114 @@ B8   medium   The size stage takes 4.8 s to 7.0 s  Reported, not changed. CI too
               against its 2 s goal, and CI time    on two cores at commit 19c1aac.
               was not measured with the tables.
 ==== ======== ==================================== ==================================== ============================================
+
+5 Matched layout in one orientation
+===================================
+
+5.1 Change
+----------
+
+Only M_REF and M_OUT were placed as a common-centroid group. M_PAR and
+M_PAO had centroids 37.9 um apart and M_PSR and M_PSO 56.4 um apart (the
+table of section 3 of doc/layout.rst, run on the old layout), and M_BO and
+M_OSO were mirror images of M_BR and M_OSR, so their single fingers carried
+current in opposite directions. The plan had the two halves mirrored so
+that x and y, gbr and gbo, and gcr and gco saw the same wiring. The change
+places every matched group in blocks of equal units in one orientation
+with dummies at the row ends, splits M_B into two fingers in the schematic
+and the layout, puts M_PA in two rows round the row of M_PD, keeps every
+Metal4 trunk off the matched gates, and moves the C_GO grid from over the
+pmos rows to above them. The layout script writes a table of the groups,
+which ``make gds`` checks. doc/layout.rst describes the result.
+
+5.2 Findings
+------------
+
+The change was reviewed in three independent passes set up as in section
+4 (ordinary operation O, limits and mode changes L, budgets B), each given
+the plan, a written proposal, the old layout and its extracted netlist.
+The passes ran alongside the first build of the change, and every finding
+was disposed of before its sign-off. Their findings, and what was done with each, are listed
+below.
+
+==== ======== ==================================== ==================================== ============================================
+id   severity failing case                         disposition                          test or run here
+==== ======== ==================================== ==================================== ============================================
+O1   high     Nothing checks that the finger count The layout takes its finger width    emit.test cases emit-4.1 and emit-4.2 (a
+              of the schematic matches the layout. from w / nf of sizes.tcl only, and   finger one grid step off is found).
+              Netgen adds parallel widths, so two  a test compares every layout finger
+              2.755 um fingers pass LVS against    with its schematic device. No signoff
+              one 5.51 um device, while the        fault can catch it, because the shift
+              narrower finger raises V_GS(B) by    stays inside every row.
+              10.0 mV to 13.4 mV.
+O2   medium   Two fingers of M_B need a new        The size stage gives M_B an even     Spec rows vds_ref, vdsat_tracking and the
+L3            sizing, not only a new layout. With  finger count, and the design was     prediction rows after extraction; the
+B4            the old sizes V_DS(REF) would rise   sized again: W_B 5.52 um, M_OS 6.28  faults check (wb_doubled_in_sizing patch
+              by 8 mV to 11 mV, using most of the  um by 6 um in four segments. The     regenerated).
+              15 mV prediction limit.              tracking error is 3.4 mV at worst.
+O3   medium   The centroid table weighs the        Accepted. With the segments in the   Gradient run of doc/layout.rst, section 3.
+B5            segments of a stack equally, while   same order on both sides the
+              a 1 mV shift moves V_OS by 0.267 mV  estimated share is 0.014 mV at 0.1
+              to 0.231 mV along the stack of M_OS  mV/um for each stack.
+              and V_X - V_Y by 0.236 mV to 0.177
+              mV along M_PS.
+O4   medium   No signoff row measures a gradient.  The gradient study was run before    doc/layout.rst, section 3;
+                                                   and after on the extracted netlists. gradient.test case gradient-3.1.
+O5   medium   Wire resistance is not extracted,    Not run. The signoff run extracts    doc/layout.rst, section 5.
+              so unequal routing of the halves is  capacitance only.
+              not checked for IR drop. 4 ohm in a
+              source path gives 0.05 %.
+O6   low      The new routing adds capacitance to  Accepted. gcr carries 104.2 fF of    Own rows rampon_overshoot,
+L10           gcr, which the power-up order rests  wiring (58.6 fF before), and the     early_turnon_overshoot and
+              on.                                  startup rows hold (5.39 % worst).    turnon_overshoot after extraction.
+O7   low      None. LVS with M_B in two fingers    None.                                lvs.
+              and with all-VDD pmos dummies is
+              sound.
+L1   high     The 100 uA sizing gives odd counts   The size stage rounds M_PS up to an  emit.test cases emit-4.6 and emit-4.7.
+              (M_PS three segments of three        even segment count and keeps M_OS at
+              fingers), which no symmetric row can two or four segments. The emitter
+              place.                               refuses an odd count with a message.
+L2   high     No straight trunk column is free of  Trunks are placed at the free x      match.txt shows no Metal4 over a matched
+B2            matched gates from the M_REF row to  nearest their terminals, in gaps,    gate. The layout of the 100 uA mirror is
+              the C_OS row.                        over dummies or unmatched devices,   still to be drawn.
+                                                   or outside the rows. x, y, gbr and
+                                                   gbo run outside the rows.
+L4   medium   Parts that do not divide equally     M_PA is cut in an even count of      emit.test case emit-4.8.
+              break the centroid, and the part     equal parts, and a device that
+              count follows L.                     cannot be is refused.
+L5   medium   One 0.1 um limit for every group.    Kept for every group. Every group     match.test cases match-1.2 to match-1.4.
+                                                   gives 0.000 um.
+L6   medium   Metal coverage needs a definition    Defined as the share of the gate     match.test cases match-1.9 and match-1.10.
+              and a tolerance.                     area under each drawn layer, equal
+                                                   within 0.1 points.
+L7   medium   At 100 uA, C_GO off the pmos rows    Open for the power-up scheme, which  Pending row rgc_mirror_100u:*.
+B3            costs far more area (13 units of 28  must not rest on a capacitor that
+              um at the plan's ratio), past the    grows with I_REF.
+              25,000 um2 target.
+L8   low      LU.b might be reached at 100 uA.     Not checked here. The own rule       Pending row rules:lu_b.
+                                                   script is still to be written.
+L9   low      Wide-line spacing of the Metal5      DRC passes.                          drc.
+              spine and plates.
+L11  low      The 100 uA sizing misses V_DS(REF)   Left to the 100 uA mirror.           Pending row rgc_mirror_100u:*.
+              at tt and I_BIAS by 16 % to 21 %.
+B1   high     The area was underestimated. The     Accepted for now: 23,207 um2 against Block area in the signoff figures;
+              pmos cells carry 0.92 um of          16,400 um2. The C_GO grid is about   doc/layout.rst, section 4.
+              overhead, and the grid above the     5,900 um2 of it, and the power-up
+              pmos rows adds its own height.       scheme is to replace C_GO.
+B6   medium   gcr and gco, and x and y, are no     Measured after extraction: x 76.7    doc/layout.rst, section 4.
+              longer wired alike.                  fF against y 62.8 fF, gcr 104.2 fF
+                                                   against gco 138.4 fF. Only the
+                                                   transient rows see it, and they hold.
+B7   low      Settling moves with the wiring.      None. Stretch row, 3243 ns worst.    Stretch row settling.
+B8   low      Random mismatch is unchanged.        None. Predicted 0.628 %, 0.559 % in  Spec row mismatch.
+                                                   30 samples.
+B9   low      Flow time grows with the area.       Measured in CI (README).             .ci/run.
+==== ======== ==================================== ==================================== ============================================
+
+The gradient run found one more effect that no pass named. With ABBA
+blocks alone, both sides share their centroid but not their spread, and
+the exponential current of devices in weak and moderate inversion turns
+the spread into an error under a steep gradient (-0.109 % and +0.433 mV at
+0.1 mV/um, -0.079 % of it from M_PA). Blocks were made to alternate
+between ABBA and BAAB, which gives both sides the same spread and brought
+it to -0.025 % and +0.102 mV.

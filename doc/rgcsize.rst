@@ -77,14 +77,16 @@ below.
    smallest of the rule's range whose sigma estimate at tt meets its
    target. The pair, current-factor, width and M_B terms scale as one over
    the root of the area, so one trial at the low end gives it.
-2. M_B takes W_REF I_AUX / I_REF at the length of M_REF, eq. (11).
+2. M_B takes W_REF I_AUX / I_REF at the length of M_REF, eq. (11), in an
+   even count of fingers, so that the layout can place it ABBA.
 3. The cascodes take W/L = 35 at L = 1.75 um and gain fingers until
    V_OUT = 0.35 V leaves each one its vdss at every corner.
 4. The V_OS target of eq. (8) is V_TH(B) + I_AUX / g_m(B) - I_REF / g_m(REF)
    at the drain voltages of the tables' operating point. The budget of
    sigma(V_X - V_Y), less the M_B and I_AUX terms, is split between M_OS
    and I_OS for the least total area. For every length of the rule and
-   every stack of 1 to 4 segments, M_OS is given the width whose V_GS at
+   every stack of the rule (two or four segments, because the layout needs
+   an even count of units a side), M_OS is given the width whose V_GS at
    I_OS, with its source at V_DS(REF), meets the target at tt. Among those
    with enough area, the one with the least spread of V_DS(REF) -
    V_DSAT(REF) over the corners is kept, first among those whose spread
@@ -94,7 +96,8 @@ below.
    here, because V_DSAT(REF) itself spreads over the corners.
 5. The pmos mirror has M_PD of ten 2 um fingers at L = 2.5 um, M_PA with
    I_AUX / I_BIAS times those fingers, and M_PS as a stack of s segments of
-   s fingers (I_OS = I_BIAS / 10) with s from its share of the budget.
+   s fingers (I_OS = I_BIAS / 10) with s from its share of the budget,
+   rounded up to an even count.
    M_BIAS is a stack of M_REF's finger, as many segments as the table gives
    for I_BIAS. C_OS is three times C_GG(B) + (1 + A) C_GD(B) in 20 um MIM
    units, with A the self gain of M_B, because the pmos load's r_ds is not
@@ -115,7 +118,7 @@ finger_max_um        10               widest finger of the model
 cas_l_um             1.75             cascode length
 cas_ratio            35               cascode W/L before the headroom check
 os_l_um              2 4 6 8 10       segment lengths of M_OS
-os_stack             1 2 3 4          segment counts of M_OS
+os_stack             2 4              segment counts of M_OS
 pmos_l_um            2.5              length of every bias pmos
 pmos_finger_um       2                finger of every bias pmos
 pd_fingers           10               fingers of M_PD
@@ -178,16 +181,20 @@ A design file must list tt among its corners.
 5 Results for rgc_mirror_10u
 ============================
 
-The sizes that ``rgcsize size rgc_mirror_10u`` chose at commit e6586a7 are
-listed below beside the hand sizes that they replaced.
+The sizes that ``rgcsize size rgc_mirror_10u`` chose at commit 42a0d38 are
+listed below beside the hand sizes that they replaced. M_B takes two
+fingers and M_OS a stack of two or four segments since the matched layout
+of doc/layout.rst. The two fingers raise V_GS(B) by 10 mV to 14 mV
+through the narrower finger, and the trim narrowed M_OS from 7.78 um to
+6.28 um to follow.
 
 ======== ======================= ======================= ===========================
 device   rgcsize                 hand                    reason of the change
 ======== ======================= ======================= ===========================
 M_REF    27.56 / 6.15, 4 fingers 26 / 6, 4 fingers       area from the sigma target
-M_B      5.51 / 6.15             5.2 / 6                 eq. (11)
+M_B      5.52 / 6.15, 2 fingers  5.2 / 6                 eq. (11)
 M_CAS    61.25 / 1.75, 7 fingers same                    same rule
-M_OS     7.78 / 6, 4 segments    5 / 6, 2 segments       offset budget of 1.2 mV
+M_OS     6.28 / 6, 4 segments    5 / 6, 2 segments       offset budget of 1.2 mV
 M_BIAS   6.89 / 6.15, 6 segments 6.5 / 6, 6 segments     M_REF's finger
 M_PD     20 / 2.5, 10 fingers    same                    same rule
 M_PA     80 / 2.5, 40 fingers    same                    same rule
@@ -198,22 +205,22 @@ C_GO     six 28 um units         same                    7.1 pF
 
 The table below compares the prediction in sizes.tcl with the predict
 testbench, which runs an operating point of the extracted netlist at every
-corner, from the signoff run of ``make`` at commit e6586a7. Voltages are
+corner, from the signoff run of ``make`` at commit 42a0d38. Voltages are
 in mV.
 
 ======== ======== ======== ======== ======== ========== ========== =========
 corner   V_OS     V_OS     V_DS     V_DS     V_DSAT     V_DSAT     tracking
          pred.    sim.     pred.    sim.     pred.      sim.       sim.
 ======== ======== ======== ======== ======== ========== ========== =========
-tt       171.48   171.485  116.26   116.229  113.07     113.004    3.225
-ss_hot   125.36   125.290  150.71   150.649  149.27     149.192    1.457
-ff_cold  188.66   188.618  94.15    94.135   93.62      93.547     0.588
-ss_cold  252.88   252.894  94.54    94.524   97.46      97.394     2.870
-ff_hot   68.07    67.922   143.44   143.433  144.63     144.504    1.071
+tt       184.14   184.112  115.59   115.586  113.20     113.122    2.464
+ss_hot   140.54   140.505  149.28   149.195  149.58     149.503    0.308
+ff_cold  199.17   199.139  93.92    93.909   93.65      93.585     0.324
+ss_cold  264.24   264.237  96.35    96.349   97.15      97.077     0.728
+ff_hot   80.54    80.443   141.61   141.578  145.04     144.945    3.367
 ======== ======== ======== ======== ======== ========== ========== =========
 
-The largest V_OS error is 0.148 mV (ff_hot) and the largest V_DS(REF)
-error 0.061 mV (ss_hot), against the 15 mV limit and the 5 mV target.
+The largest V_OS error is 0.097 mV (ff_hot) and the largest V_DS(REF)
+error 0.085 mV (ss_hot), against the 15 mV limit and the 5 mV target.
 The other predicted figures were compared with the signoff testbenches of
 the same run, as the table below shows. tests/crosscheck.test holds these
 comparisons with the bounds given.
@@ -221,19 +228,19 @@ comparisons with the bounds given.
 =============================== ============= ============= ============ ======
 figure                          predicted     simulated     difference   bound
 =============================== ============= ============= ============ ======
-I_DD at tt (uA)                 14.380        14.380        0.0 %        2 %
-I_DD at ff_cold (uA)            14.463        14.461        0.02 %       2 %
-R_OUT at tt (MOhm)              70.84         71.30         -0.6 %       25 %
-R_OUT at ff_hot (MOhm)          43.42         46.51         -6.6 %       25 %
-sigma of I_OUT / I_REF at tt    0.624 %       0.619 %       +0.8 %       30 %
+I_DD at tt (uA)                 14.388        14.387        0.0 %        2 %
+I_DD at ff_cold (uA)            14.465        14.464        0.0 %        2 %
+R_OUT at tt (MOhm)              69.23         69.78         -0.8 %       25 %
+R_OUT at ff_hot (MOhm)          41.39         44.41         -6.8 %       25 %
+sigma of I_OUT / I_REF at tt    0.628 %       0.559 %       +12 %        30 %
 =============================== ============= ============= ============ ======
 
 The simulated sigma comes from the 30 Monte Carlo samples of signoff,
 whose own relative spread is about 13 %.
 
-The only predicted miss in sizes.tcl is the sigma target: 0.624 % against
+The only predicted miss in sizes.tcl is the sigma target: 0.628 % against
 0.6 % at tt, with M_REF at the 170 um2 end of its area range. The 1 %
-limit holds with 0.619 % in the 30 samples.
+limit holds with 0.559 % in the 30 samples.
 
 6 Benchmark
 ===========
@@ -276,22 +283,25 @@ them, on the working tree later committed as e6586a7, on the same cores.
   uses the 50 mV sweep.
 - The prediction covers V_OUT = 0.6 V. The I_OUT error over the output
   range, the step and the power-up cases are left to the testbenches.
-- The settling time of the step (a stretch row) reads 2932 ns at ff_hot,
-  against 1358 ns with the hand sizes. The reading sits on a knife edge:
+- The settling time of the step (a stretch row) reads 3243 ns at ff_hot
+  at commit 42a0d38 (2932 ns at e6586a7), against 1358 ns with the hand
+  sizes. The reading sits on a knife edge:
   I_OUT peaks at 10.104 uA, 0.04 % above the 1 % band. After the step V_OS
   must recover from 43 mV to 68 mV, because I_OS follows I_REF, with a time
   constant C_OS / g_os of about 1.1 us. An M_OS of a quarter of the area
   still gave 2783 ns in a trial run of the review (doc/design_review.rst,
   section 4). The sizing does not take settling into account.
-- The ramp with the reference on gives 4.25 % at ff_cold, against 2.34 %
-  with the hand sizes (limit 10 %). The larger M_OS is part of the cost
-  (2.83 % with a quarter of its area in the same trial).
+- The ramp with the reference on gives 5.39 % at ff_cold at commit
+  42a0d38 (4.25 % at e6586a7, 2.34 % with the hand sizes, limit 10 %).
+  The larger M_OS is part of the cost (2.83 % with a quarter of its area
+  in the trial of the review), and the matched layout added 46 fF of
+  wiring to gcr.
 - R_OUT rests on the r_ds of the pmos load of M_B, which the model
   overstates. With that r_ds brought down to an nmos's, the small-signal
   R_OUT of the tool falls to 22.8 MOhm at ff_hot (limit 20 MOhm). The study
   with limited pmos r_ds is pending.
-- The block grew from 12849 um2 to 16400 um2, mostly as empty width beside
-  the second nmos row, which holds the six M_BIAS and eight M_OS segments.
+- The block grew from 12849 um2 to 16400 um2 with the tool's sizes, and
+  to 23207 um2 with the matched layout (doc/layout.rst, section 4).
 - The trim range of M_OS (1.27 times each way) was used four steps out of
   six. A wider range would let the trim hide a doubled M_B from the
   vdsat_tracking row (27.6 mV at 2.5 times), so a change of the range must

@@ -1,0 +1,170 @@
+===========================================
+Layout of the mirrors
+===========================================
+
+1 Floorplan
+===========
+
+The layout script that ``rgcsize emit`` writes places every transistor in
+rows, nmos at the bottom and pmos above, with a tap strip between rows and
+a ring round each area. The C_GO units sit in a grid above the pmos area,
+and the C_OS units in a row on top. The drawing library
+(tool/layout_library.tcl) generates and measures each kind of cell with the
+kit's generators, places the rows, routes, and writes the GDS. The emitted
+script (layout/NAME.tcl) holds only the placement and the wiring order of
+one design and sources the library.
+
+The rows of rgc_mirror_10u are listed below, bottom up. R and O stand for
+the two sides of a matched group, D for a dummy.
+
+===== ====== ==================================================================
+row   type   units
+===== ====== ==================================================================
+1     nmos   D, M_REF and M_OUT fingers as R O O R  O R R O, D
+2     nmos   M_BIAS 1 to 3, D, M_OS segments as R O O R  O R R O, D, M_BIAS 4 to 6
+3     nmos   M_CASR, D, M_B fingers as R O O R, D, M_CASO
+4     pmos   D, M_PA parts as R O O R, D
+5     pmos   D, M_PS segments, M_PD in the middle, D (O R PD R O)
+6     pmos   D, M_PA parts as O R R O, D
+7     pmos   D, M_PS segments as R O O R, D
+===== ====== ==================================================================
+
+2 Matching
+==========
+
+Every matched group (M_REF / M_OUT, M_BR / M_BO, M_OSR / M_OSO,
+M_PAR / M_PAO and M_PSR / M_PSO) is built the same way:
+
+* Each side is cut into an even count of equal units: the fingers of
+  M_REF, M_OUT and M_B, the segments of M_OS and M_PS, and equal parts of
+  M_PA. The size stage gives M_B an even finger count, M_OS a stack of two
+  or four segments and M_PS an even segment count, so the emitter can
+  always do so. It refuses a design that would need an odd count.
+* Units are placed in blocks of four, ABBA and BAAB in turn. Every block is
+  symmetric, so both sides share their centroid in x, and a row holds the
+  same gate area of each side, so they share it in y too. Alternating the
+  blocks also gives both sides the same spread about the centroid.
+* No transistor cell is mirrored, so the current of every finger flows the
+  same way in both halves.
+* Every matched row ends in a dummy on each side. Dummies take the finger
+  of the row and tie all terminals to the tap net.
+* No Metal4 trunk passes over a gate of a matched group in a row that it
+  crosses. A trunk is placed at the free x nearest the mean of its
+  terminals, in a gap between cells, over a dummy, over an unmatched device
+  (M_BIAS, the cascodes, M_PD) or outside the rows. Metal2 leaves each
+  device over its source and drain columns and Metal3 runs in the channels,
+  so neither crosses a gate. The cap grid and the C_OS row lie above every
+  transistor row.
+
+The layout script writes a table of the groups (layout/NAME.match.txt), and
+``rgcsize match`` checks it in ``make gds``. The table gives, for each side,
+the finger count, the gate area, the centroid weighted by gate area and
+the orientations, then the centroid distance of each group, then the share
+of each side's gate area under each metal layer that the script draws
+(Metal1 to TopMetal1, the cap cells counted as plates over their whole
+cell). The limits are listed below. A table that lacks a group, a side or
+a layer, or whose printed distance disagrees with its centroids, is
+refused.
+
+===================================== ==================
+figure                                limit
+===================================== ==================
+centroid distance of the two sides    at most 0.1 um
+orientation                           one, the same for both sides
+gate area of the two sides            equal
+metal over the gates, each layer      equal within 0.1 points
+===================================== ==================
+
+The planted fault mirrored_m_bo of signoff/rgc_mirror_10u.toml draws the
+fingers of M_BO mirrored, and the check must report it.
+
+Every group of rgc_mirror_10u has a centroid distance of 0.000 um, one
+orientation (N) and no metal of the script over any matched gate. A check
+of the GDS with KLayout (gate as GatPoly and Activ, Metal4 over it) found
+Metal4 only over gates of M_BIAS, M_PD and the dummies.
+
+3 Gradient run
+==============
+
+study/gradient.tcl gives every transistor of the extracted netlist a
+source in series with its gate, set to the V_TH shift at its position in
+Magic's .ext file (the gate is lowered for an nmos and raised for a pmos,
+so the magnitude of V_TH grows with the shift). The gradient is linear
+and zero at the centre of the transistors. It runs an operating point at
+tt, VDD 1.2 V, V_OUT 0.6 V, with an ideal 10 uA reference, and prints
+I_OUT / I_REF and V(x) - V(y). ``make gradient`` runs it on the netlist of
+the last signoff run.
+
+The runs below were made with ``make gradient`` after ``make`` at commit
+42a0d38 (after) and with the same script on the extraction of the layout
+of commit 9b5790e (before), whose flat netlist was written again from the
+saved .ext file by Magic's ext2spice with the options of signoff. Shifts
+are against the run without a gradient.
+
+=============== ============ ============ ============ ============
+gradient        I_OUT/I_REF  V(x) - V(y)  I_OUT/I_REF  V(x) - V(y)
+                before (%)   before (mV)  after (%)    after (mV)
+=============== ============ ============ ============ ============
+x, 1 mV/mm      -0.0029      +0.015       -0.0003      +0.0014
+y, 1 mV/mm      0.0000       0.000        0.0000       0.0000
+x, 0.1 mV/um    -0.291       +1.524       -0.025       +0.102
+y, 0.1 mV/um    -0.0005      -0.004       -0.0008      -0.004
+=============== ============ ============ ============ ============
+
+At the typical 1 mV/mm the matched placement leaves 0.0003 % of ratio
+error. The 0.1 mV/um case moves V_TH by up to 6 mV across the block, and
+what is left there is second order: the currents of devices in weak and
+moderate inversion depend exponentially on V_TH, so two sides with the
+same centroid but a different spread still differ. A build with ABBA
+blocks only (R O O R in both M_PA rows, not committed) gave -0.109 % and
++0.433 mV in that case, of which -0.079 % and +0.324 mV came from M_PA
+alone. The ABBA and BAAB blocks give both sides the same spread and
+brought it to the figures above. Segments of the M_OS and M_PS stacks
+weigh slightly differently along the stack, which the centroid does not
+see. Their share is estimated at 0.014 mV each at 0.1 mV/um.
+
+The run with 1 mV on every finger of M_OUT alone gives the hand check.
+With gm/ID of M_OUT at tt from the prediction (13.071 /V), I_OUT should
+fall by 13.071 x 1 mV = 1.307 %. The run gives 1.3079 %.
+tests/gradient.test repeats this comparison with a 5 % bound.
+
+4 Cost
+======
+
+The figures below are from the layouts of commit 9b5790e (before) and of
+the signoff run of ``make`` at commit 42a0d38 (after). Wire capacitances
+are the sums of the extracted capacitors on each net.
+
+====================================== ============= =============
+figure                                 before        after
+====================================== ============= =============
+block (um)                             120.44 x      135.08 x
+                                       136.17        171.80
+block area (um2)                       16,400        23,207
+wiring on x / y (fF)                   64.5 / 65.8   76.7 / 62.8
+wiring on gcr / gco (fF)               58.6 / 99.6   104.2 / 138.4
+wiring on gbr / gbo (fF)               84.2 / 79.7   121.1 / 126.6
+====================================== ============= =============
+
+The area grew by 42 %. The C_GO grid, moved off the pmos rows, takes
+about 5,900 um2 of it. Four trunks (x, y, gbr and gbo) find no gap in
+every row from the M_REF row to the C_OS row and run outside the rows,
+which widens the pmos area. The two halves are no longer mirror images,
+so x and y, and gcr and gco, see different wiring. The gcr wiring rose by
+46 fF, which lowers the ratio of C_GO to the gcr capacitance that the
+power-up order rests on. The startup rows still hold after extraction
+(5.39 % at ff_cold for the ramp with the reference on, against 4.25 %
+before).
+
+5 Limits
+========
+
+* Wire resistance is not extracted by the signoff run (capacitance only),
+  so IR drop in the asymmetric routing is not checked. At 10 uA, 4 ohm of
+  unmatched resistance in a source path would give 0.05 % of ratio error.
+* The centroid table weighs the segments of a stack equally.
+* The coverage figures count only metal that the script draws and the cap
+  cells. Metal inside the generated cells is the same for every unit of a
+  kind.
+* No signoff row measures a gradient. The gradient run is a study, run
+  at tt only.

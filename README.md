@@ -16,8 +16,12 @@ from a pmos mirror biased by M_BIAS, a stack of M_REF's finger on the mirror gat
 block is a two-pin current copier. A MIM capacitor C_GO on the output cascode gate alone
 makes the output loop slower than the reference loop, so at power-up, and when I_REF
 turns on from zero, the reference loop closes before M_OUT conducts, and I_OUT stays
-within 4.3 % of I_REF after extraction (section 4; the scheme is recorded in
+within 5.4 % of I_REF after extraction (section 4; the scheme is recorded in
 doc/hand_sizing.rst, section 2.3).
+
+Every matched pair is laid out in ABBA and BAAB blocks of equal units in one
+orientation, with dummies at the row ends and no trunk over a matched gate
+(doc/layout.rst).
 
 The block has the pins below.
 
@@ -49,12 +53,16 @@ doc/design_review.rst lists the review findings and the runs that cover them.
 | `rgcsize size DESIGN` | sizes and the predicted operating point of every corner, build/views/DESIGN/sizes.tcl |
 | `rgcsize emit DESIGN` | xschem schematic and symbol, ngspice testbenches (op, dc, ac, tran, startup) and a Magic Tcl layout script, in build/views/DESIGN/ |
 | `rgcsize check DESIGN` | prediction errors against an operating point of a netlist; the predict testbench of signoff |
+| `rgcsize match DESIGN` | checks the table of matched groups that the layout script writes (centroid distance, orientation, metal over the gates) |
 
 xschem netlists the schematic into build/netlist/, and Magic runs the layout script with
-the kit's device generators into build/gds/. `make views` copies the emitted views and
-sizes.tcl into xschem/, benches/, layout/ and designs/DESIGN/, where they are committed;
-sign-off holds the committed copies equal to the build. `make tables-study` adds the sf
-and fs tables in build/tables-study/, outside the sign-off flow.
+the kit's device generators into build/gds/. The layout script sources the drawing
+library tool/layout_library.tcl and writes the table of matched groups beside the GDS.
+`make views` copies the emitted views, the table and sizes.tcl into xschem/, benches/,
+layout/ and designs/DESIGN/, where they are committed; sign-off holds the committed
+copies equal to the build. `make tables-study` adds the sf and fs tables in
+build/tables-study/, and `make gradient` runs the V_TH gradient study of doc/layout.rst
+on the netlist of the last signoff run, both outside the sign-off flow.
 
 ## 3 Use
 
@@ -80,38 +88,43 @@ SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed st
 signoff/pending, and CI accepts it; SIGNOFF FAIL stops `make`.
 
 CI runs .ci/run, which installs what is missing, runs `make` and then `make check`,
-prints signoff/pending and ends with the line "N passed, N failed". At commit 0260ada,
-.ci/run on a clean clone with an empty HOME took 515 s under `taskset -c 0,1` on two
-cores (make 493 s, of which the tables 87 s, the signoff spec check 344 s and the faults
-54 s), and ended with 329 passed, 0 failed.
+prints signoff/pending and ends with the line "N passed, N failed". At commit 42a0d38,
+.ci/run on a clean clone with an empty HOME took 463 s on this machine's 8 cores (make
+433 s, of which the tables 65 s, the signoff spec check 227 s and the faults 132 s), and
+ended with 372 passed, 0 failed. The gradient study (`make gradient`) is not part of CI.
 
 ## 4 Results
 
 The figures below are the worst over the five corners after extraction, from the
-report.json of `signoff run signoff/rgc_mirror_10u.toml` in `make` at commit e6586a7.
+report.json of `signoff run signoff/rgc_mirror_10u.toml` in `make` at commit 42a0d38.
 The mismatch row is the sigma of 30 samples at tt.
 
 | row | limit | worst | where | state |
 |-----|-------|-------|-------|-------|
-| iout_error | at most 1 % | 0.221 % | ff_hot | met |
-| rout | at least 20 MOhm | 46.5 MOhm | ff_hot | met |
-| mismatch | at most 1 % | 0.619 % | tt | met |
-| vds_ref | 60 mV to 200 mV | 94.1 mV to 150.6 mV | ff_cold, ss_hot | met |
+| iout_error | at most 1 % | 0.228 % | ff_hot | met |
+| rout | at least 20 MOhm | 44.4 MOhm | ff_hot | met |
+| mismatch | at most 1 % | 0.559 % | tt | met |
+| vds_ref | 60 mV to 200 mV | 93.9 mV to 149.2 mV | ff_cold, ss_hot | met |
 | supply | at most 16 uA | 14.46 uA | ff_cold | met |
-| vos_prediction | at most 15 mV | 0.148 mV | ff_hot | met |
-| vds_ref_prediction | at most 15 mV | 0.061 mV | ss_hot | met |
-| vdsat_tracking (own) | at most 25 mV | 3.2 mV | tt | met |
-| overshoot (own) | at most 10 % | 1.52 % | ff_hot | met |
-| turnon_overshoot (own), 9 us after VDD | at most 10 % | 1.95 % | ff_hot | met |
-| early_turnon_overshoot (own), 0.2 us after VDD | at most 10 % | 2.29 % | ff_hot | met |
-| rampon_overshoot (own), reference on during the ramp | at most 10 % | 4.25 % | ff_cold | met |
-| startup (own) | at most 10 us | 4.00 us | ss_hot | met |
-| settling (stretch) | none | 1021 ns at tt, 2932 ns worst | ff_hot | measured |
+| vos_prediction | at most 15 mV | 0.097 mV | ff_hot | met |
+| vds_ref_prediction | at most 15 mV | 0.085 mV | ss_hot | met |
+| vdsat_tracking (own) | at most 25 mV | 3.4 mV | ff_hot | met |
+| overshoot (own) | at most 10 % | 1.58 % | tt | met |
+| turnon_overshoot (own), 9 us after VDD | at most 10 % | 1.66 % | ff_hot | met |
+| early_turnon_overshoot (own), 0.2 us after VDD | at most 10 % | 1.88 % | ff_hot | met |
+| rampon_overshoot (own), reference on during the ramp | at most 10 % | 5.39 % | ff_cold | met |
+| startup (own) | at most 10 us | 4.20 us | ss_hot | met |
+| settling (stretch) | none | 1024 ns at tt, 3243 ns worst | ff_hot | measured |
 
-DRC, LVS and PEX pass on the 120.44 um by 136.17 um layout (16400 um2, 765 fF of
-extracted wiring). All six planted faults are caught: the gco wire left out of the layout
-(lvs), a committed bench edited apart from its generator (rebuilt), and the four sizing
-faults of doc/rgcsize.rst (M_B doubled and W_OS divided by 8, each in the sizing code and
-in the emitted views only). The verdict is SIGNOFF PASS. The sizes replaced the hand sizes
-of doc/hand_sizing.rst, and the block grew from 12849 um2, mainly as row width beside the
-larger M_OS of the offset budget. doc/rgcsize.rst, section 7, lists the known limits.
+DRC, LVS and PEX pass on the 135.08 um by 171.80 um layout (23207 um2, 870 fF of
+extracted wiring). Every matched group has a centroid distance of 0.000 um, one
+orientation and no drawn metal over its gates (layout/rgc_mirror_10u.match.txt). Under a
+V_TH gradient of 1 mV/mm in x, I_OUT / I_REF moves by 0.0003 %, and by 0.025 % at
+0.1 mV/um (doc/layout.rst, section 3). All six planted faults of that run are caught:
+the gco wire left out of the layout (lvs), a committed bench edited apart from its
+generator (rebuilt), and the four sizing faults of doc/rgcsize.rst (M_B doubled and W_OS
+divided by 8, each in the sizing code and in the emitted views only). A seventh,
+mirrored_m_bo, draws M_BO mirrored and must fail the matched-group check of `make gds`.
+The verdict is SIGNOFF PASS. The block grew from 16400 um2 with the matched placement, which moved the C_GO grid
+off the pmos rows and sends four trunks round the rows (doc/layout.rst, section 4).
+doc/rgcsize.rst, section 7, lists the known limits of the tool.
