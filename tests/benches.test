@@ -23,7 +23,7 @@ proc run_bench {bench cell} {
     set lines [split [slurp $deck] \n]
 
     set includes [list $cell]
-    if {$bench eq {startup}} {
+    if {$bench in {startup powerup}} {
         set includes [list feed_pmos.sp $cell]
     }
     set head [list [lindex $lines 0] {.param vdd=1.2}]
@@ -86,6 +86,10 @@ set runs {
                                             overshoot_pct         16      0.05}
     4.4  tran     step_dip_inside.sp       {settle_ns             290     1.5}
     4.5  tran     step_dip_outside.sp      {settle_ns             3000    1.5}
+    4.6  tran     step_down_bump.sp        {settle_ns             1       1.5
+                                            settle_down_ns        295     1.5
+                                            overshoot_pct         0       0.05}
+    4.7  tran     step_one_peak.sp         {settle_down_ns        1       1.5}
 
     5.1  startup  start_plain.sp           {startup_us            3       0.015
                                             turnon_overshoot_pct  0       0.05}
@@ -108,6 +112,19 @@ set runs {
                                             early_turnon_overshoot_pct  15  0.05}
     5.13 startup  start_plain.sp           {rampon_overshoot_pct        0   0.05
                                             early_turnon_overshoot_pct  0   0.05}
+
+    7.1  powerup  powerup_fast.sp          {iref_first_overshoot_pct    12     0.1
+                                            late_load_overshoot_pct     0      0.05
+                                            vdd_step_overshoot_pct      2.4    0.05}
+    7.2  powerup  powerup_slow.sp          {iref_first_overshoot_pct    20     0.2
+                                            late_load_overshoot_pct     20     0.2
+                                            vdd_step_overshoot_pct      18.18  0.2}
+    7.3  powerup  powerup_load.sp          {iref_first_overshoot_pct    12     0.1
+                                            late_load_overshoot_pct     12     0.1
+                                            vdd_step_overshoot_pct      0      0.05}
+    7.4  powerup  start_plain.sp           {iref_first_overshoot_pct    0      0.05
+                                            late_load_overshoot_pct     0      0.05
+                                            vdd_step_overshoot_pct      0      0.05}
 }
 
 foreach {number bench cell expected} $runs {
@@ -121,7 +138,7 @@ foreach {number bench cell expected} $runs {
 # A run without the cell must stop on an error and print no figure
 set number 0
 foreach cell {no_such_cell.sp no_cell.sp} {
-    foreach bench {op dc ac tran startup} {
+    foreach bench {op dc ac tran startup powerup} {
         test benches-6.[incr number] "$bench bench with [file rootname $cell] prints nothing" -body {
             lassign [run_bench $bench $cell] status output figures
             list [expr {$status != 0 && [regexp -nocase {error} $output]}] $figures

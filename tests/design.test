@@ -31,7 +31,28 @@ test design-1.2 {device list of the case} -body {
 } -result [lsort {M_REF M_CASR M_BR M_OSR_1 M_OSR_2 M_PAR C_OSR_1 C_OSR_2
                   M_OUT M_CASO M_BO M_OSO_1 M_OSO_2 M_PAO C_OSO_1 C_OSO_2
                   M_BIAS_1 M_BIAS_2 M_BIAS_3 M_BIAS_4 M_BIAS_5 M_BIAS_6 M_PD
-                  M_PSR_1 M_PSR_2 M_PSO_1 M_PSO_2 C_GO_1 C_GO_2 C_GO_3 C_GO_4 C_GO_5}]
+                  M_PSR_1 M_PSR_2 M_PSO_1 M_PSO_2 C_GO_1 C_GO_2 C_GO_3 C_GO_4 C_GO_5
+                  M_CLAMP M_HP M_HN M_HSO M_HSR M_CGR}]
+
+test design-1.6 {the power-up parts sit on their nets} -body {
+    set pins {}
+    foreach device [rgc::instances [load_texts $design_text $sizes_text]] {
+        if {[dict get $device name] in {M_CLAMP M_HP M_HN M_HSO M_HSR}} {
+            lappend pins [dict get $device name] [dict get $device pins]
+        }
+    }
+    set pins
+} -result {M_CLAMP {IN IN gcr VSS} M_HP {hold pb VDD VDD} M_HN {hold OUT VSS VSS} M_HSO {gco hold VSS VSS} M_HSR {gcr VSS VSS VSS}}
+
+test design-1.7 {the twins on gcr and gco take one size} -body {
+    set sizes {}
+    foreach device [rgc::instances [load_texts $design_text $sizes_text]] {
+        if {[dict get $device name] in {M_HSO M_HSR}} {
+            lappend sizes [list [dict get $device w] [dict get $device l] [dict get $device nf]]
+        }
+    }
+    expr {[llength $sizes] == 2 && [lindex $sizes 0] eq [lindex $sizes 1]}
+} -result 1
 
 test design-1.5 {the gco capacitor sits on the output side alone} -body {
     set pins {}

@@ -38,6 +38,14 @@ namespace eval rgc {
         pa   pmos
         ps   pmos
     }
+    # Power-up parts, sized by rule and never swept
+    variable powerup_roles {
+        clamp nmos
+        hp    pmos
+        hn    nmos
+        hs    nmos
+        cgr   nmos
+    }
     variable fet_keys {w l nf stack}
     variable cap_keys {w l units}
 }
@@ -172,6 +180,7 @@ proc rgc::load_sizes {path {design {}}} {
 # output of the size stage
 proc rgc::check_sizes {sizes where {design {}}} {
     variable roles
+    variable powerup_roles
     variable fet_keys
     variable cap_keys
     variable l_min
@@ -182,7 +191,7 @@ proc rgc::check_sizes {sizes where {design {}}} {
     variable cap_side_max
     variable count_max
 
-    require $sizes [concat design kit [dict keys $roles] cos cgo] $where
+    require $sizes [concat design kit [dict keys $roles] [dict keys $powerup_roles] cos cgo] $where
     check_kit [dict get $sizes kit] $where
     if {$design ne {}} {
         if {[dict get $sizes design] ne [dict get $design name]} {
@@ -193,7 +202,7 @@ proc rgc::check_sizes {sizes where {design {}}} {
         }
     }
 
-    dict for {role kind} $roles {
+    dict for {role kind} [dict merge $roles $powerup_roles] {
         set device [dict get $sizes $role]
         if {[catch {llength $device} count] || $count % 2} {
             fail "$where: $role is garbled"
@@ -271,13 +280,28 @@ proc rgc::instances {sizes} {
 
     lappend list {*}[stack $sizes bias M_BIAS pb IN VSS VSS]
     lappend list {*}[stack $sizes pd   M_PD   pb pb VDD VDD]
+
+    # Power-up parts. The clamp lets the reference half hold IN while VDD
+    # is still off. While OUT lies below its range, hold stays high and
+    # M_HSO keeps gco at VSS, so the output loop closes from below when
+    # the load arrives. M_HSR is the off twin of M_HSO, so both cascode
+    # gates leak alike.
+    lappend list {*}[stack $sizes clamp M_CLAMP IN   IN   gcr VSS]
+    lappend list {*}[stack $sizes hp    M_HP    hold pb   VDD VDD]
+    lappend list {*}[stack $sizes hn    M_HN    hold OUT  VSS VSS]
+    lappend list {*}[stack $sizes hs    M_HSO   gco  hold VSS VSS]
+    lappend list {*}[stack $sizes hs    M_HSR   gcr  VSS  VSS VSS]
+
+    # Gate capacitance on gcr, so a fast VDD edge moves gcr and x less
+    lappend list {*}[stack $sizes cgr   M_CGR   VSS  gcr  VSS VSS]
     return $list
 }
 
 proc rgc::stack {sizes role name drain gate source bulk} {
     variable roles
+    variable powerup_roles
     set device [dict get $sizes $role]
-    set model  sg13_lv_[dict get $roles $role]
+    set model  sg13_lv_[dict get [dict merge $roles $powerup_roles] $role]
     set count  [dict get $device stack]
     set net    [string tolower [string range $name 2 end]]
 

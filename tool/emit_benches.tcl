@@ -4,7 +4,7 @@
 # ------------------------------------------------------------------------
 
 namespace eval rgc {
-    variable benches {op dc ac tran startup}
+    variable benches {op dc ac tran startup powerup}
 
     # bench conditions
     variable bench_vout       0.6
@@ -12,6 +12,7 @@ namespace eval rgc {
     variable edge_ns          1
     variable step_us          1
     variable step_window_us   5
+    variable down_window_us   10
     variable ramp_us          1
     variable startup_stop_us  20
     variable turnon_step_us   10
@@ -21,6 +22,19 @@ namespace eval rgc {
     # pmos mirror that feeds IN in the startup bench
     variable feed_l           2
     variable feed_ua_per_um   1.0
+
+    # power-up and supply events
+    variable rail_high        1.32
+    variable rail_low         1.08
+    variable late_vdd_us      5
+    variable fast_ramp_ns     10
+    variable load_at_us       20
+    variable load_ramp_us     1
+    variable load_l           1
+    variable event_window_us  20
+    variable supply_step_us   20
+    variable supply_hold_us   5
+    variable supply_edge_ns   10
 }
 
 proc rgc::emit_benches {design sizes dir} {
@@ -161,16 +175,22 @@ proc rgc::bench_tran {design} {
     variable edge_ns
     variable step_us
     variable step_window_us
+    variable down_window_us
     set fields [bench_fields $design]
+    set down [expr {$step_us + $step_window_us}]
     dict set fields EDGE    [format %g $edge_ns]n
     dict set fields TSTEP   [micro $step_us]
     dict set fields TSTEP_V [micro_value $step_us]
-    dict set fields TSTOP   [micro [expr {$step_us + $step_window_us}]]
+    dict set fields WIDTH   [micro $step_window_us]
+    dict set fields TDOWN_V [micro_value $down]
+    dict set fields TLATE_V [micro_value [expr {$down - 0.1}]]
+    dict set fields TSTOP   [micro [expr {$down + $down_window_us}]]
 
     set text [bench_head $design tran "reference step testbench"]
     append text [fill {
+* I_REF steps from half to full at @TSTEP@ and back to half @WIDTH@ later
 vdd   vdd 0   {vdd}
-iref  vdd in  dc @IHALF@ pulse(@IHALF@ @IREF@ @TSTEP@ @EDGE@ @EDGE@ 1 2)
+iref  vdd in  dc @IHALF@ pulse(@IHALF@ @IREF@ @TSTEP@ @EDGE@ @EDGE@ @WIDTH@ 1)
 vout  out 0   @VOUT@
 xdut  in out vdd 0 @CELL@
 
@@ -181,15 +201,28 @@ xdut  in out vdd 0 @CELL@
 .control
 tran 1n @TSTOP@ 0 1n
 let iout = -i(vout)
+let up   = (time ge @TSTEP_V@) * (time lt @TDOWN_V@)
+let down = time ge @TDOWN_V@
 
-* settling, from the last sample outside the 1 % band
-let outside   = abs(iout - @IREF_V@) gt (0.01 * @IREF_V@)
-let settle_ns = 1e9 * (vecmax(time * outside) - @TSTEP_V@)
+* settling, from the last sample outside the 1 % band after each step,
+* zero when no sample leaves it
+let outside_up     = up * (abs(iout - @IREF_V@) gt (0.01 * @IREF_V@))
+let outside_down   = down * (abs(iout - @ISTEP_V@) gt (0.01 * @ISTEP_V@))
+let settle_ns      = 1e9 * (vecmax(time * outside_up) - @TSTEP_V@)
+let settle_down_ns = 1e9 * (vecmax(time * outside_down) - @TDOWN_V@)
+if settle_ns lt 0
+  let settle_ns = 0
+end
+if settle_down_ns lt 0
+  let settle_down_ns = 0
+end
 
-* overshoot over the final value, in percent of the step
-let final         = iout[length(iout) - 1]
-let overshoot_pct = 100 * (vecmax(iout) - final) / @ISTEP_V@
-print settle_ns overshoot_pct
+* overshoot over the value reached before the down step, in percent of
+* the step
+let late          = (time ge @TLATE_V@) * up
+let final         = mean(iout * late) / mean(late)
+let overshoot_pct = 100 * (vecmax(iout * up) - final) / @ISTEP_V@
+print settle_ns settle_down_ns overshoot_pct
 .endc
 
 .end
@@ -289,6 +322,129 @@ if early_turnon_overshoot_pct lt 0
   let early_turnon_overshoot_pct = 0
 end
 print early_turnon_overshoot_pct
+.endc
+
+.end
+} $fields]
+    return $text
+}
+
+# ------------------------------------------------------------------------
+# Power-up orders and supply events
+
+proc rgc::bench_powerup {design} {
+    variable edge_ns
+    variable ramp_us
+    variable feed_l
+    variable feed_ua_per_um
+    variable wf_max
+    variable rail_high
+    variable rail_low
+    variable late_vdd_us
+    variable fast_ramp_ns
+    variable load_at_us
+    variable load_ramp_us
+    variable load_l
+    variable event_window_us
+    variable supply_step_us
+    variable supply_hold_us
+    variable supply_edge_ns
+
+    set width [expr {[dict get $design i_ref_ua] / $feed_ua_per_um}]
+    set fingers [expr {int(ceil($width / $wf_max))}]
+
+    set fields [bench_fields $design]
+    dict set fields FEED      "w=[micro $width] l=[micro $feed_l] ng=$fingers m=1"
+    dict set fields LOAD      "w=[micro $width] l=[micro $load_l] ng=$fingers m=1"
+    dict set fields RAIL      $rail_high
+    dict set fields RAIL_LOW  $rail_low
+    dict set fields LATE      [micro $late_vdd_us]
+    dict set fields FAST      [format %g $fast_ramp_ns]n
+    dict set fields RAMP      [micro $ramp_us]
+    dict set fields FIRSTEND  [micro [expr {$late_vdd_us + $event_window_us}]]
+    dict set fields LOADAT    [micro $load_at_us]
+    dict set fields LOADAT_V  [micro_value $load_at_us]
+    dict set fields LOADRAMP  [micro $load_ramp_us]
+    dict set fields LOADEND   [micro [expr {$load_at_us + $event_window_us}]]
+    dict set fields STEPAT    [micro $supply_step_us]
+    dict set fields STEPAT_V  [micro_value $supply_step_us]
+    dict set fields HOLD      [micro $supply_hold_us]
+    dict set fields STEPEDGE  [format %g $supply_edge_ns]n
+    dict set fields STEPEND   [micro [expr {$supply_step_us + $event_window_us}]]
+    dict set fields NEVER     1
+
+    set text [bench_head $design powerup "power-up and supply event testbench"]
+    append text [fill {
+* The feed mirror sits on a rail of its own at @RAIL@ V, so I_REF can be
+* present while the block's VDD is still 0. Run 1 and 2 ramp VDD at @LATE@
+* in @FAST@ and in @RAMP@. Run 3 holds the supply of the load, a kit pmos
+* diode on OUT, at 0 until @LOADAT@ and ramps it in @LOADRAMP@. Run 4 steps VDD
+* from @RAIL@ V to @RAIL_LOW@ V at @STEPAT@ and back @HOLD@ later, with
+* @STEPEDGE@ edges. Each figure is the peak of I_OUT above I_REF.
+.param vdd_at    = @LATE@
+.param vdd_ramp  = @FAST@
+.param vdd_top   = {vdd}
+.param load_at   = 1n
+.param step_at   = @NEVER@
+.param step_low  = @RAIL_LOW@
+
+vrail   rail 0   @RAIL@
+vdd     vdd  0   pwl(0 0 {vdd_at} 0 {vdd_at + vdd_ramp} {vdd_top} {step_at} {vdd_top}
++                    {step_at + @STEPEDGE@} {step_low} {step_at + @HOLD@} {step_low}
++                    {step_at + @HOLD@ + @STEPEDGE@} {vdd_top})
+vload   supply 0 pwl(0 0 {load_at} 0 {load_at + @LOADRAMP@} {vdd_top})
+iref    pg   0   @IREF@
+xmpref  pg   pg rail rail sg13_lv_pmos @FEED@
+xmpout  in   pg rail rail sg13_lv_pmos @FEED@
+xmload  out  out supply supply sg13_lv_pmos @LOAD@
+xdut    in out vdd 0 @CELL@
+
+* The trapezoidal method lets the currents ring from step to step.
+.option method=gear
+
+.control
+tran 1n @FIRSTEND@ 0 1n
+let iout  = -i(vload)
+let first = 100 * (vecmax(iout) - @IREF_V@) / @IREF_V@
+set fast_pct = "$&first"
+
+alterparam vdd_ramp = @RAMP@
+reset
+tran 1n @FIRSTEND@ 0 1n
+let iout  = -i(vload)
+let iref_first_overshoot_pct = 100 * (vecmax(iout) - @IREF_V@) / @IREF_V@
+if $fast_pct gt iref_first_overshoot_pct
+  let iref_first_overshoot_pct = $fast_pct
+end
+if iref_first_overshoot_pct lt 0
+  let iref_first_overshoot_pct = 0
+end
+print iref_first_overshoot_pct
+
+alterparam vdd_at  = 1n
+alterparam load_at = @LOADAT@
+reset
+tran 1n @LOADEND@ 0 1n
+let iout  = -i(vload)
+let after = time ge @LOADAT_V@
+let late_load_overshoot_pct = 100 * (vecmax(iout * after) - @IREF_V@) / @IREF_V@
+if late_load_overshoot_pct lt 0
+  let late_load_overshoot_pct = 0
+end
+print late_load_overshoot_pct
+
+alterparam load_at = 1n
+alterparam vdd_top = @RAIL@
+alterparam step_at = @STEPAT@
+reset
+tran 1n @STEPEND@ 0 1n
+let iout  = -i(vload)
+let after = time ge @STEPAT_V@
+let vdd_step_overshoot_pct = 100 * (vecmax(iout * after) - @IREF_V@) / @IREF_V@
+if vdd_step_overshoot_pct lt 0
+  let vdd_step_overshoot_pct = 0
+end
+print vdd_step_overshoot_pct
 .endc
 
 .end

@@ -186,6 +186,7 @@ proc rgc::layout_floorplan {sizes} {
     set half_r {}
     set half_o {}
     foreach name [dict keys $named] {
+        if {[string match M_HS* $name]} continue
         if {[regexp {^(M_[A-Z]+|C_OS)R(_\d+)?$} $name -> stem tail]} {
             lappend half_r $name
             lappend half_o ${stem}O$tail
@@ -216,13 +217,23 @@ proc rgc::layout_floorplan {sizes} {
     lappend rows [list nmos [concat [lrange $bias 0 [expr {$split - 1}]] $group \
         [lrange $bias $split end]]]
 
-    # M_B pair between the cascodes
+    # M_B pair between the cascodes, the power-up parts outside them with
+    # the twins M_HSR and M_HSO at equal places, and the fingers of the
+    # gcr capacitor at the two ends
     set pair [layout_abba [layout_fingers [dict get $named M_BR]] \
         [layout_fingers [dict get $named M_BO]]]
+    set capacitor [layout_fingers [dict get $named M_CGR]]
+    set half [expr {[llength $capacitor] / 2}]
     set row [concat \
+        [lrange $capacitor 0 [expr {$half - 1}]] \
+        [layout_parts [dict get $named M_HSR]] \
+        [layout_parts [dict get $named M_CLAMP]] \
         [layout_parts [dict get $named M_CASR]] \
         [layout_framed $pair [dict get $named M_BR] dummies] \
-        [layout_parts [dict get $named M_CASO]]]
+        [layout_parts [dict get $named M_CASO]] \
+        [layout_parts [dict get $named M_HN]] \
+        [layout_parts [dict get $named M_HSO]] \
+        [lrange $capacitor $half end]]
     lappend rows [list nmos $row]
 
     # Widest row so far sets the limit of the pmos rows
@@ -304,6 +315,12 @@ proc rgc::layout_floorplan {sizes} {
     foreach row $ps_rows {
         lappend rows [list pmos [layout_framed $row $edge_ps dummies]]
     }
+
+    # M_HP at one end of the last pmos row, a dummy of its size at the other
+    set last [lindex $rows end 1]
+    set hold [dict get $named M_HP]
+    lset rows end 1 [concat [layout_parts $hold] $last \
+        [list [layout_dummy M_DUMMY_[incr dummies] $hold]]]
 
     # MIM units, first unit of each half next to the axis
     set caps_r {}

@@ -26,6 +26,13 @@ namespace eval rgc {
         cgo_unit_um         28
         cgo_ratio           10
         cgo_wiring_pf       0.1
+        clamp_w_um          1
+        clamp_l_ua_um       50
+        hold_pullup_na      50
+        hold_sense_um       {1 4}
+        hold_switch_w_um    0.5
+        hold_switch_l_ua_um 4
+        cgr_um              {20 10 2}
         bias_variants       2
         os_trim_step        0.04
         os_trim_steps       6
@@ -358,7 +365,37 @@ proc rgc::size_rest {design rules ref} {
     dict set sizes cgo [mim_units [expr {[dict get $rules cgo_ratio] \
         * ($gcr + 1e-12 * [dict get $rules cgo_wiring_pf])}] [dict get $rules cgo_unit_um]]
 
+    # Power-up parts keep their widths. The gate capacitor of gcr is fixed.
+    # The clamp carries I_REF and the
+    # hold switch sinks I_AUX, so their lengths shrink as those currents
+    # grow, and M_HP copies a fixed current from M_PD. None grows in area
+    # with I_REF.
+    dict set sizes clamp [fet [dict get $rules clamp_w_um] \
+        [powerup_length [expr {double([dict get $rules clamp_l_ua_um]) / [dict get $design i_ref_ua]}]] 1]
+    dict set sizes hs [fet [dict get $rules hold_switch_w_um] \
+        [powerup_length [expr {double([dict get $rules hold_switch_l_ua_um]) / [dict get $design i_aux_ua]}]] 1]
+    lassign [dict get $rules hold_sense_um] w l
+    dict set sizes hn [fet $w $l 1]
+    set pd [dict get $sizes pd]
+    set ratio [expr {[dict get $pd w] / [dict get $pd l] * 1e-3 * [dict get $rules hold_pullup_na] \
+        / [dict get $design i_bias_ua]}]
+    set l [dict get $rules pmos_l_um]
+    set w [expr {$ratio * $l}]
+    if {$w < 0.3} {
+        set w 0.3
+        set l [powerup_length [expr {$w / $ratio}]]
+    }
+    dict set sizes hp [fet $w $l 1]
+    lassign [dict get $rules cgr_um] w l fingers
+    dict set sizes cgr [fet $w $l $fingers]
+
     return [list $sizes $est $misses]
+}
+
+proc rgc::powerup_length {l} {
+    variable l_min
+    variable l_max
+    return [expr {min($l_max, max($l_min, $l))}]
 }
 
 proc rgc::mim_unit_f {side} {
