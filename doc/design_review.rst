@@ -478,3 +478,95 @@ the spread into an error under a steep gradient (-0.109 % and +0.433 mV at
 0.1 mV/um, -0.079 % of it from M_PA). Blocks were made to alternate
 between ABBA and BAAB, which gives both sides the same spread and brought
 it to -0.025 % and +0.102 mV.
+
+6 Third power-up change: clamp, output hold and gcr capacitor
+=============================================================
+
+6.1 Change
+----------
+
+A probe found three orders of events with I_OUT far past the 10 % limit
+after extraction: I_REF present before VDD (+528 %), a load that powers
+up 20 us after the block (+83 %), and VDD stepping from 1.32 V to 1.08 V
+and back in 10 ns (+11.8 %). The change adds an nmos diode from IN to gcr
+(M_CLAMP), a hold circuit that keeps gco at VSS while OUT lies below its
+range (M_HP, M_HN, M_HSO and its off twin M_HSR on gcr), and later a gate
+capacitor on gcr (M_CGR). C_GO stays. The new powerup testbench measures
+the three orders at every corner. doc/powerup.rst describes the scheme,
+its results and the attempts that failed.
+
+6.2 Findings
+------------
+
+The change with the clamp and the hold was reviewed in three independent
+passes set up as in section 4, each given the plan, a written proposal,
+the schematic with the change, the study harness and the built design.
+Their findings, and what was done with each, are listed below. M_CGR came
+from the pass on budgets (B1). It was checked with the study harness at
+the five corners and by the signoff run, but it was not put through the
+three passes again.
+
+==== ======== ==================================== ==================================== ============================================
+id   severity failing case                         disposition                          test or run here
+==== ======== ==================================== ==================================== ============================================
+B1   high     The VDD step row still failed after  Fixed with M_CGR (20 um by 10 um,    Own row vdd_step_overshoot of the powerup
+              extraction: 12.05 % at ff_cold and   two fingers) on gcr. A 20 um MIM     testbench at every corner after extraction.
+              11.68 % at ss_cold. The peak is on   unit gave 4.6 % on the schematic and
+              the falling edge: gcr and x dip, IN  6.7 % extracted, but its bottom plate
+              cannot follow, y is held by C_GO.    has no track in the cap channel.
+L1   high     At 100 uA a fixed hold would fail:   M_HP copies a fixed 50 nA from M_PD, design.test cases design-1.6 and design-1.7;
+B4            M_HP as a copy of M_PA would draw    and M_HSO and M_HSR take a length of the pending row rgc_mirror_100u:* holds the
+              0.5 uA and lift the trip of M_HN to  4 um uA / I_AUX, so they sink I_AUX  100 uA runs.
+              0.377 V at ss_cold, and M_HSO could  at any current with no growth in
+              not sink 20 uA.                      area.
+O1   medium   M_HN has its gate on OUT. Its gate   Accepted. The rout row is specified  Spec row rout at 0.6 V. doc/powerup.rst,
+              tunnelling lowers R_OUT near VDD to  at 0.6 V, where it gives 37.5 MOhm   section 3, states the figure near VDD.
+              18.8 MOhm at ff_hot and 28.2 MOhm at at ff_hot. A smaller M_HN would lift
+              ff_cold on the schematic.            the trip level toward the 0.35 V
+                                                   floor at ss_cold.
+O3   medium   Below the trip level of M_HN the     Accepted, stated in doc/powerup.rst. Spec row iout_error from 0.35 V at every
+L5            output drops out: at ss_cold the     The trip is 0.284 V at ss_cold and   corner after extraction.
+              lowest V_OUT within 1 % moves from   0.291 V with three sigma of
+              0.100 V to 0.290 V.                  mismatch.
+L2   medium   A load that holds OUT near the trip  Accepted as out-of-range behaviour   None in this repository.
+              level sets the hold chattering (34   and stated in doc/powerup.rst.
+              crossings, periods 0.3 us to 1.3
+              us, ss_cold).
+L3   medium   A VDD dip to 0.7 V with 10 ns edges  Not fixed. No row covers it, and    None in this repository. Named in
+              gives +35 % at ff_cold, as before    the supply range ends at 1.08 V.     doc/powerup.rst, section 5.
+              the change.
+O6   medium   The up-step settling at ff_hot rose  Accepted. Settling is a stretch row  Stretch row settling.
+B2            from 1362 ns to 2873 ns on the       and sits on a knife edge (the tail
+              schematic, because a few nA of       peaks 3 nA inside the 1 % band).
+              static shift lift the tail past the
+              1 % band.
+B3   medium   C_GO costs 2.4 to 15 times in        Not given back: C_GO stays, because  Stretch rows settling and settling_down.
+              settling, and the down step used 77  the turn-on rows rest on it. The
+              % of the 5 us the testbench left.    testbench now leaves 10 us after the
+                                                   down step.
+O2   low      The dc error rose from 0.229 % to    Accepted.                            Spec row iout_error (0.350 % at ff_hot).
+B5            0.351 % at ff_hot (M_HN gate
+              current, clamp leakage).
+O4   low      gcr loses 12.8 nA and gco 10.7 nA at Accepted: 0.05 % of I_OUT at 10 uA.  Spec row iout_error.
+B6            ff_hot, because the clamp has no
+              twin.
+O5   low      Mismatch of the added parts moves    None.                                Spec row mismatch.
+              the ratio by 0.01 % at ff_hot.
+O7   low      The prediction leaves out the M_HP   Recorded. The predicted supply is    crosscheck.test (2 % on supply, 25 % on
+              current (about 50 nA) and the M_HN   48 nA to 55 nA low, R_OUT 10 % high  R_OUT).
+              gate conductance.                    at ff_hot.
+O8   low      None. The clamp only leaks in        None.                                Spec rows overshoot and startup.
+L6            normal operation (gcr 31 mV to 51
+              mV above IN).
+L4   low      None. A 2 us drop of VDD to 0 V      None.                                None in this repository.
+              gives +11 % at ff_cold against +914
+              % before.
+L7   low      None. I_REF steps and a load drop-   None.                                Stretch row settling_down.
+              out stay under 3.4 % (ss_cold).
+B7   low      None. The static current rose by 48  None.                                Spec row supply.
+              nA to 55 nA, against 0.3 uA.
+B8   low      None. The added parts take 42 um2    None.                                Block area in the signoff figures.
+              before M_CGR.
+O9   low      The review netlist used other device The emitted netlist was used for     lvs.
+L8            names than the proposal.             every later run.
+==== ======== ==================================== ==================================== ============================================

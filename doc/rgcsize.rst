@@ -103,7 +103,8 @@ below.
    units, with A the self gain of M_B, because the pmos load's r_ds is not
    trusted. C_GO is ten times the gcr capacitance (cascode gate, drain
    overlaps of M_B and M_PA, and 0.1 pF of wiring, of which the first
-   extracted layout had 60 fF) in 28 um units.
+   extracted layout had 60 fF) in 28 um units. The power-up parts of
+   doc/powerup.rst take the fixed rules below and are not swept.
 
 The rules below are the defaults. A design file can override any of them
 in a dict named rules.
@@ -128,6 +129,13 @@ cos_factor           3                C_OS over the input of M_B
 cgo_unit_um          28               side of a C_GO unit
 cgo_ratio            10               C_GO over the capacitance of gcr
 cgo_wiring_pf        0.1              wiring on gcr added to the devices
+clamp_w_um           1                width of M_CLAMP
+clamp_l_ua_um        50               length of M_CLAMP times I_REF in uA
+hold_pullup_na       50               current that M_HP copies from M_PD
+hold_sense_um        1 4              W and L of M_HN
+hold_switch_w_um     0.5              width of M_HSO and M_HSR
+hold_switch_l_ua_um  4                their length times I_AUX in uA
+cgr_um               20 10 2          W, L and fingers of M_CGR
 bias_variants        2                stack counts of M_BIAS swept each side
 os_trim_step         0.04             width step of the M_OS variants
 os_trim_steps        6                M_OS variants each side

@@ -1,0 +1,166 @@
+===========================================
+Power-up and supply events
+===========================================
+
+1 Scheme
+========
+
+Four parts order the two loops of the mirror at power-up and on supply
+events. C_GO, on the output cascode gate gco alone, makes the output loop
+slower than the reference loop, so the reference loop closes first when
+I_REF turns on from zero (doc/design_review.rst, section 3). The clamp
+M_CLAMP, an nmos diode from IN to gcr, lets the reference half regulate IN
+while VDD is still off. The hold circuit keeps gco at VSS while OUT lies
+below its range, so the output loop closes from below when the load
+arrives. M_CGR, an nmos used as a gate capacitor on gcr, keeps gcr and x
+from following a fast VDD edge. The parts are listed below with their
+sizes in rgc_mirror_10u.
+
+========== ======================= ======================= ==========================================
+device     nets (d g s b)          W / L (um)              function
+========== ======================= ======================= ==========================================
+M_CLAMP    IN IN gcr VSS           1 / 5                   holds IN near 0.5 V to 0.65 V while VDD is 0
+M_HP       hold pb VDD VDD         2 / 2.5                 pulls hold up with about 50 nA
+M_HN       hold OUT VSS VSS        1 / 4                   pulls hold down once OUT passes its trip level
+M_HSO      gco hold VSS VSS        0.5 / 2                 holds gco at VSS while hold is high
+M_HSR      gcr VSS VSS VSS         0.5 / 2                 off twin of M_HSO, so both gates leak alike
+M_CGR      VSS gcr VSS VSS         20 / 10, 2 fingers      gate capacitance on gcr
+C_GO       gco VSS                 six 28 um units         slows gco against gcr (7.1 pF)
+========== ======================= ======================= ==========================================
+
+The size stage sizes the parts by rule and keeps their widths, so none
+grows in area with I_REF. The clamp carries I_REF, so its length is
+50 um uA / I_REF. M_HSO sinks I_AUX, so its length is 4 um uA / I_AUX.
+M_HP copies 50 nA from M_PD, with L = 2.5 um, or a longer L at 0.3 um
+width where that would be narrower. M_HN (1 um by 4 um) and M_CGR
+(20 um by 10 um) are fixed. The C_GO rule is unchanged.
+
+2 Operation
+===========
+
+While VDD is 0 and I_REF is already on, IN charges through the clamp into
+gcr, M_CASR conducts, and M_REF carries I_REF. IN then sits near 0.5 V
+(ff_cold) to 0.65 V (ss_cold) instead of at the reference rail. When VDD
+arrives, pb dips only 10 mV to 32 mV below its value instead of 260 mV,
+so the I_AUX sources never drive tens of uA into the cascode gates while
+IN is high. In normal operation gcr lies 31 mV to 51 mV above IN, so the
+clamp only leaks (2.4 nA from gcr into IN at ff_hot).
+
+While OUT is low, M_HN is off, M_HP pulls hold up and M_HSO holds gco at
+VSS, so M_CASO is off and gco cannot run to VDD. Without it, gco rails
+while OUT is at 0, and when the load arrives y follows OUT up through
+M_CASO until M_BO has pulled gco down. M_OUT sits at the edge of
+saturation by design, so y 0.15 V above x gives +60 % or more. With the
+hold, gco charges from VSS through M_PAO once OUT passes the trip level,
+and I_OUT approaches its value from below.
+
+When VDD falls by 0.24 V in 10 ns, pb lags, I_AUX drops for a while and
+the cascode gates dip. x follows gcr down, IN cannot follow (it carries
+about 2.5 pF of gate capacitance), so M_REF starves, IN rises and M_OUT
+carries more, while y is held by C_GO. The gate capacitance of M_CGR
+(about 200 um2 of gate) halves the dip of gcr. It is small beside C_GO,
+so gco still rises later than gcr at turn-on.
+
+The trip level on the
+schematic is 0.05 V (ff_hot) to 0.28 V (ss_cold), or 0.29 V at ss_cold
+with three sigma of mismatch on M_HN, below the 0.35 V floor of the
+output range. Below it the output drops out.
+
+3 Results
+=========
+
+The powerup testbench feeds IN from a kit pmos mirror on a rail of its
+own at 1.32 V and measures the peak of I_OUT above 10 uA in four runs:
+VDD ramping in 10 ns and in 1 us, 5 us after I_REF (the larger of the two
+is reported), the supply of a kit pmos load diode on OUT ramping in 1 us,
+20 us after VDD, and VDD stepping from 1.32 V to 1.08 V and back with
+10 ns edges. The table below gives the worst figure of each row over the
+five corners after extraction, before and after the change. Before is the
+signoff spec run on the layout of commit 0269414 with the new testbench,
+after is the signoff run of ``make`` at commit 33a1df7.
+
+================================ ========= ================= =================
+row                              limit     before            after
+================================ ========= ================= =================
+iref_first_overshoot             10 %      527.8 % ff_cold   2.91 % ff_hot
+late_load_overshoot              10 %      83.4 % ff_cold    8.12 % ff_hot
+vdd_step_overshoot               10 %      11.78 % ff_cold   4.18 % ff_cold
+rampon_overshoot                 10 %      5.39 % ff_cold    2.84 % ff_cold
+turnon_overshoot                 10 %      1.66 % ff_hot     1.94 % ff_cold
+early_turnon_overshoot           10 %      1.88 % ff_hot     1.94 % ff_cold
+startup                          10 us     4.20 us ss_hot    4.91 us ss_hot
+settling, 5 uA to 10 uA          stretch   800 to 3243 ns    796 to 1431 ns
+settling, 10 uA to 5 uA          stretch   2470 to 4369 ns   1952 to 3819 ns
+iout_error                       1 %       0.228 % ff_hot    0.358 % ff_hot
+rout at 0.6 V                    20 MOhm   44.4 MOhm ff_hot  37.5 MOhm ff_hot
+supply                           16 uA     14.46 uA ff_cold  14.51 uA ff_cold
+================================ ========= ================= =================
+
+The parts draw 48 nA to 55 nA of static current (the supply row, after
+against before, at each corner), nearly all through M_HP, against the
+0.3 uA allowed. Every row is met at every corner. C_GO stays at six
+units, so the loop speed that it costs is not given back. The before
+figures of the down step were taken with 5 us after the step, the after
+figures with 10 us. The settling figures sit on a knife edge, because the
+tail of each step peaks near the 1 % band.
+
+The iout_error and rout rows moved because M_HN has its gate on OUT. Its
+gate tunnelling current (6.3 nA at V_OUT 1.05 V, ff_hot) flows into OUT,
+and the M_HSO and clamp leakages shift V(x) - V(y) by 85 uV at ff_hot. On
+the schematic, R_OUT taken from the slope of the dc sweep falls near VDD
+to 18.8 MOhm at ff_hot and 28.2 MOhm at ff_cold. The rout row is
+specified at 0.6 V only, where it holds.
+
+4 Attempts
+==========
+
+The study ran on the schematic with a harness of the powerup cases, the
+startup rows and the dc sweep at the five corners (or three for
+screening). The attempts and their outcome are listed below. Figures are
+the worst over the corners run.
+
+=========================================== =============================================================
+attempt                                     outcome
+=========================================== =============================================================
+C_GO removed                                c1 up to 3022 %, c2 122 %, vdd step 18 %, turn-on rows fail
+nmos tying gco to gcr, gate on IN           100 % to 3000 % in c1: both cascodes open together and M_OUT
+                                            copies the discharge of IN on top of I_REF
+IN to gcr diode and a detector of IN above  c1 under 7.8 % with two C_GO units, but c2 96 % and rampon
+gcr that holds gco low                      16.3 %, because the detector cannot see the last 10 mV to
+                                            40 mV of IN
+matched pmos clamp of gco to gcr            c2 26 % to 32 %, dc error 0.70 %: a subthreshold clamp needs
+                                            gco 120 mV above gcr to sink I_AUX
+nmos diode from gco to gcr                  c2 62 %: it clamps only a threshold above gcr
+hold of gco while OUT is low (adopted)      c2 under 6.5 %, no change elsewhere
+C_GO cut to two units with the hold         rampon up to 25.5 %, turn-on up to 23.9 %
+equal capacitance on gcr and gco            vdd step 3.4 % at ff_cold, but c1 2059 % and turn-on 174 %
+cascoded I_AUX sources                      vdd step 19.9 % against 18.3 % without C_GO, and the cascode
+                                            sits at the edge of saturation at 1.08 V
+delay pmos in the gate of M_PAO             with two C_GO units every row but c2 passes, and c2 rises to
+                                            96 %
+IN to gcr diode alone (adopted)             c1 under 3.3 %, every other row unchanged
+C_GO of eight and ten units                 vdd step 8.3 % and 8.4 % at ff_cold against 8.1 % with six
+a 20 um MIM unit from gcr to VSS            vdd step 4.6 % on the schematic, 6.7 % extracted at ff_cold,
+                                            every other row held, but its bottom plate has no track in the
+                                            cap channel of the layout
+gate capacitor M_CGR on gcr (adopted)       vdd step 3.2 % on the schematic, every other row held
+=========================================== =============================================================
+
+The first build with the clamp and the hold alone gave 12.05 % for the
+vdd_step row at ff_cold after extraction (11.68 % at ss_cold), because the
+wiring of pb and the cascode gates raises the schematic figure of 8.1 %.
+The gate capacitor on gcr was added for it.
+
+5 Limits
+========
+
+* The output drops out below the trip level of M_HN (0.05 V to 0.28 V).
+  A load that holds OUT near that level sets the hold chattering with
+  periods of 0.3 us to 1.3 us (ss_cold, slow load ramp). I_OUT settles
+  once OUT is back in range.
+* A dip of VDD to 0.7 V with 10 ns edges gives +35 % at ff_cold, as it
+  did before the change. No row covers it.
+* A 2 us drop of VDD to 0 V, which gave +914 % before, gives +11 % at
+  ff_cold and +5.7 % at ss_cold (schematic).
+* The leakages on gcr and gco are a fixed few nA, so the dc error at
+  ff_hot grows as I_REF falls (0.37 % at 5 uA).

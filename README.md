@@ -14,10 +14,12 @@ at equal length, the loop holds V_DS of M_REF and M_OUT near their saturation vo
 which gives the output its swing down to 0.35 V. The auxiliary and offset currents come
 from a pmos mirror biased by M_BIAS, a stack of M_REF's finger on the mirror gate, so the
 block is a two-pin current copier. A MIM capacitor C_GO on the output cascode gate alone
-makes the output loop slower than the reference loop, so at power-up, and when I_REF
-turns on from zero, the reference loop closes before M_OUT conducts, and I_OUT stays
-within 5.4 % of I_REF after extraction (section 4; the scheme is recorded in
-doc/hand_sizing.rst, section 2.3).
+makes the output loop slower than the reference loop, so when I_REF turns on from zero
+the reference loop closes before M_OUT conducts. An nmos diode from IN to gcr lets the
+reference half hold IN while VDD is still off, a hold circuit keeps gco at VSS while OUT
+is below its range, and a gate capacitor on gcr keeps x still on a fast VDD edge. I_OUT
+then stays within 8.2 % of I_REF after extraction in every power-up order and supply
+event of the testbenches (section 4, doc/powerup.rst).
 
 Every matched pair is laid out in ABBA and BAAB blocks of equal units in one
 orientation, with dummies at the row ends and no trunk over a matched gate
@@ -51,7 +53,7 @@ doc/design_review.rst lists the review findings and the runs that cover them.
 |-------|--------|
 | `rgcsize tables` | gm/ID tables of both devices at the five corners, from ngspice sweeps, in build/tables/ |
 | `rgcsize size DESIGN` | sizes and the predicted operating point of every corner, build/views/DESIGN/sizes.tcl |
-| `rgcsize emit DESIGN` | xschem schematic and symbol, ngspice testbenches (op, dc, ac, tran, startup) and a Magic Tcl layout script, in build/views/DESIGN/ |
+| `rgcsize emit DESIGN` | xschem schematic and symbol, ngspice testbenches (op, dc, ac, tran, startup, powerup) and a Magic Tcl layout script, in build/views/DESIGN/ |
 | `rgcsize check DESIGN` | prediction errors against an operating point of a netlist; the predict testbench of signoff |
 | `rgcsize match DESIGN` | checks the table of matched groups that the layout script writes (centroid distance, orientation, metal over the gates) |
 
@@ -96,35 +98,39 @@ ended with 372 passed, 0 failed. The gradient study (`make gradient`) is not par
 ## 4 Results
 
 The figures below are the worst over the five corners after extraction, from the
-report.json of `signoff run signoff/rgc_mirror_10u.toml` in `make` at commit 42a0d38.
+report.json of `signoff run signoff/rgc_mirror_10u.toml` in `make` at commit 33a1df7.
 The mismatch row is the sigma of 30 samples at tt.
 
 | row | limit | worst | where | state |
 |-----|-------|-------|-------|-------|
-| iout_error | at most 1 % | 0.228 % | ff_hot | met |
-| rout | at least 20 MOhm | 44.4 MOhm | ff_hot | met |
-| mismatch | at most 1 % | 0.559 % | tt | met |
-| vds_ref | 60 mV to 200 mV | 93.9 mV to 149.2 mV | ff_cold, ss_hot | met |
-| supply | at most 16 uA | 14.46 uA | ff_cold | met |
-| vos_prediction | at most 15 mV | 0.097 mV | ff_hot | met |
-| vds_ref_prediction | at most 15 mV | 0.085 mV | ss_hot | met |
-| vdsat_tracking (own) | at most 25 mV | 3.4 mV | ff_hot | met |
-| overshoot (own) | at most 10 % | 1.58 % | tt | met |
-| turnon_overshoot (own), 9 us after VDD | at most 10 % | 1.66 % | ff_hot | met |
-| early_turnon_overshoot (own), 0.2 us after VDD | at most 10 % | 1.88 % | ff_hot | met |
-| rampon_overshoot (own), reference on during the ramp | at most 10 % | 5.39 % | ff_cold | met |
-| startup (own) | at most 10 us | 4.20 us | ss_hot | met |
-| settling (stretch) | none | 1024 ns at tt, 3243 ns worst | ff_hot | measured |
+| iout_error | at most 1 % | 0.358 % | ff_hot | met |
+| rout | at least 20 MOhm | 37.5 MOhm | ff_hot | met |
+| mismatch | at most 1 % | 0.580 % | tt | met |
+| vds_ref | 60 mV to 200 mV | 93.9 mV to 149.1 mV | ff_cold, ss_hot | met |
+| supply | at most 16 uA | 14.51 uA | ff_cold | met |
+| vos_prediction | at most 15 mV | 0.090 mV | ff_hot | met |
+| vds_ref_prediction | at most 15 mV | 0.522 mV | ff_hot | met |
+| vdsat_tracking (own) | at most 25 mV | 4.0 mV | ff_hot | met |
+| overshoot (own) | at most 10 % | 1.20 % | tt | met |
+| turnon_overshoot (own), 9 us after VDD | at most 10 % | 1.94 % | ff_cold | met |
+| early_turnon_overshoot (own), 0.2 us after VDD | at most 10 % | 1.94 % | ff_cold | met |
+| rampon_overshoot (own), reference on during the ramp | at most 10 % | 2.84 % | ff_cold | met |
+| startup (own) | at most 10 us | 4.91 us | ss_hot | met |
+| iref_first_overshoot (own), I_REF before VDD | at most 10 % | 2.91 % | ff_hot | met |
+| late_load_overshoot (own), load up 20 us after VDD | at most 10 % | 8.12 % | ff_hot | met |
+| vdd_step_overshoot (own), 1.32 V to 1.08 V and back | at most 10 % | 4.18 % | ff_cold | met |
+| settling (stretch), 5 uA to 10 uA | none | 1027 ns at tt, 1431 ns worst | ff_hot | measured |
+| settling_down (stretch), 10 uA to 5 uA | none | 2818 ns at tt, 3819 ns worst | ss_hot | measured |
 
-DRC, LVS and PEX pass on the 135.08 um by 171.80 um layout (23207 um2, 870 fF of
-extracted wiring). Every matched group has a centroid distance of 0.000 um, one
-orientation and no drawn metal over its gates (layout/rgc_mirror_10u.match.txt). Under a
-V_TH gradient of 1 mV/mm in x, I_OUT / I_REF moves by 0.0003 %, and by 0.025 % at
-0.1 mV/um (doc/layout.rst, section 3). All six planted faults of that run are caught:
-the gco wire left out of the layout (lvs), a committed bench edited apart from its
-generator (rebuilt), and the four sizing faults of doc/rgcsize.rst (M_B doubled and W_OS
-divided by 8, each in the sizing code and in the emitted views only). A seventh,
-mirrored_m_bo, draws M_BO mirrored and must fail the matched-group check of `make gds`.
-The verdict is SIGNOFF PASS. The block grew from 16400 um2 with the matched placement, which moved the C_GO grid
-off the pmos rows and sends four trunks round the rows (doc/layout.rst, section 4).
-doc/rgcsize.rst, section 7, lists the known limits of the tool.
+DRC, LVS and PEX pass on the 135.08 um by 175.45 um layout (23700 um2). Every matched
+group has a centroid distance of 0.000 um, one orientation and no drawn metal over its
+gates (layout/rgc_mirror_10u.match.txt). Under a V_TH gradient of 1 mV/mm in x, I_OUT /
+I_REF moved by 0.0003 %, and by 0.025 % at 0.1 mV/um, on the layout of commit 42a0d38
+(doc/layout.rst, section 3). All seven planted faults are caught: the gco wire left out
+of the layout (lvs), a committed bench edited apart from its generator (rebuilt), the
+four sizing faults of doc/rgcsize.rst (M_B doubled and W_OS divided by 8, each in the
+sizing code and in the emitted views only), and M_BO drawn mirrored (the matched-group
+check of `make gds`). The verdict is SIGNOFF PASS. The block grew from 16400 um2 with
+the matched placement, which moved the C_GO grid off the pmos rows and sends four trunks
+round the rows (doc/layout.rst, section 4). doc/rgcsize.rst, section 7, lists the known
+limits of the tool, and doc/powerup.rst, section 5, those of the power-up scheme.
