@@ -96,6 +96,11 @@ rout at 0.6 V                    20 MOhm   44.4 MOhm ff_hot  37.5 MOhm ff_hot
 supply                           16 uA     14.46 uA ff_cold  14.51 uA ff_cold
 ================================ ========= ================= =================
 
+The powerup testbench of commit 33a1df7 limited the time step to 1 ns.
+Since commit 9748802 it limits it to 5 ns, which reads 2.95 % (ff_hot),
+8.12 % (ff_hot) and 4.35 % (ff_cold) for the three new rows in the signoff
+run of ``make`` at that commit, and runs four times faster.
+
 The parts draw 48 nA to 55 nA of static current (the supply row, after
 against before, at each corner), nearly all through M_HP, against the
 0.3 uA allowed. Every row is met at every corner. C_GO stays at six

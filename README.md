@@ -90,15 +90,15 @@ SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed st
 signoff/pending, and CI accepts it; SIGNOFF FAIL stops `make`.
 
 CI runs .ci/run, which installs what is missing, runs `make` and then `make check`,
-prints signoff/pending and ends with the line "N passed, N failed". At commit 42a0d38,
-.ci/run on a clean clone with an empty HOME took 463 s on this machine's 8 cores (make
-433 s, of which the tables 65 s, the signoff spec check 227 s and the faults 132 s), and
-ended with 372 passed, 0 failed. The gradient study (`make gradient`) is not part of CI.
+prints signoff/pending and ends with the line "N passed, N failed". At commit 9748802,
+.ci/run on a clean clone with an empty HOME took 825 s on this machine's 8 cores (make
+806 s, of which the tables 54 s, the signoff spec check 302 s and the faults 443 s), and
+ended with 387 passed, 0 failed. The gradient study (`make gradient`) is not part of CI.
 
 ## 4 Results
 
 The figures below are the worst over the five corners after extraction, from the
-report.json of `signoff run signoff/rgc_mirror_10u.toml` in `make` at commit 33a1df7.
+report.json of `signoff run signoff/rgc_mirror_10u.toml` in `make` at commit 9748802.
 The mismatch row is the sigma of 30 samples at tt.
 
 | row | limit | worst | where | state |
@@ -116,9 +116,9 @@ The mismatch row is the sigma of 30 samples at tt.
 | early_turnon_overshoot (own), 0.2 us after VDD | at most 10 % | 1.94 % | ff_cold | met |
 | rampon_overshoot (own), reference on during the ramp | at most 10 % | 2.84 % | ff_cold | met |
 | startup (own) | at most 10 us | 4.91 us | ss_hot | met |
-| iref_first_overshoot (own), I_REF before VDD | at most 10 % | 2.91 % | ff_hot | met |
+| iref_first_overshoot (own), I_REF before VDD | at most 10 % | 2.95 % | ff_hot | met |
 | late_load_overshoot (own), load up 20 us after VDD | at most 10 % | 8.12 % | ff_hot | met |
-| vdd_step_overshoot (own), 1.32 V to 1.08 V and back | at most 10 % | 4.18 % | ff_cold | met |
+| vdd_step_overshoot (own), 1.32 V to 1.08 V and back | at most 10 % | 4.35 % | ff_cold | met |
 | settling (stretch), 5 uA to 10 uA | none | 1027 ns at tt, 1431 ns worst | ff_hot | measured |
 | settling_down (stretch), 10 uA to 5 uA | none | 2818 ns at tt, 3819 ns worst | ss_hot | measured |
 
@@ -126,11 +126,12 @@ DRC, LVS and PEX pass on the 135.08 um by 175.45 um layout (23700 um2). Every ma
 group has a centroid distance of 0.000 um, one orientation and no drawn metal over its
 gates (layout/rgc_mirror_10u.match.txt). Under a V_TH gradient of 1 mV/mm in x, I_OUT /
 I_REF moved by 0.0003 %, and by 0.025 % at 0.1 mV/um, on the layout of commit 42a0d38
-(doc/layout.rst, section 3). All seven planted faults are caught: the gco wire left out
+(doc/layout.rst, section 3). All ten planted faults are caught: the gco wire left out
 of the layout (lvs), a committed bench edited apart from its generator (rebuilt), the
 four sizing faults of doc/rgcsize.rst (M_B doubled and W_OS divided by 8, each in the
-sizing code and in the emitted views only), and M_BO drawn mirrored (the matched-group
-check of `make gds`). The verdict is SIGNOFF PASS. The block grew from 16400 um2 with
+sizing code and in the emitted views only), M_BO drawn mirrored (the matched-group
+check of `make gds`), and the clamp, the hold and the gcr capacitor each disabled in the
+device list (the powerup rows). The verdict is SIGNOFF PASS. The block grew from 16400 um2 with
 the matched placement, which moved the C_GO grid off the pmos rows and sends four trunks
 round the rows (doc/layout.rst, section 4). doc/rgcsize.rst, section 7, lists the known
 limits of the tool, and doc/powerup.rst, section 5, those of the power-up scheme.
