@@ -390,12 +390,12 @@ which ``make gds`` checks. doc/layout.rst describes the result.
 5.2 Findings
 ------------
 
-The change was reviewed in three independent passes set up as in section
-4 (ordinary operation O, limits and mode changes L, budgets B), each given
-the plan, a written proposal, the old layout and its extracted netlist.
-The passes ran alongside the first build of the change, and every finding
-was disposed of before its sign-off. Their findings, and what was done with each, are listed
-below.
+Three independent passes (ordinary operation O, limits and mode changes
+L, budgets B) each read the plan, a written proposal, the old layout and
+its extracted netlist, and ran ngspice on the hand sizes, the re-sizing of
+the tool and the old extraction. They did not read the new layout, which
+was built while they ran. Their findings, and what was done with each,
+are listed below.
 
 ==== ======== ==================================== ==================================== ============================================
 id   severity failing case                         disposition                          test or run here
@@ -498,9 +498,11 @@ its results and the attempts that failed.
 6.2 Findings
 ------------
 
-The change with the clamp and the hold was reviewed in three independent
-passes set up as in section 4, each given the plan, a written proposal,
-the schematic with the change, the study harness and the built design.
+Three independent passes (ordinary operation O, limits and mode changes
+L, budgets B) each read the plan, a written proposal, the schematic with
+the clamp and the hold, the study harness and the built design, and ran
+ngspice on that schematic at the corners, and pass B also on the first
+extraction.
 Their findings, and what was done with each, are listed below. M_CGR came
 from the pass on budgets (B1). It was checked with the study harness at
 the five corners and by the signoff run, but it was not put through the

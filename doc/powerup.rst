@@ -75,9 +75,11 @@ VDD ramping in 10 ns and in 1 us, 5 us after I_REF (the larger of the two
 is reported), the supply of a kit pmos load diode on OUT ramping in 1 us,
 20 us after VDD, and VDD stepping from 1.32 V to 1.08 V and back with
 10 ns edges. The table below gives the worst figure of each row over the
-five corners after extraction, before and after the change. Before is the
-signoff spec run on the layout of commit 0269414 with the new testbench,
-after is the signoff run of ``make`` at commit 33a1df7.
+five corners after extraction, before and after the change. Before is
+``signoff run signoff/rgc_mirror_10u.toml --only spec`` on the layout of
+commit 0269414 with the new testbench emitted into the working tree (not
+committed in that state), after is the signoff run of ``make`` at commit
+33a1df7.
 
 ================================ ========= ================= =================
 row                              limit     before            after
@@ -119,10 +121,12 @@ specified at 0.6 V only, where it holds.
 4 Attempts
 ==========
 
-The study ran on the schematic with a harness of the powerup cases, the
-startup rows and the dc sweep at the five corners (or three for
-screening). The attempts and their outcome are listed below. Figures are
-the worst over the corners run.
+The study ran on edited copies of the schematic netlist of commit
+0269414 with a scratch harness that was not committed: copies of the
+powerup cases, the startup and the dc testbenches at the five corners (or
+three for screening). The figures below can therefore not be rerun from
+the repository. The attempts and their outcome are listed below. Figures
+are the worst over the corners run.
 
 =========================================== =============================================================
 attempt                                     outcome
@@ -158,6 +162,11 @@ The gate capacitor on gcr was added for it.
 
 5 Limits
 ========
+
+The schematic figures of sections 2, 3 and 5 (trip level, R_OUT near VDD,
+dip and power cycle) come from the review runs of doc/design_review.rst,
+section 6, on scratch copies of the schematic of commit 33a1df7, which are
+not in the repository.
 
 * The output drops out below the trip level of M_HN (0.05 V to 0.28 V).
   A load that holds OUT near that level sets the hold chattering with

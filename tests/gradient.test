@@ -38,7 +38,7 @@ test gradient-2.1 {a missing .ext file fails} -body {
 
 test gradient-2.2 {a garbled device line fails} -body {
     positions_of [string map {"2000 100" "2000 1x0"} $ext_text] $flat_text
-} -returnCodes error -match glob -result {*line 6: garbled device line}
+} -returnCodes error -match glob -result {*line 7: garbled device line}
 
 test gradient-2.3 {an .ext file with no scale line fails} -body {
     positions_of [string map {"scale 1000 1 0.5" ""} $ext_text] $flat_text
@@ -73,9 +73,8 @@ test gradient-3.1 {the shift of I_OUT for 1 mV on M_OUT matches gm/ID times 1 mV
     set positions [read_positions [require_file [file join $cells flat.ext]] \
         [require_file [file join $cells flat.spice]]]
     set text [slurp $netlist_path]
-    set sizes [lsearch -all -inline -not -regexp \
-        [split [slurp [require_file [file join $::build views $name sizes.tcl]]] \n] {^\s*#}]
-    set gm_id [dict get [join $sizes \n] predictions tt gm_id_ref]
+    set sizes [rgc::read_dict_file [require_file [file join $::build views $name sizes.tcl]] sizes]
+    set gm_id [dict get $sizes predictions tt gm_id_ref]
 
     set dir [scratch]
     set ::env(PDK) ihp-sg13g2

@@ -109,7 +109,7 @@ test match-2.2 {an empty table is refused} -body {
 
 test match-2.3 {a garbled line is refused} -body {
     misses_of [edit $good {^distance b } "distance b  zero"]
-} -returnCodes error -match glob -result {*'zero' is not a number}
+} -returnCodes error -match glob -result {*line * is not a number: 'zero'}
 
 test match-2.4 {an unknown line is refused} -body {
     misses_of "$good\ncentre b 0 0\n"

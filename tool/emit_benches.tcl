@@ -77,6 +77,11 @@ proc rgc::fill {template fields} {
     return [string map $map $template]
 }
 
+# Control lines of a peak of I_OUT above I_REF in percent, never below 0
+proc rgc::overshoot_lines {name peak iref} {
+    return "let $name = 100 * ($peak - $iref) / $iref\nif $name lt 0\n  let $name = 0\nend"
+}
+
 proc rgc::bench_fields {design} {
     variable bench_vout
     set i_ref [dict get $design i_ref_ua]
@@ -261,6 +266,10 @@ proc rgc::bench_startup {design} {
     dict set fields TEARLY_V [micro_value $early]
     dict set fields TEARLYEND [micro [expr {$early + $turnon_window_us}]]
     dict set fields FEED     "w=[micro $width] l=[micro $feed_l] ng=$fingers m=1"
+    set iref [dict get $fields IREF_V]
+    dict set fields RAMPON   [overshoot_lines rampon_overshoot_pct {vecmax(iout)} $iref]
+    dict set fields TURNON   [overshoot_lines turnon_overshoot_pct {vecmax(iout * after)} $iref]
+    dict set fields EARLY    [overshoot_lines early_turnon_overshoot_pct {vecmax(iout * after)} $iref]
 
     set text [bench_head $design startup "start-up testbench"]
     append text [fill {
@@ -295,10 +304,7 @@ let startup_us = 1e6 * vecmax(time * outside)
 if final lt (0.5 * @IREF_V@)
   let startup_us = @TSTOP_US@
 end
-let rampon_overshoot_pct = 100 * (vecmax(iout) - @IREF_V@) / @IREF_V@
-if rampon_overshoot_pct lt 0
-  let rampon_overshoot_pct = 0
-end
+@RAMPON@
 print startup_us rampon_overshoot_pct
 
 alterparam iref_start = 0
@@ -306,10 +312,7 @@ reset
 tran 1n @TTURNON@ 0 1n
 let iout                 = -i(vout)
 let after                = time ge @TSTEP_V@
-let turnon_overshoot_pct = 100 * (vecmax(iout * after) - @IREF_V@) / @IREF_V@
-if turnon_overshoot_pct lt 0
-  let turnon_overshoot_pct = 0
-end
+@TURNON@
 print turnon_overshoot_pct
 
 alterparam iref_delay = @TEARLY@
@@ -317,10 +320,7 @@ reset
 tran 1n @TEARLYEND@ 0 1n
 let iout                       = -i(vout)
 let after                      = time ge @TEARLY_V@
-let early_turnon_overshoot_pct = 100 * (vecmax(iout * after) - @IREF_V@) / @IREF_V@
-if early_turnon_overshoot_pct lt 0
-  let early_turnon_overshoot_pct = 0
-end
+@EARLY@
 print early_turnon_overshoot_pct
 .endc
 
@@ -372,6 +372,10 @@ proc rgc::bench_powerup {design} {
     dict set fields STEPEDGE  [format %g $supply_edge_ns]n
     dict set fields STEPEND   [micro [expr {$supply_step_us + $event_window_us}]]
     dict set fields NEVER     1
+    set iref [dict get $fields IREF_V]
+    dict set fields PEAK_FIRST [overshoot_lines iref_first_overshoot_pct {vecmax(iout)} $iref]
+    dict set fields PEAK_LATE [overshoot_lines late_load_overshoot_pct {vecmax(iout * after)} $iref]
+    dict set fields PEAK_STEP [overshoot_lines vdd_step_overshoot_pct {vecmax(iout * after)} $iref]
 
     set text [bench_head $design powerup "power-up and supply event testbench"]
     append text [fill {
@@ -414,12 +418,9 @@ alterparam vdd_ramp = @RAMP@
 reset
 tran 5n @FIRSTEND@ 0 5n
 let iout  = -i(vload)
-let iref_first_overshoot_pct = 100 * (vecmax(iout) - @IREF_V@) / @IREF_V@
+@PEAK_FIRST@
 if $fast_pct gt iref_first_overshoot_pct
   let iref_first_overshoot_pct = $fast_pct
-end
-if iref_first_overshoot_pct lt 0
-  let iref_first_overshoot_pct = 0
 end
 print iref_first_overshoot_pct
 
@@ -429,10 +430,7 @@ reset
 tran 5n @LOADEND@ 0 5n
 let iout  = -i(vload)
 let after = time ge @LOADAT_V@
-let late_load_overshoot_pct = 100 * (vecmax(iout * after) - @IREF_V@) / @IREF_V@
-if late_load_overshoot_pct lt 0
-  let late_load_overshoot_pct = 0
-end
+@PEAK_LATE@
 print late_load_overshoot_pct
 
 alterparam load_at = 1n
@@ -442,10 +440,7 @@ reset
 tran 5n @STEPEND@ 0 5n
 let iout  = -i(vload)
 let after = time ge @STEPAT_V@
-let vdd_step_overshoot_pct = 100 * (vecmax(iout * after) - @IREF_V@) / @IREF_V@
-if vdd_step_overshoot_pct lt 0
-  let vdd_step_overshoot_pct = 0
-end
+@PEAK_STEP@
 print vdd_step_overshoot_pct
 .endc
 

@@ -144,6 +144,24 @@ proc rgc::layout_framed {row dummy_device first} {
         [list [layout_dummy M_DUMMY_[incr count] $dummy_device]]]
 }
 
+# Blocks of four units in rows no wider, with their dummies, than LIMIT
+proc rgc::layout_block_rows {blocks edge limit} {
+    set rows {}
+    set row {}
+    foreach {a1 b1 b2 a2} $blocks {
+        set trial [concat $row [list $a1 $b1 $b2 $a2]]
+        if {[llength $row] && [layout_row_width [layout_framed $trial $edge none]] > $limit + 1e-6} {
+            lappend rows $row
+            set trial [list $a1 $b1 $b2 $a2]
+        }
+        set row $trial
+    }
+    if {[llength $row]} {
+        lappend rows $row
+    }
+    return $rows
+}
+
 # M_PA in an even count of equal parts of at most part_width
 proc rgc::layout_even_parts {device} {
     variable part_width
@@ -249,17 +267,7 @@ proc rgc::layout_floorplan {sizes} {
     set blocks [layout_abba $pa_r $pa_o]
     set block_width [layout_row_width [lrange $blocks 0 3]]
     set limit [expr {max($limit, [layout_row_width [layout_framed [lrange $blocks 0 3] $edge none]])}]
-    set pa_rows {}
-    set row {}
-    foreach {a1 b1 b2 a2} $blocks {
-        set trial [concat $row [list $a1 $b1 $b2 $a2]]
-        if {[llength $row] && [layout_row_width [layout_framed $trial $edge none]] > $limit + 1e-6} {
-            lappend pa_rows $row
-            set trial [list $a1 $b1 $b2 $a2]
-        }
-        set row $trial
-    }
-    lappend pa_rows $row
+    set pa_rows [layout_block_rows $blocks $edge $limit]
 
     # M_PD row, M_PS pairs outwards from M_PD while they fit
     set ps_r [lmap name [lsort -dictionary [dict get $roles ps]] {
@@ -290,19 +298,7 @@ proc rgc::layout_floorplan {sizes} {
     set centre [layout_framed $centre $edge_ps dummies]
 
     # M_PS left over, in ABBA rows of their own
-    set ps_rows {}
-    set row {}
-    foreach {a1 b1 b2 a2} [layout_abba $ps_r $ps_o] {
-        set trial [concat $row [list $a1 $b1 $b2 $a2]]
-        if {[llength $row] && [layout_row_width [layout_framed $trial $edge_ps none]] > $limit + 1e-6} {
-            lappend ps_rows $row
-            set trial [list $a1 $b1 $b2 $a2]
-        }
-        set row $trial
-    }
-    if {[llength $row]} {
-        lappend ps_rows $row
-    }
+    set ps_rows [layout_block_rows [layout_abba $ps_r $ps_o] $edge_ps $limit]
 
     set below [expr {([llength $pa_rows] + 1) / 2}]
     foreach row [lrange $pa_rows 0 [expr {$below - 1}]] {

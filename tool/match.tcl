@@ -39,7 +39,9 @@ proc rgc::read_match {path} {
                     fail "$where: a centroid line has 8 fields"
                 }
                 lassign $fields kind group side fingers area x y turns
-                check_numbers $where $fingers $area $x $y
+                foreach value [list $fingers $area $x $y] {
+                    number $value $where
+                }
                 if {[dict exists $table $group sides $side]} {
                     fail "$where: side $side of $group is given twice"
                 }
@@ -50,7 +52,7 @@ proc rgc::read_match {path} {
                     fail "$where: a distance line has 3 fields"
                 }
                 lassign $fields kind group distance
-                check_numbers $where $distance
+                number $distance $where
                 dict set table $group distance $distance
             }
             cover {
@@ -58,7 +60,8 @@ proc rgc::read_match {path} {
                     fail "$where: a cover line has 5 fields"
                 }
                 lassign $fields kind group layer a b
-                check_numbers $where $a $b
+                number $a $where
+                number $b $where
                 dict set table $group cover $layer [list $a $b]
             }
             default {
@@ -70,14 +73,6 @@ proc rgc::read_match {path} {
         fail "$path holds no matched group"
     }
     return $table
-}
-
-proc rgc::check_numbers {where args} {
-    foreach value $args {
-        if {![string is double -strict $value]} {
-            fail "$where: '$value' is not a number"
-        }
-    }
 }
 
 # ------------------------------------------------------------------------
