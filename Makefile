@@ -3,7 +3,7 @@
 # Views, netlists, layouts and sign-off of the mirrors
 # ------------------------------------------------------------------------
 
-DESIGNS   := rgc_mirror_10u
+DESIGNS   := rgc_mirror_10u rgc_mirror_100u
 SIGNOFF   ?= signoff
 TCLSH     ?= tclsh
 

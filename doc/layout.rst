@@ -156,6 +156,38 @@ power-up order rests on. The startup rows still hold after extraction
 (5.39 % at ff_cold for the ramp with the reference on, against 4.25 %
 before).
 
+4.1 The 100 uA mirror
+---------------------
+
+The same emitter lays out rgc_mirror_100u. Its cascodes and bias pmos
+keep the gate areas of the 10 uA mirror at shorter lengths, so the rows
+come out about as wide, and the pmos area needs two rows instead of four.
+Two rules of the drawing were added for it. A device shorter than
+0.44 um takes a single source and drain via at the end away from the
+gate, because the full-width vias of the 0.2 um hold switch came within
+M2.b (0.21 um) of its gate via. The C_GO grid takes the column count that
+gives the least block area, where it took the least longer side before,
+because eight units in one row made the 100 uA block 184 um wide. The
+10 uA layout script is unchanged by both rules.
+
+The table below compares the two blocks, from the signoff runs of both
+mirrors on the working tree of this change (the commit is named in the
+README). Wire capacitances are the sums of the extracted capacitors on
+each net.
+
+====================================== ============= =============
+figure                                 10 uA         100 uA
+====================================== ============= =============
+block (um)                             135.08 x      122.98 x
+                                       175.45        183.76
+block area (um2)                       23,700        22,599
+C_GO units (28 um)                     6             8
+C_OS units a side                      2 of 20 um    2 of 26 um
+wiring on x / y (fF)                   76.8 / 61.0   143.7 / 141.0
+wiring on gcr / gco (fF)               143.1 / 163.0 147.6 / 163.1
+wiring on gbr / gbo (fF)               124.1 / 132.4 156.2 / 146.5
+====================================== ============= =============
+
 5 Limits
 ========
 

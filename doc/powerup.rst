@@ -118,6 +118,45 @@ the schematic, R_OUT taken from the slope of the dc sweep falls near VDD
 to 18.8 MOhm at ff_hot and 28.2 MOhm at ff_cold. The rout row is
 specified at 0.6 V only, where it holds.
 
+3.1 The 100 uA mirror
+---------------------
+
+The same scheme, sized by the same rules, holds at 100 uA. The clamp
+becomes 1 um by 0.5 um, the hold switches 0.5 um by 0.2 um and M_HP
+0.63 um by 0.8 um, and M_HN and M_CGR keep their sizes, so no part grows
+in area. The power-up orders now run as three testbenches (powerup for
+I_REF before VDD, lateload and vddstep), so a fault run simulates only the
+order that it must fail. The table below gives the worst figure over the
+five corners after extraction, from the signoff runs of both mirrors on
+the working tree of this change (the commit is named in the README).
+
+================================ ========= ================= =================
+row                              limit     10 uA             100 uA
+================================ ========= ================= =================
+iref_first_overshoot             10 %      2.95 % ff_hot     2.75 % ff_hot
+late_load_overshoot              10 %      8.12 % ff_hot     7.21 % ff_hot
+vdd_step_overshoot               10 %      4.35 % ff_cold    7.86 % ff_cold
+rampon_overshoot                 10 %      2.84 % ff_cold    2.05 % ff_cold
+turnon_overshoot                 10 %      1.94 % ff_cold    2.05 % ff_cold
+early_turnon_overshoot           10 %      1.94 % ff_cold    2.05 % ff_cold
+startup                          10 us     4.91 us ss_hot    0.96 us ss_cold
+================================ ========= ================= =================
+
+The scheme holds at 100 uA only because the cascodes keep their inversion
+level. With the cascode length following the fourth root of the current
+(51.66 um by 1 um, W/L of 52 at 100 uA) the first extracted 100 uA layout
+gave 36.6 % at ff_cold and 28 % at ff_hot for I_REF before VDD. While VDD
+ramps, gcr lies near VDD, the reference cascode in moderate inversion
+cannot pass I_REF, M_REF sits in triode and IN stays high. As VDD rises
+IN falls, and M_OUT copies the current that discharges IN, because gco
+has risen as far as gcr. At 10 uA, C_GO holds gco back long enough. At
+100 uA, M_PAO charges C_GO ten times faster, so only a cascode that
+conducts I_REF at a low gcr, as the weak-inversion one does, keeps IN
+near its final value. A guard device that pulls gco to x while IN lies far
+above x brought the moderate cascode down to 7.4 %, but it leaked in
+normal operation and slowed the 10 uA start-up, and it was dropped
+(doc/design_review.rst, section 7).
+
 4 Attempts
 ==========
 

@@ -79,8 +79,11 @@ below.
    the root of the area, so one trial at the low end gives it.
 2. M_B takes W_REF I_AUX / I_REF at the length of M_REF, eq. (11), in an
    even count of fingers, so that the layout can place it ABBA.
-3. The cascodes take W/L = 35 at L = 1.75 um and gain fingers until
-   V_OUT = 0.35 V leaves each one its vdss at every corner.
+3. The cascodes take W/L = 35 at L = 1.75 um at 10 uA and gain fingers
+   until V_OUT = 0.35 V leaves each one its vdss at every corner. At
+   another I_REF the length is divided and the width multiplied by
+   s = sqrt(I_REF / 10 uA), so the gate area and the inversion level stay
+   and W/L follows I_REF (193.6 um by 0.55 um at 100 uA).
 4. The V_OS target of eq. (8) is V_TH(B) + I_AUX / g_m(B) - I_REF / g_m(REF)
    at the drain voltages of the tables' operating point. The budget of
    sigma(V_X - V_Y), less the M_B and I_AUX terms, is split between M_OS
@@ -97,14 +100,24 @@ below.
 5. The pmos mirror has M_PD of ten 2 um fingers at L = 2.5 um, M_PA with
    I_AUX / I_BIAS times those fingers, and M_PS as a stack of s segments of
    s fingers (I_OS = I_BIAS / 10) with s from its share of the budget,
-   rounded up to an even count.
+   rounded up to an even count. As for the cascodes, the length is divided
+   and the finger width multiplied by sqrt(I_REF / 10 uA) at another
+   current, so every pmos keeps its gate area (0.8 um and 6.32 um fingers
+   at 100 uA).
    M_BIAS is a stack of M_REF's finger, as many segments as the table gives
-   for I_BIAS. C_OS is three times C_GG(B) + (1 + A) C_GD(B) in 20 um MIM
-   units, with A the self gain of M_B, because the pmos load's r_ds is not
-   trusted. C_GO is ten times the gcr capacitance (cascode gate, drain
+   for I_BIAS, and the prediction may set two such stacks side by side
+   (section 4). C_OS is three times C_GG(B) + (1 + A) C_GD(B), with A the
+   self gain of M_B, because the pmos load's r_ds is not trusted. It takes
+   20 um MIM units while two a side suffice, and larger units up to 30 um
+   before it takes more of them, so the C_OS row stays as wide as at 10 uA
+   (two units of 26 um a side at 100 uA). C_GO is ten times the gcr capacitance (cascode gate, drain
    overlaps of M_B and M_PA, and 0.1 pF of wiring, of which the first
    extracted layout had 60 fF) in 28 um units. The power-up parts of
-   doc/powerup.rst take the fixed rules below and are not swept.
+   doc/powerup.rst take the fixed rules below and are not swept. A length
+   past 10 um becomes a series stack of equal segments, a width under
+   0.3 um is raised with its length, and a length under 0.15 um is raised
+   with its width, so W/L holds. Neither mirror reaches these cases, and
+   no part grows in area from 10 uA to 100 uA (tests/scaling.test).
 
 The rules below are the defaults. A design file can override any of them
 in a dict named rules.
@@ -116,6 +129,7 @@ ref_area_um2         150 170          range of W L of M_REF
 ref_l_um             1 10             range of the length search of M_REF
 vdsat_step_mv        5                step of the V_GS - V_TH target at tt
 finger_max_um        10               widest finger of the model
+scale_ua             10               I_REF at which the length rules below hold
 cas_l_um             1.75             cascode length
 cas_ratio            35               cascode W/L before the headroom check
 os_l_um              2 4 6 8 10       segment lengths of M_OS
@@ -125,6 +139,7 @@ pmos_finger_um       2                finger of every bias pmos
 pd_fingers           10               fingers of M_PD
 sigma_vxy_mv         1.2              budget of sigma(V_X - V_Y)
 cos_unit_um          20               side of a C_OS unit
+cos_units_max        2                C_OS units a side before they grow
 cos_factor           3                C_OS over the input of M_B
 cgo_unit_um          28               side of a C_GO unit
 cgo_ratio            10               C_GO over the capacitance of gcr
@@ -137,6 +152,7 @@ hold_switch_w_um     0.5              width of M_HSO and M_HSR
 hold_switch_l_ua_um  4                their length times I_AUX in uA
 cgr_um               20 10 2          W, L and fingers of M_CGR
 bias_variants        2                stack counts of M_BIAS swept each side
+bias_tolerance       0.1              I_BIAS error that one finger of M_BIAS may leave
 os_trim_step         0.04             width step of the M_OS variants
 os_trim_steps        6                M_OS variants each side
 ==================== ================ ==============================================
@@ -147,15 +163,20 @@ os_trim_steps        6                M_OS variants each side
 Every sized device is swept again by ngspice at its exact geometry (the
 whole stack, with its fingers) over V_GS, V_DS and, where its source sits
 above VSS, V_SB, in windows around the tables' operating point. Beside
-the sized M_BIAS, stacks of two segments fewer and more are swept, and
+the sized M_BIAS, stacks of two segments fewer and more are swept, single
+and two side by side (with twice the segments), and
 beside the sized M_OS, widths in steps of 4 % up to 1.27 times each way.
 A damped Newton iteration then solves Kirchhoff's law at the eight nodes
 IN, x, gcr, gbr, pb, y, gco and gbo with the currents interpolated in
 these sweeps (ln I_D linearly). The bias currents, I_AUX and I_OS follow
 from the solve, including the copy errors of the pmos mirror.
 
-The predictor keeps the M_BIAS stack whose I_BIAS at tt lies nearest its
-target, provided I_DD stays within the sizing limit at every corner. It
+Among the M_BIAS variants, one and two stacks side by side, the predictor
+keeps the one of fewest stacks whose I_BIAS at tt lies within 10 % of its
+target, the nearest of them, and the nearest of all where none does,
+provided I_DD stays within the sizing limit at every corner. At 100 uA
+one stack of three segments gives I_BIAS 18 % low and two stacks of five
+segments 1 % low, because a finger of M_REF there carries twice I_BIAS. It
 then trims M_OS: among the widths whose V_DS(REF) stays inside the window
 with its margin at every corner and inside the tt window at tt, it keeps
 the one with the least worst abs(V_DS(REF) - V_DSAT(REF)), each V_X moved
@@ -249,6 +270,52 @@ whose own relative spread is about 13 %.
 The only predicted miss in sizes.tcl is the sigma target: 0.628 % against
 0.6 % at tt, with M_REF at the 170 um2 end of its area range. The 1 %
 limit holds with 0.559 % in the 30 samples.
+
+5.1 Results for rgc_mirror_100u
+-------------------------------
+
+``rgcsize size rgc_mirror_100u`` sized the 100 uA mirror from the same
+rules, with no hand edit. The sizes are listed below beside the 10 uA
+ones.
+
+======== ========================== ========================== ============================
+device   100 uA                     10 uA                      rule
+======== ========================== ========================== ============================
+M_REF    87.8 / 1.95, 10 fingers    27.56 / 6.15, 4 fingers    area from the sigma target
+M_B      17.56 / 1.95, 2 fingers    5.52 / 6.15, 2 fingers     eq. (11)
+M_CAS    193.6 / 0.55, 20 fingers   61.25 / 1.75, 7 fingers    gate area kept, W/L with I_REF
+M_OS     28.89 / 2, 4 segments      6.28 / 6, 4 segments       offset budget of 1.2 mV
+M_BIAS   two stacks of 5 segments   one stack of 6 segments    M_REF's finger, I_BIAS
+M_PD     63.2 / 0.8, 10 fingers     20 / 2.5, 10 fingers       gate area kept
+M_PA     252.8 / 0.8, 40 fingers    80 / 2.5, 40 fingers       gate area kept
+M_PS     25.28 / 0.8, 4 of 4        8 / 2.5, 4 of 4            gate area kept
+C_OS     two 26 um units a side     two 20 um units a side     three times the M_B input
+C_GO     eight 28 um units          six 28 um units            ten times the gcr capacitance
+======== ========================== ========================== ============================
+
+The table below compares the prediction with the predict testbench on the
+extracted netlist at every corner, from the signoff run of the 100 uA
+mirror on the working tree of this change (the commit is named in the
+README). Voltages are in mV.
+
+======== ======== ======== ======== ======== ========== ========== =========
+corner   V_OS     V_OS     V_DS     V_DS     V_DSAT     V_DSAT     tracking
+         pred.    sim.     pred.    sim.     pred.      sim.       sim.
+======== ======== ======== ======== ======== ========== ========== =========
+tt       185.85   185.813  114.72   114.732  114.31     114.239    0.493
+ss_hot   143.86   143.819  149.05   148.959  149.35     149.282    0.323
+ff_cold  198.36   198.392  93.72    93.680   95.60      95.551     1.871
+ss_cold  273.98   273.981  92.17    92.190   100.09     100.061    7.871
+ff_hot   73.62    73.512   144.19   144.148  143.90     143.781    0.367
+======== ======== ======== ======== ======== ========== ========== =========
+
+The largest V_OS error is 0.108 mV (ff_hot) and the largest V_DS(REF)
+error 0.091 mV (ss_hot). The predicted I_DD lies within 0.2 % of the op
+testbench at every corner and R_OUT within 25 % of the ac testbench
+(tests/crosscheck.test, which holds both mirrors to the bounds of
+section 5). The tool misses its own targets for R_OUT (2.62 MOhm
+predicted at ff_hot against a 4 MOhm target, twice the 2 MOhm limit) and
+sigma (0.623 % against 0.6 %) and records both in sizes.tcl.
 
 6 Benchmark
 ===========

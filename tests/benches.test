@@ -23,7 +23,7 @@ proc run_bench {bench cell} {
     set lines [split [slurp $deck] \n]
 
     set includes [list $cell]
-    if {$bench in {startup powerup}} {
+    if {$bench in {startup powerup lateload vddstep}} {
         set includes [list feed_pmos.sp $cell]
     }
     set head [list [lindex $lines 0] {.param vdd=1.2}]
@@ -113,18 +113,18 @@ set runs {
     5.13 startup  start_plain.sp           {rampon_overshoot_pct        0   0.05
                                             early_turnon_overshoot_pct  0   0.05}
 
-    7.1  powerup  powerup_fast.sp          {iref_first_overshoot_pct    12     0.1
-                                            late_load_overshoot_pct     0      0.05
-                                            vdd_step_overshoot_pct      2.4    0.05}
-    7.2  powerup  powerup_slow.sp          {iref_first_overshoot_pct    20     0.2
-                                            late_load_overshoot_pct     20     0.2
-                                            vdd_step_overshoot_pct      18.18  0.2}
-    7.3  powerup  powerup_load.sp          {iref_first_overshoot_pct    12     0.1
-                                            late_load_overshoot_pct     12     0.1
-                                            vdd_step_overshoot_pct      0      0.05}
-    7.4  powerup  start_plain.sp           {iref_first_overshoot_pct    0      0.05
-                                            late_load_overshoot_pct     0      0.05
-                                            vdd_step_overshoot_pct      0      0.05}
+    7.1  powerup  powerup_fast.sp          {iref_first_overshoot_pct    12     0.1}
+    7.2  lateload powerup_fast.sp          {late_load_overshoot_pct     0      0.05}
+    7.3  vddstep  powerup_fast.sp          {vdd_step_overshoot_pct      2.4    0.05}
+    7.4  powerup  powerup_slow.sp          {iref_first_overshoot_pct    20     0.2}
+    7.5  lateload powerup_slow.sp          {late_load_overshoot_pct     20     0.2}
+    7.6  vddstep  powerup_slow.sp          {vdd_step_overshoot_pct      18.18  0.2}
+    7.7  powerup  powerup_load.sp          {iref_first_overshoot_pct    12     0.1}
+    7.8  lateload powerup_load.sp          {late_load_overshoot_pct     12     0.1}
+    7.9  vddstep  powerup_load.sp          {vdd_step_overshoot_pct      0      0.05}
+    7.10 powerup  start_plain.sp           {iref_first_overshoot_pct    0      0.05}
+    7.11 lateload start_plain.sp           {late_load_overshoot_pct     0      0.05}
+    7.12 vddstep  start_plain.sp           {vdd_step_overshoot_pct      0      0.05}
 }
 
 foreach {number bench cell expected} $runs {
@@ -138,7 +138,7 @@ foreach {number bench cell expected} $runs {
 # A run without the cell must stop on an error and print no figure
 set number 0
 foreach cell {no_such_cell.sp no_cell.sp} {
-    foreach bench {op dc ac tran startup powerup} {
+    foreach bench {op dc ac tran startup powerup lateload vddstep} {
         test benches-6.[incr number] "$bench bench with [file rootname $cell] prints nothing" -body {
             lassign [run_bench $bench $cell] status output figures
             list [expr {$status != 0 && [regexp -nocase {error} $output]}] $figures

@@ -270,6 +270,22 @@ test predict-6.4 {MIM units cover the capacitance, one more past it} -body {
          [near [expr {1e15 * $unit}] 603.2 0.01]
 } -result {2 3 ok}
 
+test predict-6.5 {C_OS keeps its 20 um units up to two, just past them the units grow} -body {
+    set unit [rgc::mim_unit_f 20]
+    list [rgc::mim_units_within [expr {2 * $unit}] 20 2] \
+         [rgc::mim_units_within [expr {2.001 * $unit}] 20 2]
+} -result {{w 20 l 20 units 2} {w 21 l 21 units 2}}
+
+test predict-6.6 {units that would pass 30 um are 30 um units, more of them} -body {
+    set unit [rgc::mim_unit_f 30]
+    list [rgc::mim_units_within [expr {2 * $unit}] 20 2] \
+         [rgc::mim_units_within [expr {2.001 * $unit}] 20 2]
+} -result {{w 30 l 30 units 2} {w 30 l 30 units 3}}
+
+test predict-6.7 {a garbled count of units fails} -body {
+    rgc::mim_units_within 1e-12 20 two
+} -returnCodes error -match glob -result "*largest count of MIM units*"
+
 # ---------------------------------------------------------------- choices
 
 test predict-7.1 {the least value is found in either order} -body {
@@ -361,5 +377,36 @@ test predict-8.5 {a width at the edge of the trim range is flagged} -body {
 test predict-8.6 {no width that can be evaluated fails} -body {
     trim {{} {} {} {} {}}
 } -returnCodes error -match glob -result "*no width of M_OS could be evaluated*"
+
+# ---------------------------------------------------------------- M_BIAS variants
+
+# currents in A against a 5 uA target, tolerance 10 %
+test predict-9.1 {fewest fingers first among the variants within the tolerance} -body {
+    rgc::bias_order {4.1e-6 6.3e-6 4.95e-6 5.3e-6} {1 1 2 2} 5e-6 0.1
+} -result {2 3 0 1}
+
+test predict-9.2 {among equal finger counts within the tolerance the nearest leads, in either order} -body {
+    list [rgc::bias_order {5.3e-6 4.8e-6} {1 1} 5e-6 0.1] [rgc::bias_order {4.8e-6 5.3e-6} {1 1} 5e-6 0.1]
+} -result {{1 0} {0 1}}
+
+test predict-9.3 {one finger within the tolerance beats two fingers nearer, in either order} -body {
+    list [rgc::bias_order {5.45e-6 5.0e-6} {1 2} 5e-6 0.1] [rgc::bias_order {5.0e-6 5.45e-6} {2 1} 5e-6 0.1]
+} -result {{0 1} {1 0}}
+
+test predict-9.4 {a current just past the tolerance loses its place to one just inside} -body {
+    list [rgc::bias_order {5.51e-6 4.51e-6} {1 2} 5e-6 0.1] [rgc::bias_order {4.49e-6 5.49e-6} {1 2} 5e-6 0.1]
+} -result {{1 0} {1 0}}
+
+test predict-9.5 {with none within the tolerance the nearest leads, unsolved variants left out} -body {
+    rgc::bias_order {4.1e-6 Inf 6.3e-6} {1 2 2} 5e-6 0.1
+} -result {0 2}
+
+test predict-9.6 {a garbled current fails} -body {
+    rgc::bias_order {4.1e-6 abc} {1 2} 5e-6 0.1
+} -returnCodes error -match glob -result "*M_BIAS current of variant 1 is not a number*"
+
+test predict-9.7 {currents and finger counts of unequal length fail} -body {
+    rgc::bias_order {4.1e-6 5e-6} {1} 5e-6 0.1
+} -returnCodes error -match glob -result "*2 currents against 1 finger counts*"
 
 cleanupTests

@@ -4,7 +4,7 @@
 # ------------------------------------------------------------------------
 
 namespace eval rgc {
-    variable benches {op dc ac tran startup powerup}
+    variable benches {op dc ac tran startup powerup lateload vddstep}
 
     # bench conditions
     variable bench_vout       0.6
@@ -200,21 +200,39 @@ vout  out 0   @VOUT@
 xdut  in out vdd 0 @CELL@
 
 * The trapezoidal method lets i(vout) ring from step to step, which reads
-* as overshoot and delays the 1 % band.
+* as overshoot and delays the 1 % band. With the 5 ns step limit the
+* figures lie within 0.1 ns and 0.01 points of a 1 ns limit at tt.
 .option method=gear
 
 .control
-tran 1n @TSTOP@ 0 1n
+tran 5n @TSTOP@ 0 5n
 let iout = -i(vout)
 let up   = (time ge @TSTEP_V@) * (time lt @TDOWN_V@)
 let down = time ge @TDOWN_V@
 
-* settling, from the last sample outside the 1 % band after each step,
-* zero when no sample leaves it
-let outside_up     = up * (abs(iout - @IREF_V@) gt (0.01 * @IREF_V@))
-let outside_down   = down * (abs(iout - @ISTEP_V@) gt (0.01 * @ISTEP_V@))
-let settle_ns      = 1e9 * (vecmax(time * outside_up) - @TSTEP_V@)
-let settle_down_ns = 1e9 * (vecmax(time * outside_down) - @TDOWN_V@)
+* settling, where I_OUT last enters the 1 % band after each step, taken
+* between the last sample outside and the next one, zero when no sample
+* leaves it
+let index          = vector(length(time))
+let last_index     = length(time) - 1
+let dev_up         = abs(iout - @IREF_V@) - 0.01 * @IREF_V@
+let dev_down       = abs(iout - @ISTEP_V@) - 0.01 * @ISTEP_V@
+let last_up        = vecmax(index * up * (dev_up gt 0))
+let last_down      = vecmax(index * down * (dev_down gt 0))
+let settle_ns      = 1e9 * (time[last_up] - @TSTEP_V@)
+let settle_down_ns = 1e9 * (time[last_down] - @TDOWN_V@)
+if last_up lt last_index
+  let next = last_up + 1
+  if dev_up[next] le 0
+    let settle_ns = 1e9 * (time[last_up] - @TSTEP_V@ + (time[next] - time[last_up]) * dev_up[last_up] / (dev_up[last_up] - dev_up[next]))
+  end
+end
+if last_down lt last_index
+  let next = last_down + 1
+  if dev_down[next] le 0
+    let settle_down_ns = 1e9 * (time[last_down] - @TDOWN_V@ + (time[next] - time[last_down]) * dev_down[last_down] / (dev_down[last_down] - dev_down[next]))
+  end
+end
 if settle_ns lt 0
   let settle_ns = 0
 end
@@ -289,7 +307,8 @@ vout    out 0   @VOUT@
 xdut    in out vdd 0 @CELL@
 
 * The trapezoidal method lets i(vout) ring from step to step, which reads
-* as overshoot and delays the 1 % band.
+* as overshoot and delays the 1 % band. The turn-on runs take a 5 ns step
+* limit, which read the same figures as a 1 ns limit at tt.
 .option method=gear
 
 .control
@@ -309,7 +328,7 @@ print startup_us rampon_overshoot_pct
 
 alterparam iref_start = 0
 reset
-tran 1n @TTURNON@ 0 1n
+tran 5n @TTURNON@ 0 5n
 let iout                 = -i(vout)
 let after                = time ge @TSTEP_V@
 @TURNON@
@@ -317,7 +336,7 @@ print turnon_overshoot_pct
 
 alterparam iref_delay = @TEARLY@
 reset
-tran 1n @TEARLYEND@ 0 1n
+tran 5n @TEARLYEND@ 0 5n
 let iout                       = -i(vout)
 let after                      = time ge @TEARLY_V@
 @EARLY@
@@ -332,7 +351,8 @@ print early_turnon_overshoot_pct
 # ------------------------------------------------------------------------
 # Power-up orders and supply events
 
-proc rgc::bench_powerup {design} {
+# Fields of the three benches of power-up orders and supply events
+proc rgc::powerup_fields {design} {
     variable edge_ns
     variable ramp_us
     variable feed_l
@@ -377,14 +397,13 @@ proc rgc::bench_powerup {design} {
     dict set fields PEAK_LATE [overshoot_lines late_load_overshoot_pct {vecmax(iout * after)} $iref]
     dict set fields PEAK_STEP [overshoot_lines vdd_step_overshoot_pct {vecmax(iout * after)} $iref]
 
-    set text [bench_head $design powerup "power-up and supply event testbench"]
-    append text [fill {
-* The feed mirror sits on a rail of its own at @RAIL@ V, so I_REF can be
-* present while the block's VDD is still 0. Run 1 and 2 ramp VDD at @LATE@
-* in @FAST@ and in @RAMP@. Run 3 holds the supply of the load, a kit pmos
-* diode on OUT, at 0 until @LOADAT@ and ramps it in @LOADRAMP@. Run 4 steps VDD
-* from @RAIL@ V to @RAIL_LOW@ V at @STEPAT@ and back @HOLD@ later, with
-* @STEPEDGE@ edges. Each figure is the peak of I_OUT above I_REF.
+    return $fields
+}
+
+# Circuit part shared by the three benches: the feed mirror on its own
+# rail, the load diode on its own supply and VDD with its events
+proc rgc::powerup_circuit {fields} {
+    return [fill {
 .param vdd_at    = @LATE@
 .param vdd_ramp  = @FAST@
 .param vdd_top   = {vdd}
@@ -407,7 +426,20 @@ xdut    in out vdd 0 @CELL@
 * 5 ns step limit reads the peaks within 0.2 points of a 1 ns limit at
 * ff_cold and runs four times faster.
 .option method=gear
+} $fields]
+}
 
+proc rgc::bench_powerup {design} {
+    set fields [powerup_fields $design]
+    set text [bench_head $design powerup "power-up testbench, I_REF before VDD"]
+    append text [fill {
+* The feed mirror sits on a rail of its own at @RAIL@ V, so I_REF can be
+* present while the block's VDD is still 0. Run 1 and 2 ramp VDD at @LATE@
+* in @FAST@ and in @RAMP@, with the load's supply up from the start. The
+* figure is the larger peak of I_OUT above I_REF.
+} $fields]
+    append text [powerup_circuit $fields]
+    append text [fill {
 .control
 tran 5n @FIRSTEND@ 0 5n
 let iout  = -i(vload)
@@ -423,19 +455,55 @@ if $fast_pct gt iref_first_overshoot_pct
   let iref_first_overshoot_pct = $fast_pct
 end
 print iref_first_overshoot_pct
+.endc
 
-alterparam vdd_at  = 1n
-alterparam load_at = @LOADAT@
+.end
+} $fields]
+    return $text
+}
+
+proc rgc::bench_lateload {design} {
+    set fields [powerup_fields $design]
+    set text [bench_head $design lateload "power-up testbench, load after VDD"]
+    append text [fill {
+* VDD ramps from 0 in @RAMP@. The supply of the load, a kit pmos diode on
+* OUT, is held at 0 until @LOADAT@ and ramps in @LOADRAMP@. The figure is the peak
+* of I_OUT above I_REF after the load's ramp starts.
+} $fields]
+    append text [powerup_circuit $fields]
+    append text [fill {
+.control
+alterparam vdd_at   = 1n
+alterparam vdd_ramp = @RAMP@
+alterparam load_at  = @LOADAT@
 reset
 tran 5n @LOADEND@ 0 5n
 let iout  = -i(vload)
 let after = time ge @LOADAT_V@
 @PEAK_LATE@
 print late_load_overshoot_pct
+.endc
 
-alterparam load_at = 1n
-alterparam vdd_top = @RAIL@
-alterparam step_at = @STEPAT@
+.end
+} $fields]
+    return $text
+}
+
+proc rgc::bench_vddstep {design} {
+    set fields [powerup_fields $design]
+    set text [bench_head $design vddstep "supply step testbench"]
+    append text [fill {
+* VDD ramps from 0 to @RAIL@ V in @RAMP@, steps to @RAIL_LOW@ V at @STEPAT@ and back
+* @HOLD@ later, with @STEPEDGE@ edges, and the load is up from the start.
+* The figure is the peak of I_OUT above I_REF after the first edge.
+} $fields]
+    append text [powerup_circuit $fields]
+    append text [fill {
+.control
+alterparam vdd_at   = 1n
+alterparam vdd_ramp = @RAMP@
+alterparam vdd_top  = @RAIL@
+alterparam step_at  = @STEPAT@
 reset
 tran 5n @STEPEND@ 0 5n
 let iout  = -i(vload)

@@ -43,6 +43,13 @@ proc rgc::layout_params {device fingers} {
     if {$finger < 0.25} {
         lappend params polycov 50 viagate 50
     }
+
+    # Below 0.44 um of length the Metal2 of the gate via comes within M2.b
+    # of the full-width source and drain vias, so those take one via at
+    # the end away from the gate.
+    if {[dict get $device l] < 0.44} {
+        lappend params viasrc -1 viadrn -1
+    }
     return $params
 }
 

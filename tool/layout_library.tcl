@@ -759,17 +759,17 @@ proc lay::place_grid {} {
     }
     set bottom [tcl::mathfunc::min {*}[lmap type [dict keys $areas] {dict get $areas $type bottom}]]
 
-    # Fewest columns for the shortest longer side
+    # Fewest columns for the least area of the block
     set pitch_x [expr {$width + $cap_gap}]
     set pitch_y [expr {$height + $cap_gap}]
     set count [llength $grid]
     set best {}
     for {set trial 1} {$trial <= $count} {incr trial} {
         set trial_lines [expr {($count + $trial - 1) / $trial}]
-        set side [expr {max($room, $trial * $pitch_x - $cap_gap,
-            $base - $bottom + $trial_lines * $pitch_y + $above)}]
-        if {$best eq {} || $side < $best - 1e-6} {
-            set best $side
+        set block [expr {max($room, $trial * $pitch_x - $cap_gap)
+            * ($base - $bottom + $trial_lines * $pitch_y + $above)}]
+        if {$best eq {} || $block < $best - 1e-6} {
+            set best $block
             set columns $trial
             set lines $trial_lines
         }

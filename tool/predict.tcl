@@ -448,10 +448,15 @@ proc rgc::predict_variants {sizes rules} {
     set bias [dict get $sizes bias]
     set count [dict get $bias stack]
     set reach [dict get $rules bias_variants]
+    set finger [expr {double([dict get $bias w]) / [dict get $bias nf]}]
     set list {}
-    for {set other [expr {$count - $reach}]} {$other <= $count + $reach} {incr other} {
-        if {$other >= 1 && $other != $count} {
-            lappend list [dict replace $bias stack $other]
+    foreach nf {1 2} {
+        set centre [expr {$nf * $count}]
+        for {set other [expr {$centre - $reach}]} {$other <= $centre + $reach} {incr other} {
+            if {$other >= 1 && ($other != $count || $nf != [dict get $bias nf])} {
+                lappend list [dict replace $bias w [format %.4g [expr {$nf * $finger}]] \
+                    nf $nf stack $other]
+            }
         }
     }
     dict set variants bias $list
@@ -525,32 +530,65 @@ proc rgc::trim_choice {design tracks steps reach} {
     return [list $best $misses]
 }
 
-# M_BIAS: the stack whose I_BIAS at tt lies nearest its target, provided
-# I_DD stays within the sizing limit at every corner. Returns the index,
-# the solved corners and the dropped stacks.
-proc rgc::choose_bias {design grids guesses os_index} {
+# Order in which the M_BIAS variants are tried: those whose I_BIAS at tt
+# lies within TOLERANCE (a fraction) of TARGET, fewest fingers first and
+# then nearest, and after them the rest, nearest first. CURRENTS holds the
+# current of each variant or Inf where it was not solved, FINGERS their
+# finger counts.
+proc rgc::bias_order {currents fingers target tolerance} {
+    if {[llength $currents] != [llength $fingers]} {
+        fail "M_BIAS: [llength $currents] currents against [llength $fingers] finger counts"
+    }
+    set within {}
+    set distances {}
+    set index 0
+    foreach current $currents nf $fingers {
+        if {$current eq {Inf}} {
+            lappend distances Inf
+        } else {
+            number $current "M_BIAS current of variant $index"
+            set distance [expr {abs($current - $target)}]
+            lappend distances $distance
+            if {$distance <= $tolerance * $target} {
+                lappend within [list $index $nf $distance]
+            }
+        }
+        incr index
+    }
+    set first [lmap entry [lsort -integer -index 1 [lsort -real -index 2 $within]] {lindex $entry 0}]
+    set rest [lmap index [nearest_order $distances] {
+        if {$index in $first} continue
+        set index
+    }]
+    return [concat $first $rest]
+}
+
+# M_BIAS: the variant that bias_order puts first, provided I_DD stays
+# within the sizing limit at every corner. Returns the index, the solved
+# corners and the dropped variants.
+proc rgc::choose_bias {design grids guesses os_index rules} {
     set corners [dict get $design corners]
     set target [expr {1e-6 * [dict get $design i_bias_ua]}]
     set limit [expr {1e-6 * [dict get $design targets idd_ua]}]
     set count [llength [dict get $grids tt bias devices]]
     set dropped {}
 
-    set distances {}
+    set currents {}
     for {set index 0} {$index < $count} {incr index} {
         lassign [attempt {solve_corner $design [dict get $grids tt] tt $index $os_index \
             [dict get $guesses tt]}] ok result
         if {!$ok} {
             lappend dropped [list bias $index tt $result]
-            lappend distances Inf
+            lappend currents Inf
             continue
         }
         lassign $result v corner_grids bias
-        set current [dict get [branch_currents [list rgc::sweep_current $corner_grids] $bias $v] pd]
-        lappend distances [expr {abs($current - $target)}]
+        lappend currents [dict get [branch_currents [list rgc::sweep_current $corner_grids] $bias $v] pd]
     }
+    set fingers [lmap device [dict get $grids tt bias devices] {dict get $device nf}]
 
     set fallback {}
-    foreach index [nearest_order $distances] {
+    foreach index [bias_order $currents $fingers $target [dict get $rules bias_tolerance]] {
         set within 1
         set points {}
         foreach corner $corners {
@@ -657,7 +695,7 @@ proc rgc::predict_try {design sizes est dir rules scale} {
     # M_BIAS on the sized M_OS, the trim, then both again on the trimmed one
     set os_index 0
     foreach pass {1 2} {
-        lassign [choose_bias $design $grids $guesses $os_index] bias_index solved dropped
+        lassign [choose_bias $design $grids $guesses $os_index $rules] bias_index solved dropped
         lassign [trim_tracks $design $grids $solved $os_index] tracks trim_dropped
         lassign [trim_choice $design $tracks $steps $reach] os_index misses
     }

@@ -13,6 +13,7 @@ namespace eval rgc {
         ref_l_um            {1.0 10.0}
         vdsat_step_mv       5
         finger_max_um       10
+        scale_ua            10
         cas_l_um            1.75
         cas_ratio           35
         os_l_um             {2 4 6 8 10}
@@ -22,6 +23,7 @@ namespace eval rgc {
         pd_fingers          10
         sigma_vxy_mv        1.2
         cos_unit_um         20
+        cos_units_max       2
         cos_factor          3
         cgo_unit_um         28
         cgo_ratio           10
@@ -34,6 +36,7 @@ namespace eval rgc {
         hold_switch_l_ua_um 4
         cgr_um              {20 10 2}
         bias_variants       2
+        bias_tolerance      0.1
         os_trim_step        0.04
         os_trim_steps       6
     }
@@ -45,6 +48,9 @@ namespace eval rgc {
     # grids of lengths and widths, um
     variable l_grid 0.05
     variable w_grid 0.01
+
+    # narrowest power-up device, um
+    variable powerup_w_min 0.3
 
     variable handles {}
 }
@@ -240,9 +246,14 @@ proc rgc::size_rest {design rules ref} {
     set wb [expr {[dict get $ref w] * $iaux / $iref}]
     dict set sizes b [fet $wb [dict get $ref l] [even_fingers $wb $rules]]
 
-    # cascodes in weak inversion, widened until the headroom holds
-    set lcas [dict get $rules cas_l_um]
-    set wcas [expr {[dict get $rules cas_ratio] * $lcas}]
+    # cascodes in weak inversion, widened until the headroom holds. The
+    # length and ratio rules hold at the rule's current. At another I_REF
+    # the gate area stays and W/L follows I_REF, so the inversion level,
+    # which sets V_GS of the cascodes at power-up, and the capacitance of
+    # gcr stay as they are.
+    set scale [current_scale $design $rules]
+    set lcas [expr {[dict get $rules cas_l_um] / $scale}]
+    set wcas [expr {[dict get $rules cas_ratio] * [dict get $rules cas_l_um] * $scale}]
     set nf [any_fingers $wcas $rules]
     set finger [expr {$wcas / $nf}]
     for {set round 0} {$round <= $nf} {incr round} {
@@ -270,9 +281,9 @@ proc rgc::size_rest {design rules ref} {
         dict set est $corner cas $point
     }
 
-    # pmos bias mirror
-    set lp [dict get $rules pmos_l_um]
-    set fp [dict get $rules pmos_finger_um]
+    # pmos bias mirror, its finger area kept at any I_REF
+    set lp [expr {[dict get $rules pmos_l_um] / $scale}]
+    set fp [expr {[dict get $rules pmos_finger_um] * $scale}]
     set npd [dict get $rules pd_fingers]
     dict set sizes pd [fet [expr {$npd * $fp}] $lp $npd]
     set npa [expr {max(1, int(round($npd * $iaux / $ibias)))}]
@@ -350,8 +361,8 @@ proc rgc::size_rest {design rules ref} {
         set need [expr {max($need, $input)}]
         dict set est $corner cin_b $input
     }
-    dict set sizes cos [mim_units [expr {[dict get $rules cos_factor] * $need}] \
-        [dict get $rules cos_unit_um]]
+    dict set sizes cos [mim_units_within [expr {[dict get $rules cos_factor] * $need}] \
+        [dict get $rules cos_unit_um] [dict get $rules cos_units_max]]
 
     # C_GO against the capacitance of gcr at the sized geometry
     set gcr 0.0
@@ -365,43 +376,114 @@ proc rgc::size_rest {design rules ref} {
     dict set sizes cgo [mim_units [expr {[dict get $rules cgo_ratio] \
         * ($gcr + 1e-12 * [dict get $rules cgo_wiring_pf])}] [dict get $rules cgo_unit_um]]
 
-    # Power-up parts keep their widths. The gate capacitor of gcr is fixed.
-    # The clamp carries I_REF and the
-    # hold switch sinks I_AUX, so their lengths shrink as those currents
-    # grow, and M_HP copies a fixed current from M_PD. None grows in area
-    # with I_REF.
-    dict set sizes clamp [fet [dict get $rules clamp_w_um] \
-        [powerup_length [expr {double([dict get $rules clamp_l_ua_um]) / [dict get $design i_ref_ua]}]] 1]
-    dict set sizes hs [fet [dict get $rules hold_switch_w_um] \
-        [powerup_length [expr {double([dict get $rules hold_switch_l_ua_um]) / [dict get $design i_aux_ua]}]] 1]
-    lassign [dict get $rules hold_sense_um] w l
-    dict set sizes hn [fet $w $l 1]
-    set pd [dict get $sizes pd]
-    set ratio [expr {[dict get $pd w] / [dict get $pd l] * 1e-3 * [dict get $rules hold_pullup_na] \
-        / [dict get $design i_bias_ua]}]
-    set l [dict get $rules pmos_l_um]
-    set w [expr {$ratio * $l}]
-    if {$w < 0.3} {
-        set w 0.3
-        set l [powerup_length [expr {$w / $ratio}]]
-    }
-    dict set sizes hp [fet $w $l 1]
-    lassign [dict get $rules cgr_um] w l fingers
-    dict set sizes cgr [fet $w $l $fingers]
+    set sizes [dict merge $sizes [size_powerup $design $rules [dict get $sizes pd]]]
 
     return [list $sizes $est $misses]
 }
 
-proc rgc::powerup_length {l} {
-    variable l_min
+# Square root of I_REF over the current at which the length rules are
+# written: lengths divide by it and widths multiply, so gate areas hold
+# and W/L follows I_REF.
+proc rgc::current_scale {design rules} {
+    set rule [number [dict get $rules scale_ua] "rule scale_ua" 1e-9]
+    set current [number [dict get $design i_ref_ua] "i_ref_ua" 1e-9]
+    return [expr {sqrt($current / double($rule))}]
+}
+
+# Power-up parts from the design's currents, the rules and M_PD. The
+# clamp carries I_REF and the hold switch sinks I_AUX, so their lengths
+# shrink as those currents grow. M_HP copies a fixed current from M_PD,
+# and the sense device and the gate capacitor of gcr are fixed. None grows in
+# area with I_REF while the lengths stay above the shortest one.
+# Returns role -> size.
+proc rgc::size_powerup {design rules pd} {
+    foreach key {i_ref_ua i_aux_ua i_bias_ua} {
+        if {![dict exists $design $key]} {
+            fail "power-up parts: the design has no $key"
+        }
+        number [dict get $design $key] "power-up parts: $key" 1e-9
+    }
+    foreach key {clamp_w_um clamp_l_ua_um hold_pullup_na hold_sense_um hold_switch_w_um
+            hold_switch_l_ua_um cgr_um} {
+        if {![dict exists $rules $key]} {
+            fail "power-up parts: the rules have no $key"
+        }
+    }
+    foreach key {w l} {
+        if {![dict exists $pd $key]} {
+            fail "power-up parts: M_PD has no $key"
+        }
+        number [dict get $pd $key] "power-up parts: M_PD $key" 1e-9
+    }
+    set sizes {}
+    dict set sizes clamp [powerup_fet [dict get $rules clamp_w_um] \
+        [expr {double([dict get $rules clamp_l_ua_um]) / [dict get $design i_ref_ua]}]]
+    dict set sizes hs [powerup_fet [dict get $rules hold_switch_w_um] \
+        [expr {double([dict get $rules hold_switch_l_ua_um]) / [dict get $design i_aux_ua]}]]
+    lassign [dict get $rules hold_sense_um] w l
+    dict set sizes hn [powerup_fet $w $l]
+    set ratio [expr {[dict get $pd w] / [dict get $pd l] * 1e-3 * [dict get $rules hold_pullup_na] \
+        / [dict get $design i_bias_ua]}]
+    dict set sizes hp [powerup_fet [expr {$ratio * [dict get $pd l]}] [dict get $pd l]]
+    lassign [dict get $rules cgr_um] w l fingers
+    dict set sizes cgr [fet $w $l $fingers]
+    return $sizes
+}
+
+# One power-up device of W/L = W / L. A width under powerup_w_min is
+# raised and the length with it; a length past the model's longest is a
+# series stack of equal segments; a length under the shortest on the
+# length grid takes that length and a width raised with it.
+proc rgc::powerup_fet {w l} {
     variable l_max
-    return [expr {min($l_max, max($l_min, $l))}]
+    variable l_min
+    variable l_grid
+    variable powerup_w_min
+    number $w "power-up width" 1e-9
+    number $l "power-up length" 1e-9
+    if {$w < $powerup_w_min} {
+        set l [expr {$l * $powerup_w_min / $w}]
+        set w $powerup_w_min
+    }
+    set shortest [expr {$l_grid * ceil($l_min / $l_grid - 1e-9)}]
+    if {$l < $shortest} {
+        set w [expr {$w * $shortest / $l}]
+        set l $shortest
+    }
+    set stack [expr {max(1, int(ceil($l / $l_max - 1e-9)))}]
+    return [fet $w [expr {$l / $stack}] 1 $stack]
 }
 
 proc rgc::mim_unit_f {side} {
     variable mim_area_ff
     variable mim_perimeter_ff
     return [expr {1e-15 * ($mim_area_ff * $side * $side + $mim_perimeter_ff * 4 * $side)}]
+}
+
+# MIM units of the given side, or of a larger one up to the generator's
+# largest where more than MOST units would be needed, so a larger
+# capacitance takes larger units before it takes more of them
+proc rgc::mim_units_within {capacitance side most} {
+    variable cap_side_max
+    count $most "largest count of MIM units"
+    set units [mim_units $capacitance $side]
+    if {[dict get $units units] <= $most} {
+        return $units
+    }
+    set low $side
+    set high $cap_side_max
+    if {[dict get [mim_units $capacitance $high] units] > $most} {
+        return [mim_units $capacitance [format %g $high]]
+    }
+    while {$high - $low > 0.5} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[dict get [mim_units $capacitance $middle] units] <= $most} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    return [mim_units $capacitance [expr {int(ceil($high))}]]
 }
 
 proc rgc::mim_units {capacitance side} {

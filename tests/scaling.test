@@ -1,0 +1,134 @@
+# ------------------------------------------------------------------------
+# scaling.test
+# Sizing rules that follow I_REF: the power-up parts and the lengths
+# ------------------------------------------------------------------------
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+foreach part {corners sweep predict sigma size sizes_file} {
+    source [file join $root tool $part.tcl]
+}
+
+set rules $rgc::default_rules
+
+# A design of the given currents in uA
+proc currents {iref iaux ibias} {
+    return [dict create name case i_ref_ua $iref i_aux_ua $iaux i_bias_ua $ibias]
+}
+
+# M_PD of the 10 uA rules: 10 fingers of 2 um at 2.5 um
+set pd10 {w 20 l 2.5 nf 10 stack 1}
+
+proc part {design role {pd {}}} {
+    if {$pd eq {}} {
+        set pd $::pd10
+    }
+    return [dict get [rgc::size_powerup $design $::rules $pd] $role]
+}
+
+proc area {device} {
+    return [expr {[dict get $device w] * [dict get $device l] * [dict get $device stack]}]
+}
+
+# ---------------------------------------------------------------- the clamp, L = 50 um uA / I_REF
+
+test scaling-1.1 {the clamp length follows one over I_REF} -body {
+    list [part [currents 10 2 0.5] clamp] [part [currents 100 20 5] clamp]
+} -result {{w 1 l 5 nf 1 stack 1} {w 1 l 0.5 nf 1 stack 1}}
+
+test scaling-1.2 {a clamp of 10 um is one device, just past it a stack of two} -body {
+    list [part [currents 5 1 0.25] clamp] [part [currents 4.9 1 0.25] clamp]
+} -result {{w 1 l 10 nf 1 stack 1} {w 1 l 5.1 nf 1 stack 2}}
+
+test scaling-1.3 {a clamp at the shortest length keeps its width, just past it the width grows} -body {
+    list [part [currents 333 66 16] clamp] [part [currents 400 80 20] clamp]
+} -result {{w 1 l 0.15 nf 1 stack 1} {w 1.2 l 0.15 nf 1 stack 1}}
+
+# ---------------------------------------------------------------- the hold switch, L = 4 um uA / I_AUX
+
+test scaling-2.1 {the hold switch length follows one over I_AUX} -body {
+    list [part [currents 10 2 0.5] hs] [part [currents 100 20 5] hs]
+} -result {{w 0.5 l 2 nf 1 stack 1} {w 0.5 l 0.2 nf 1 stack 1}}
+
+test scaling-2.2 {a hold switch just past 10 um is a stack of two} -body {
+    list [part [currents 2 0.4 0.1] hs] [part [currents 2 0.39 0.1] hs]
+} -result {{w 0.5 l 10 nf 1 stack 1} {w 0.5 l 5.15 nf 1 stack 2}}
+
+# ---------------------------------------------------------------- M_HP copies 50 nA from M_PD
+
+test scaling-3.1 {M_HP takes the length of M_PD and W/L of 50 nA over I_BIAS} -body {
+    list [part [currents 10 2 0.5] hp] \
+         [part [currents 100 20 5] hp {w 63.2 l 0.8 nf 10 stack 1}]
+} -result {{w 2 l 2.5 nf 1 stack 1} {w 0.63 l 0.8 nf 1 stack 1}}
+
+# W/L of M_PD 8: 0.3 um needs I_BIAS 3.33 uA at 2.5 um
+test scaling-3.2 {M_HP at 0.3 um keeps its length, just under it the length grows} -body {
+    list [part [currents 20 4 3.3] hp] [part [currents 20 4 3.4] hp]
+} -result {{w 0.3 l 2.5 nf 1 stack 1} {w 0.3 l 2.55 nf 1 stack 1}}
+
+# ---------------------------------------------------------------- fixed parts
+
+test scaling-4.1 {the sense device and the gcr capacitor keep their size at any current} -body {
+    list [part [currents 10 2 0.5] hn] [part [currents 100 20 5] hn] \
+         [part [currents 10 2 0.5] cgr] [part [currents 100 20 5] cgr]
+} -result {{w 1 l 4 nf 1 stack 1} {w 1 l 4 nf 1 stack 1} {w 20 l 10 nf 2 stack 1} {w 20 l 10 nf 2 stack 1}}
+
+test scaling-4.2 {no power-up part of the committed 100 uA sizes is larger than at 10 uA} -body {
+    set small [rgc::read_dict_file [file join $root designs rgc_mirror_10u sizes.tcl] sizes]
+    set large [rgc::read_dict_file [file join $root designs rgc_mirror_100u sizes.tcl] sizes]
+    set grown {}
+    foreach role [dict keys $rgc::powerup_roles] {
+        if {[area [dict get $large $role]] > [area [dict get $small $role]] + 1e-9} {
+            lappend grown $role
+        }
+    }
+    set grown
+} -result {}
+
+# ---------------------------------------------------------------- missing and garbled inputs
+
+test scaling-5.1 {a design without I_AUX fails} -body {
+    rgc::size_powerup [dict remove [currents 10 2 0.5] i_aux_ua] $rules $pd10
+} -returnCodes error -match glob -result "*design has no i_aux_ua*"
+
+test scaling-5.2 {rules without the clamp length fail} -body {
+    rgc::size_powerup [currents 10 2 0.5] [dict remove $rules clamp_l_ua_um] $pd10
+} -returnCodes error -match glob -result "*rules have no clamp_l_ua_um*"
+
+test scaling-5.3 {an M_PD without a length fails} -body {
+    rgc::size_powerup [currents 10 2 0.5] $rules {w 20 nf 10 stack 1}
+} -returnCodes error -match glob -result "*M_PD has no l*"
+
+test scaling-5.4 {a garbled I_REF fails} -body {
+    rgc::size_powerup [currents 1O 2 0.5] $rules $pd10
+} -returnCodes error -match glob -result "*i_ref_ua is not a number*"
+
+test scaling-5.5 {a zero I_BIAS fails} -body {
+    rgc::size_powerup [currents 10 2 0] $rules $pd10
+} -returnCodes error -match glob -result "*i_bias_ua = 0 is below*"
+
+# ---------------------------------------------------------------- lengths that follow I_REF
+
+test scaling-6.1 {the scale is one at the rules' current and the root of ten at ten times it} -body {
+    list [rgc::current_scale {i_ref_ua 10} $rules] \
+         [format %.4f [rgc::current_scale {i_ref_ua 100} $rules]]
+} -result {1.0 3.1623}
+
+test scaling-6.3 {the committed 100 uA cascode and pmos keep the 10 uA gate area at ten times W/L} -body {
+    set small [rgc::read_dict_file [file join $root designs rgc_mirror_10u sizes.tcl] sizes]
+    set large [rgc::read_dict_file [file join $root designs rgc_mirror_100u sizes.tcl] sizes]
+    set result {}
+    foreach role {cas pd pa} {
+        set a [dict get $small $role]
+        set b [dict get $large $role]
+        set area [expr {[area $b] / [area $a]}]
+        set ratio [expr {([dict get $b w] / [dict get $b l]) / ([dict get $a w] / [dict get $a l])}]
+        lappend result $role [expr {abs($area - 1) < 0.03}] [expr {abs($ratio - 10) < 0.5}]
+    }
+    set result
+} -result {cas 1 1 pd 1 1 pa 1 1}
+
+test scaling-6.2 {a garbled current of the rules fails} -body {
+    rgc::current_scale {i_ref_ua 10} [dict replace $rules scale_ua ten]
+} -returnCodes error -match glob -result "*scale_ua*"
+
+cleanupTests

@@ -19,7 +19,11 @@ the reference loop closes before M_OUT conducts. An nmos diode from IN to gcr le
 reference half hold IN while VDD is still off, a hold circuit keeps gco at VSS while OUT
 is below its range, and a gate capacitor on gcr keeps x still on a fast VDD edge. I_OUT
 then stays within 8.2 % of I_REF after extraction in every power-up order and supply
-event of the testbenches (section 4, doc/powerup.rst).
+event of the testbenches, at 10 uA and at 100 uA (section 4, doc/powerup.rst).
+
+The 100 uA mirror comes from the same rules. Its cascodes and bias pmos keep the gate
+areas of the 10 uA mirror at ten times W/L, with shorter channels, so the node
+capacitances, the inversion levels and the power-up parts stay as they are.
 
 Every matched pair is laid out in ABBA and BAAB blocks of equal units in one
 orientation, with dummies at the row ends and no trunk over a matched gate
@@ -39,7 +43,7 @@ The mirrors are listed below.
 | cell | I_REF | I_AUX | I_OS | sizes | state |
 |------|-------|-------|------|-------|-------|
 | rgc_mirror_10u  | 10 uA  | 2 uA  | 50 nA | `rgcsize size` (doc/rgcsize.rst) | laid out, SIGNOFF PASS (section 4) |
-| rgc_mirror_100u | 100 uA | 20 uA | 0.5 uA | not sized yet | listed in signoff/pending |
+| rgc_mirror_100u | 100 uA | 20 uA | 0.5 uA | `rgcsize size`, the same rules (doc/rgcsize.rst, section 5.1) | laid out, SIGNOFF PASS (section 4) |
 
 The specification and the corners are in signoff/NAME.limits.toml, copied unchanged
 from the project's locked set. Open items, each with its reason, are in signoff/pending.
@@ -53,7 +57,7 @@ doc/design_review.rst lists the review findings and the runs that cover them.
 |-------|--------|
 | `rgcsize tables` | gm/ID tables of both devices at the five corners, from ngspice sweeps, in build/tables/ |
 | `rgcsize size DESIGN` | sizes and the predicted operating point of every corner, build/views/DESIGN/sizes.tcl |
-| `rgcsize emit DESIGN` | xschem schematic and symbol, ngspice testbenches (op, dc, ac, tran, startup, powerup) and a Magic Tcl layout script, in build/views/DESIGN/ |
+| `rgcsize emit DESIGN` | xschem schematic and symbol, ngspice testbenches (op, dc, ac, tran, startup, powerup, lateload, vddstep) and a Magic Tcl layout script, in build/views/DESIGN/ |
 | `rgcsize check DESIGN` | prediction errors against an operating point of a netlist; the predict testbench of signoff |
 | `rgcsize match DESIGN` | checks the table of matched groups that the layout script writes (centroid distance, orientation, metal over the gates) |
 
