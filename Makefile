@@ -6,6 +6,7 @@
 DESIGNS   := rgc_mirror_10u rgc_mirror_100u
 SIGNOFF   ?= signoff
 TCLSH     ?= tclsh
+PYTHON_EXE ?= python3
 
 export PDK := ihp-sg13g2
 TECH       := $(PDK_ROOT)/$(PDK)/libs.tech
@@ -17,7 +18,7 @@ SIZE_TOOL  := tool/rgcsize $(addprefix tool/,corners.tcl design.tcl jobs.tcl tab
 EMIT_TOOL  := tool/rgcsize tool/design.tcl $(wildcard tool/emit*.tcl)
 LAYOUT_TOOL := tool/layout_library.tcl tool/match.tcl
 
-.PHONY: all tables tables-study sizes emit netlist gds signoff views gradient check clean
+.PHONY: all tables tables-study sizes emit netlist gds rules signoff views gradient check clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -79,9 +80,26 @@ build/gds/%.gds: build/views/%/stamp $(LAYOUT_TOOL)
 
 gds: $(DESIGNS:%=build/gds/%.gds)
 
+# ---------------------------------------------------------------- own rules
+
+# Every script runs on every layout before the target fails, so all the
+# figures are printed. A script exits 1 on a violation and 2 when it
+# cannot run.
+RULES := lu_b wide_spacing
+
+rules: gds
+	@status=0; \
+	for design in $(DESIGNS); do \
+	    for rule in $(RULES); do \
+	        echo "rules/$$rule.py on $$design"; \
+	        $(PYTHON_EXE) rules/$$rule.py build/gds/$$design.gds $$design || status=1; \
+	    done; \
+	done; \
+	exit $$status
+
 # ---------------------------------------------------------------- sign-off
 
-signoff: netlist gds
+signoff: netlist gds rules
 	@for design in $(DESIGNS); do \
 	    $(SIGNOFF) run signoff/$$design.toml || exit 1; \
 	done

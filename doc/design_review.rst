@@ -161,7 +161,7 @@ B3   medium   A predictor that leaves out the      The predictor of the next sta
               pull-up current loses up to 3 mV of  must include the pull-ups in its
               the 5 mV prediction target, and the  Newton solve and in W_B.
               supply table has no pull-up row.
-B4   medium   In the 100 uA copy a fixed pull-up   The pull-up of the 100 uA mirror     Pending row rgc_mirror_100u:*.
+B4   medium   In the 100 uA copy a fixed pull-up   The pull-up of the 100 uA mirror     Fell away with the pull-ups (section 3).
               is 0.2 % to 0.7 % of I_AUX and       must scale with I_REF (for example
               lifts a ten times wider cascode      ten stacks a half).
               gate about ten times slower.
@@ -198,10 +198,10 @@ L1            15 times the capacitance of gcr. At  With an ideal 300 fF on gcr t
               9.2 % for I_REF 0.2 us after the     gives 12.1 % (doc/hand_sizing.rst,   extraction. The cap corners bcs and wcs are
               ramp at ff_cold, and 300 fF at       section 2.3). Extraction adds tens   not run by signoff, because no locked
               cap_typ 16.6 %.                      of fF to gcr.                        corner sets cap.
-B2   high     The 100 uA copy needs C_GO ten       Open. The capacitor type and the     Pending row rgc_mirror_100u:*.
+B2   high     The 100 uA copy needs C_GO ten       Open. The capacitor type and the     Closed in section 7: the cascodes keep their gate area, and C_GO takes 8 units.
               times larger (about 59 pF, 39,300    area of the 100 uA block must be
-              um2 of MIM), because gcr carries ten chosen before it is built, with a MOS
-              times the capacitance.               capacitor as the fallback.
+              um2 of MIM), because gcr carries     chosen before it is built, with a
+              ten times the capacitance.           MOS capacitor as the fallback.
 O1   medium   Settling after an I_REF step is 3 to Accepted. The settling row is a      Stretch row settling (upward step only); the
               5 times slower: 679 ns to 1207 ns    stretch row with no limit. The       downward step is not benched.
               for 5 uA to 10 uA, and up to         output loop is slower by design.
@@ -310,7 +310,7 @@ O5   low      A variant that could not be solved   Dropped variants are printed 
 O6   low      sizes.tcl names vos_target_mv as a   Kept, because eq. (8) is the paper's None.
               target, 7.5 mV from the trimmed      target, with a comment that it set
               V_OS.                                the width before the trim.
-L1   high     At 100 uA the best M_OS width lies   A trim at the edge of its range is a Pending row rgc_mirror_100u:*; predict-8.5.
+L1   high     At 100 uA the best M_OS width lies   A trim at the edge of its range is a Spec rows vds_ref and vdsat_tracking of rgc_mirror_100u; predict-8.5.
               past the trim range, and the best    predicted miss. The range of the 100
               inside it leaves 15 mV of tracking.  uA mirror is left to its own work.
 L2   medium   The finger count of the M_OS         Every variant keeps the sized finger Sweep decks of the size stage.
@@ -403,9 +403,9 @@ id   severity failing case                         disposition                  
 O1   high     Nothing checks that the finger count The layout takes its finger width    emit.test cases emit-4.1 and emit-4.2 (a
               of the schematic matches the layout. from w / nf of sizes.tcl only, and   finger one grid step off is found).
               Netgen adds parallel widths, so two  a test compares every layout finger
-              2.755 um fingers pass LVS against    with its schematic device. No signoff
-              one 5.51 um device, while the        fault can catch it, because the shift
-              narrower finger raises V_GS(B) by    stays inside every row.
+              2.755 um fingers pass LVS against    with its schematic device. No
+              one 5.51 um device, while the        signoff fault can catch it, because
+              narrower finger raises V_GS(B) by    the shift stays inside every row.
               10.0 mV to 13.4 mV.
 O2   medium   Two fingers of M_B need a new        The size stage gives M_B an even     Spec rows vds_ref, vdsat_tracking and the
 L3            sizing, not only a new layout. With  finger count, and the design was     prediction rows after extraction; the
@@ -447,15 +447,16 @@ L5   medium   One 0.1 um limit for every group.    Kept for every group. Every g
 L6   medium   Metal coverage needs a definition    Defined as the share of the gate     match.test cases match-1.9 and match-1.10.
               and a tolerance.                     area under each drawn layer, equal
                                                    within 0.1 points.
-L7   medium   At 100 uA, C_GO off the pmos rows    Open for the power-up scheme, which  Pending row rgc_mirror_100u:*.
+L7   medium   At 100 uA, C_GO off the pmos rows    Open for the power-up scheme, which  Closed in section 7: 8 units, block of 22,599 um2.
 B3            costs far more area (13 units of 28  must not rest on a capacitor that
               um at the plan's ratio), past the    grows with I_REF.
               25,000 um2 target.
-L8   low      LU.b might be reached at 100 uA.     Not checked here. The own rule       Pending row rules:lu_b.
-                                                   script is still to be written.
-L9   low      Wide-line spacing of the Metal5      DRC passes.                          drc.
-              spine and plates.
-L11  low      The 100 uA sizing misses V_DS(REF)   Left to the 100 uA mirror.           Pending row rgc_mirror_100u:*.
+L8   low      LU.b might be reached at 100 uA.     Checked by rules/lu_b.py in make.    rules.test cases rules-1.1 to rules-1.7
+                                                   The largest distance is 9.075 um     and rules-7.1, doc/layout.rst section 6.
+                                                   (10 uA) and 9.790 um (100 uA).
+L9   low      Wide-line spacing of the Metal5      DRC passes. rules/wide_spacing.py    drc. rules.test cases rules-2.1 to
+              spine and plates.                    finds no violation in make.          rules-5.2 and rules-7.1.
+L11  low      The 100 uA sizing misses V_DS(REF)   Left to the 100 uA mirror.           Closed in section 7 (M_BIAS of two stacks).
               at tt and I_BIAS by 16 % to 21 %.
 B1   high     The area was underestimated. The     Accepted for now: 23,207 um2 against Block area in the signoff figures;
               pmos cells carry 0.92 um of          16,400 um2. The C_GO grid is about   doc/layout.rst, section 4.
@@ -464,7 +465,8 @@ B1   high     The area was underestimated. The     Accepted for now: 23,207 um2 
 B6   medium   gcr and gco, and x and y, are no     Measured after extraction: x 76.7    doc/layout.rst, section 4.
               longer wired alike.                  fF against y 62.8 fF, gcr 104.2 fF
                                                    against gco 138.4 fF. Only the
-                                                   transient rows see it, and they hold.
+                                                   transient rows see it, and they
+                                                   hold.
 B7   low      Settling moves with the wiring.      None. Stretch row, 3243 ns worst.    Stretch row settling.
 B8   low      Random mismatch is unchanged.        None. Predicted 0.628 %, 0.559 % in  Spec row mismatch.
                                                    30 samples.
@@ -514,11 +516,12 @@ id   severity failing case                         disposition                  
 B1   high     The VDD step row still failed after  Fixed with M_CGR (20 um by 10 um,    Own row vdd_step_overshoot of the powerup
               extraction: 12.05 % at ff_cold and   two fingers) on gcr. A 20 um MIM     testbench at every corner after extraction.
               11.68 % at ss_cold. The peak is on   unit gave 4.6 % on the schematic and
-              the falling edge: gcr and x dip, IN  6.7 % extracted, but its bottom plate
-              cannot follow, y is held by C_GO.    has no track in the cap channel.
+              the falling edge: gcr and x dip, IN  6.7 % extracted, but its bottom
+              cannot follow, y is held by C_GO.    plate has no track in the cap
+                                                   channel.
 L1   high     At 100 uA a fixed hold would fail:   M_HP copies a fixed 50 nA from M_PD, design.test cases design-1.6 and design-1.7;
-B4            M_HP as a copy of M_PA would draw    and M_HSO and M_HSR take a length of the pending row rgc_mirror_100u:* holds the
-              0.5 uA and lift the trip of M_HN to  4 um uA / I_AUX, so they sink I_AUX  100 uA runs.
+B4            M_HP as a copy of M_PA would draw    and M_HSO and M_HSR take a length of own row late_load_overshoot of rgc_mirror_100u
+              0.5 uA and lift the trip of M_HN to  4 um uA / I_AUX, so they sink I_AUX  after extraction (section 7).
               0.377 V at ss_cold, and M_HSO could  at any current with no growth in
               not sink 20 uA.                      area.
 O1   medium   M_HN has its gate on OUT. Its gate   Accepted. The rout row is specified  Spec row rout at 0.6 V. doc/powerup.rst,
@@ -534,7 +537,7 @@ L2   medium   A load that holds OUT near the trip  Accepted as out-of-range beha
               level sets the hold chattering (34   and stated in doc/powerup.rst.
               crossings, periods 0.3 us to 1.3
               us, ss_cold).
-L3   medium   A VDD dip to 0.7 V with 10 ns edges  Not fixed. No row covers it, and    None in this repository. Named in
+L3   medium   A VDD dip to 0.7 V with 10 ns edges  Not fixed. No row covers it, and     None in this repository. Named in
               gives +35 % at ff_cold, as before    the supply range ends at 1.08 V.     doc/powerup.rst, section 5.
               the change.
 O6   medium   The up-step settling at ff_hot rose  Accepted. Settling is a stretch row  Stretch row settling.
@@ -572,3 +575,130 @@ B8   low      None. The added parts take 42 um2    None.                        
 O9   low      The review netlist used other device The emitted netlist was used for     lvs.
 L8            names than the proposal.             every later run.
 ==== ======== ==================================== ==================================== ============================================
+
+7 Sizing rules that follow I_REF: the 100 uA mirror
+===================================================
+
+7.1 Change
+----------
+
+rgcsize sizes rgc_mirror_100u from the rules of the 10 uA mirror, whose
+sizes stay byte-identical. With s = sqrt(I_REF / 10 uA), the cascodes
+take L = 1.75 um / s at W/L = 35 I_REF / 10 uA, and every bias pmos takes
+L = 2.5 um / s with fingers of 2 um s, so both keep their gate area and
+their inversion level (193.6 um by 0.55 um and 0.8 um pmos at 100 uA).
+M_BIAS may be two stacks of M_REF's finger side by side, chosen by the
+predictor when one stack misses I_BIAS by more than 10 % at tt. C_OS
+takes larger MIM units before more of them. The power-up parts keep
+their rules, and the layout takes one source and drain via on devices
+shorter than 0.44 um and the C_GO column count of least area. The
+topology of the mirror and of the power-up scheme is unchanged.
+
+A first trial shortened the cascodes only to the fourth root of the
+current ratio (51.66 um by 1 um), which kept R_OUT at 2.9 MOhm to
+3.5 MOhm and C_GO at six units, but failed iref_first_overshoot after
+extraction (36.6 % at ff_cold, 28 % at ff_hot), and a guard device that
+mended it leaked and slowed the 10 uA start-up (doc/powerup.rst,
+section 3.1). The change below is the one that was reviewed.
+
+7.2 Findings
+------------
+
+Three independent passes (ordinary operation O, limits and mode changes
+L, budgets B) each read the plan, a written proposal with the predicted
+figures, both sizes files, the rule code change and the emitted
+netlists and testbenches, and ran ngspice on the schematic netlists of
+both mirrors at the five corners. No pass ran the extracted netlists;
+the signoff runs of both mirrors did. Pass O ran the op, dc, ac and tran
+testbenches and operating points at 0.6 V and 0.35 V, pass B the supply,
+R_OUT, a 200-sample Monte Carlo at tt and the node capacitances, and pass
+L the power-up testbenches and the supply and load events listed in its
+rows. Their findings, and what was done with each, are listed below.
+
+==== ======== ==================================== ==================================== ============================================
+id   severity failing case                         disposition                          test or run here
+==== ======== ==================================== ==================================== ============================================
+O1   high     With the r_ds of M_PAR and M_PAO     Open. The rout row of the            Pending row study:crossings, which names
+B1            brought down to that of an nmos of   specification holds at every corner  the figure.
+              the same length and bias, R_OUT of   (2.63 MOhm at ff_hot after
+              the 100 uA mirror is 1.24 MOhm at    extraction). The limited-r_ds run
+              ss_hot, 1.33 at ff_hot, 1.62 at      is the crossing study's, which must
+              ss_cold, 1.72 at tt and 2.30 at      change the sizing where it fails.
+              ff_cold. The 10 uA mirror gives      Pass B found that a longer M_PA at
+              20.8 MOhm to 42.6 MOhm. The cause is the same W/L recovers little (1.7
+              the shorter nmos: cascode gain 26.0  to 1.8 MOhm at 2.5 um), so the fix
+              against 36.8 and loop gain 28.9      lies in the lengths of M_REF and
+              against 39.7 at tt.                  M_B or in the amplifier.
+O2   medium   The rout row holds by 31 % (2.63     Accepted. The tool records the       Spec row rout at every corner after
+B2            MOhm at ff_hot), and the tool's 4    target miss in sizes.tcl. R_OUT      extraction; predicted misses in
+              MOhm target is missed at four        near 0.35 V is not a row.            designs/rgc_mirror_100u/sizes.tcl.
+              corners. From the slope of the dc
+              sweep, R_OUT at 0.355 V is 1.91
+              MOhm at ff_hot.
+O3   low      I_BIAS is 5.6 % to 8.5 % low at      Accepted. The choice rests on tt,    Spec row supply; crosscheck.test
+              every corner with two stacks of      as the other sizing targets do.      (predicted I_BIAS against the op).
+              five; three stacks of seven would
+              give 1.6 % to 3.9 %. The 10 % test
+              of the choice runs at tt only.
+O4   low      V_DS(REF) tracks V_GS - V_TH within  Accepted.                            Own row vdsat_tracking (7.87 mV at
+              7.9 mV at ss_cold (10 uA: 4.0 mV).                                        ss_cold after extraction).
+O5   low      The I_OUT error peaks at VDD, 0.366  Accepted.                            Spec row iout_error.
+              % at ff_hot, and 0.498 % with the
+              pmos r_ds limited.
+B3   low      C_GO is ten times the gcr            Accepted. The ratio that the turn-on Own rows turnon_overshoot,
+              capacitance only without M_CGR       rows need is the one to gco, and     early_turnon_overshoot and
+              (14.2 to 15.5). With M_CGR it is 3.3 both mirrors meet them (2.05 % worst rampon_overshoot.
+              to 3.6 at 100 uA and 2.7 to 3.0 at   at 100 uA).
+              10 uA.
+B4   low      C_GO still grows with I_REF: 8 units Accepted. Section 5 asked that the   Block area in the signoff figures.
+              against 6, because the drain         scheme not rest on a capacitor that
+              junctions on gcr are wider.          grows with I_REF. The block stays
+                                                   at 22,599 um2.
+B5   low      M_HP copies 52 nA to 74 nA (74 nA at Accepted. The trip at ss_cold moves  Own row late_load_overshoot.
+              ff_cold). The hold trip at ss_cold   from 0.284 V to 0.287 V.
+              rises by 3 mV.
+O6   low      The review copy of the tran          The figures were read at 5 ns        tran testbench; benches.test cases 4.1 to
+              testbench was older than the built   resolution. None for the design.     4.7.
+              one, which interpolates settling.
+L1   high     I_REF present before VDD with a      Open, a limit of the scheme at both  None in this repository. doc/powerup.rst,
+              slow VDD ramp. A 10 us ramp gives    currents. At VDD 0.2 V to 0.4 V both section 5.
+              10.39 % at ff_hot, a 100 us ramp     loops are open and M_REF and M_OUT
+              19.92 % at ff_cold (100 uA), a 1 ms  sit in triode, and the short
+              ramp 13.56 % at ff_cold (10 uA). The cascode sets y 6.3 mV above x. The
+              quasi-static peak lies at VDD 0.20   rows cover ramps of 10 ns and 1 us.
+              V to 0.39 V.                         A fix must hold the output half off
+                                                   until the bias runs, which changes
+                                                   the scheme. No fix was tested.
+L2   medium   A dip of VDD to 0.7 V for 2 us with  Open. Scaling M_CGR with the         None in this repository. doc/powerup.rst,
+              10 ns edges gives 26.5 % at ff_cold  current (three times its area gave   section 5.
+              at 100 uA (10 uA: 6.4 %), because    at most 5.8 %) is against the rule
+              the drain capacitance of M_PAR grew  that no power-up part grows with
+              3.16 times and M_CGR did not.        I_REF. No row covers VDD below 1.08
+                                                   V.
+L3   medium   vdd_step_overshoot has half the      Accepted. The row holds at 7.86 %    Own row vdd_step_overshoot after
+              margin of the 10 uA mirror (6.41 %   (ff_cold) after extraction, for the  extraction.
+              on the schematic at ff_cold against  reason of L2.
+              3.16 %).
+L4   medium   I_REF interrupted for 20 ns to 50 ns Open, and not caused by the change.  None in this repository. doc/powerup.rst,
+              gives up to 21.5 % at 100 uA; the 10 A bias tree that drives the mirror   section 5.
+              uA mirror has the same hole at 0.2   must not glitch its reference, or a
+              us to 0.5 us (39.7 % at ss_cold).    case must be added first.
+L5   low      late_load_overshoot, 7.54 % at       Accepted. 7.21 % at ff_hot after     Own row late_load_overshoot.
+              ff_hot on the schematic, might rise  extraction.
+              past 9 % after extraction.
+L6   low      At ff_hot the hold trips at 0.077 V, Accepted, outside the output range,  None.
+              so an OUT held at 0.1 V and released as in section 6 (O3, L5).
+              gives +29 % in M_OUT for 57 ns.
+L7   low      Every overshoot figure includes the  Accepted. The feed is the            Own rows of the power-up testbenches.
+              static error of the kit feed mirror  testbench's, and the rows state the
+              (1.2 to 2.1 points).                 peak above I_REF.
+L8   low      doc/powerup.rst gave an out-of-date  Corrected with the figures of this   doc/powerup.rst, section 5.
+              figure for a 2 us drop of VDD to 0   pass.
+              V at 10 uA (now 21.38 % at
+              ss_cold).
+==== ======== ==================================== ==================================== ============================================
+
+The passes found no row of the specification that the change misses.
+Four cases outside the rows (L1, L2, L4 and the limited-r_ds R_OUT of
+O1) are left open with their figures, and the one whose study belongs to
+the next work stands in signoff/pending.

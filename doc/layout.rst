@@ -171,8 +171,7 @@ because eight units in one row made the 100 uA block 184 um wide. The
 10 uA layout script is unchanged by both rules.
 
 The table below compares the two blocks, from the signoff runs of both
-mirrors on the working tree of this change (the commit is named in the
-README). Wire capacitances are the sums of the extracted capacitors on
+mirrors in ``make`` at commit 61d37d2. Wire capacitances are the sums of the extracted capacitors on
 each net.
 
 ====================================== ============= =============
@@ -200,3 +199,158 @@ wiring on gbr / gbo (fF)               124.1 / 132.4 156.2 / 146.5
   kind.
 * No signoff row measures a gradient. The gradient run is a study, run
   at tt only.
+
+6 Own rule checks
+=================
+
+Two rules of the kit are measured by the project's own KLayout scripts,
+as well as by the kit's deck in the signoff run. rules/lu_b.py checks
+LU.b, and rules/wide_spacing.py checks the space beside wide metal lines.
+``make`` runs both on every layout that ``make gds`` writes (target
+``rules``, ahead of the signoff run) and prints their figures. A script
+exits with 1 on a violation and with 2 when it cannot run, for example on
+a missing or unreadable file, a missing top cell or a layer that the
+layer map lacks. Either stops ``make``. The layer numbers are read at run
+time from the kit's KLayout layer table (libs.tech/klayout/tech/sg13g2.lyp),
+because the kit's sg13g2.map holds the metal layers only.
+
+6.1 LU.b
+--------
+
+SG13G2 Layout Rules Rev. 0.4, section 7.2.2, limits the space from any
+portion of N+Activ inside PWell to a pSD-PWell tie to 20 um. The derived
+layers are those of section 4.2 of the same document, listed below.
+
+============== ==============================================
+layer          definition
+============== ==============================================
+PWell          NOT (NWell OR PWell:block) OR PWell:drawing
+nSD            NOT (pSD OR nSD:block) OR nSD:drawing
+N+ active      Activ AND nSD AND PWell
+substrate tie  Activ AND pSD AND PWell
+============== ==============================================
+
+The script finds, to 1 nm, the least radius at which the reach of the ties
+covers every part of every N+ area. The reach is the Minkowski sum of the
+ties with a 128-sided polygon inscribed in the circle, so the distance is
+exact along x and y and is overstated by at most 0.03 % along a diagonal.
+Note that the kit's deck flags only an N+ area that lies wholly beyond the
+reach, while the script flags every part that does. The script prints the
+figures below, then the bounding box of each part of N+ active that lies
+farther than 20 um.
+
+=================================== ===========================================
+figure                              meaning
+=================================== ===========================================
+lu_b_nplus_areas, lu_b_ties         merged N+ areas and substrate ties
+lu_b_max_um                         largest distance to the nearest tie (um)
+lu_b_farthest_x_um, _y_um           a point at that distance
+lu_b_violations                     parts of N+ active farther than 20 um
+=================================== ===========================================
+
+6.2 Wide-line spacing
+---------------------
+
+The rules checked are listed below, from sections 5.16, 5.17 and 5.25 of
+SG13G2 Layout Rules Rev. 0.4. TM2.bR is not checked within IND regions
+(note 1 of section 5.25).
+
+============== ============= ============ ================ ============
+rule           layer         line wider   parallel run     space at
+                             than (um)    over (um)        least (um)
+============== ============= ============ ================ ============
+M1.e           Metal1        0.30         1.0              0.22
+M1.f           Metal1        10.0         10.0             0.60
+M2.e to M5.e   Metal2 to 5   0.39         1.0              0.24
+M2.f to M5.f   Metal2 to 5   10.0         10.0             0.60
+TM2.bR         TopMetal2     5.0          50.0             5.00
+============== ============= ============ ================ ============
+
+A line is wide where a square wider than the limit fits inside the metal.
+The script shrinks the layer by half the limit and grows it back, as the
+kit's deck does, so a narrow arm of a wide polygon is not wide. Only the
+outline of the wide part counts as its side. The space is measured square
+to two facing edges, and the parallel run is the overlap of their
+projections. A pair is covered by a rule when one of its edges lies on the
+side of a wide line and the run along that side exceeds the rule's run.
+Pairs are looked for within ten times the rule's space, so a least space
+of "none" means no covered pair within that distance. For each rule the
+script prints NAME_pairs (covered pairs found), NAME_violations and
+NAME_least_space_um, then one line with the space, the run and the
+bounding box of each violation.
+
+6.3 Results on the mirrors
+--------------------------
+
+The figures below were printed by ``make rules`` on the layouts of commit
+61d37d2. Neither layout violates either rule. The rules not listed (M1.f,
+M2.e to M4.e, M2.f to M4.f and TM2.bR) found no covered pair on either
+layout.
+
+================================ ================== ==================
+figure                           rgc_mirror_10u     rgc_mirror_100u
+================================ ================== ==================
+N+ areas / substrate ties        40 / 1             67 / 1
+LU.b largest distance (um)       9.075              9.790
+point at that distance (um)      -29.695, 37.355    -42.640, 23.720
+LU.b violations                  0                  0
+M1.e pairs / violations          45 / 0             39 / 0
+M1.e least space (um)            1.300              1.300
+M5.e pairs / violations          18 / 0             24 / 0
+M5.e least space (um)            1.000              1.000
+M5.f pairs / violations          18 / 0             29 / 0
+M5.f least space (um)            1.200              1.200
+================================ ================== ==================
+
+The substrate ties form one merged polygon (the ring and the tap strips),
+which keeps every N+ area within 9.8 um of a tie. The wide Metal1 lines
+are the ring and the strips, and the wide Metal5 lines are the capacitor
+plates and their spine.
+
+6.4 Test cases
+--------------
+
+tests/rules.test draws its case layouts with tests/cases/rules/draw_cases.py
+into build/rules_cases/ at test time. The drawing script takes its layer
+numbers from the layer table of the rules document, not from the kit's
+map, so a misread map fails the cases. The cases and their results, from
+``tclsh tests/rules.test`` with the mirror layouts of commit 61d37d2, are listed
+below. Every case passed. Spaces and widths are in um.
+
+========= ============================================= ====================================
+test      case                                          result
+========= ============================================= ====================================
+rules-1.1 N+ area whose far side is 19.9 from the tie   19.900, within 0.005 of the drawing
+rules-1.2 the same at 20.1                              20.100, part 20.000 to 20.100 found
+rules-1.3 areas at 5 and 15 from their ties, both       15.000 in both orders
+          orders
+rules-1.4 area 10 to 12 on both axes from a tie corner  16.970 (16.971 drawn)
+rules-1.5 N+ inside an n-well, 30 from the tie          not checked, 5.000 from the other
+rules-1.6 P+ inside an n-well 2 from N+, tie at 25      not a tie, 25.000, violation
+rules-1.7 N+ with no tie                                inf, violation
+rules-2.1 0.22 beside a 0.31 Metal1 line, run 1.1       0.220, pass
+rules-2.2 0.21 beside a 0.31 line, run 1.1              0.210, violation with its place
+rules-2.3 0.21 beside a 0.30 line                       not covered
+rules-2.4 0.21 beside a 0.31 line, run exactly 1.0      not covered
+rules-2.5 two 0.31 lines 0.21 apart                     one violation
+rules-2.6 spaces of 0.25 and 0.30, both orders          0.250 in both orders
+rules-2.7 0.21 from a 0.20 and a 0.31 arm of a wide     pass and violation
+          line
+rules-3.1 0.24 beside a 0.40 line, Metal2 to Metal5     0.240, pass on each layer
+rules-3.2 0.23 beside a 0.40 line, Metal2 to Metal5     0.230, violation on each layer
+rules-3.3 0.23 beside a 0.39 line                       not covered
+rules-4.1 0.60 beside a 10.01 line, run 10.5, Metal1    0.600, pass on each layer
+          to Metal5
+rules-4.2 the same at 0.59                              0.590, violation of M1.f to M5.f,
+                                                        M1.e and M5.e pass
+rules-4.3 a 10.00 line, or a run of exactly 10.0        not covered
+rules-5.1 5.0 and 4.99 beside a 5.01 TopMetal2 line,    5.000 pass, 4.990 violation
+          run 50.5
+rules-5.2 a 5.00 line, a run of 50.0, a line in IND     not covered
+rules-6.1 missing file                                  exit 2, "no layout file"
+rules-6.2 GDS without the named top cell                exit 2, "has no top cell"
+rules-6.3 garbled and cut-off GDS                       exit 2, "cannot read"
+rules-6.4 map without pSD.drawing or Metal3.drawing     exit 2, "has no layer"
+rules-6.5 call without the top cell                     exit 2, usage
+rules-7.1 both mirrors through both scripts             exit 0, figures printed
+========= ============================================= ====================================

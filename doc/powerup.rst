@@ -127,8 +127,7 @@ becomes 1 um by 0.5 um, the hold switches 0.5 um by 0.2 um and M_HP
 in area. The power-up orders now run as three testbenches (powerup for
 I_REF before VDD, lateload and vddstep), so a fault run simulates only the
 order that it must fail. The table below gives the worst figure over the
-five corners after extraction, from the signoff runs of both mirrors on
-the working tree of this change (the commit is named in the README).
+five corners after extraction, from the signoff runs of both mirrors in ``make`` at commit 61d37d2.
 
 ================================ ========= ================= =================
 row                              limit     10 uA             100 uA
@@ -204,16 +203,28 @@ The gate capacitor on gcr was added for it.
 
 The schematic figures of sections 2, 3 and 5 (trip level, R_OUT near VDD,
 dip and power cycle) come from the review runs of doc/design_review.rst,
-section 6, on scratch copies of the schematic of commit 33a1df7, which are
-not in the repository.
+sections 6 and 7, on scratch copies of the schematics of commits 33a1df7
+and 61d37d2, which are not in the repository.
 
 * The output drops out below the trip level of M_HN (0.05 V to 0.28 V).
   A load that holds OUT near that level sets the hold chattering with
   periods of 0.3 us to 1.3 us (ss_cold, slow load ramp). I_OUT settles
   once OUT is back in range.
 * A dip of VDD to 0.7 V with 10 ns edges gives +35 % at ff_cold, as it
-  did before the change. No row covers it.
-* A 2 us drop of VDD to 0 V, which gave +914 % before, gives +11 % at
-  ff_cold and +5.7 % at ss_cold (schematic).
+  did before the change. No row covers it. With M_CGR the review of
+  doc/design_review.rst, section 7, read at most 6.4 % at 10 uA and
+  26.5 % at ff_cold at 100 uA (schematic, finding L2).
+* A 2 us drop of VDD to 0 V, which gave +914 % before, gave +11 % at
+  ff_cold and +5.7 % at ss_cold on the schematic before M_CGR. With
+  M_CGR the same case reads 21.4 % at ss_cold at 10 uA and 8.3 % at
+  ff_cold at 100 uA (schematic, section 7 of the review, finding L8).
+* I_REF present before a slow VDD ramp fails at both currents: a 10 us
+  ramp gives 10.4 % at ff_hot and a 100 us ramp 19.9 % at ff_cold at
+  100 uA, and a 1 ms ramp 13.6 % at ff_cold at 10 uA (schematic). At VDD
+  0.2 V to 0.4 V both loops are open and M_OUT copies M_REF in triode
+  with y a few mV above x. The rows cover ramps of 10 ns and 1 us only.
+* An interruption of I_REF of 20 ns to 50 ns gives up to 21.5 % at
+  100 uA, and one of 0.2 us to 0.5 us up to 39.7 % at 10 uA (schematic).
+  No row covers it.
 * The leakages on gcr and gco are a fixed few nA, so the dc error at
   ff_hot grows as I_REF falls (0.37 % at 5 uA).

@@ -295,8 +295,7 @@ C_GO     eight 28 um units          six 28 um units            ten times the gcr
 
 The table below compares the prediction with the predict testbench on the
 extracted netlist at every corner, from the signoff run of the 100 uA
-mirror on the working tree of this change (the commit is named in the
-README). Voltages are in mV.
+mirror in ``make`` at commit 61d37d2. Voltages are in mV.
 
 ======== ======== ======== ======== ======== ========== ========== =========
 corner   V_OS     V_OS     V_DS     V_DS     V_DSAT     V_DSAT     tracking
@@ -374,7 +373,17 @@ them, on the working tree later committed as e6586a7, on the same cores.
 - R_OUT rests on the r_ds of the pmos load of M_B, which the model
   overstates. With that r_ds brought down to an nmos's, the small-signal
   R_OUT of the tool falls to 22.8 MOhm at ff_hot (limit 20 MOhm). The study
-  with limited pmos r_ds is pending.
+  with limited pmos r_ds is pending. At 100 uA the shorter lengths that
+  keep the gate areas give R_OUT 2.63 MOhm at ff_hot after extraction
+  (limit 2 MOhm, tool target 4 MOhm), and a review run with the pmos r_ds
+  limited gave 1.24 MOhm at ss_hot on the schematic (doc/design_review.rst,
+  section 7, O1). The rules keep the gate areas of matching and the node
+  capacitances, and nothing in them trades area for R_OUT.
+- The choice of M_BIAS tests its 10 % window at tt only. At 100 uA, two
+  stacks of five segments give I_BIAS 5.6 % to 8.5 % low over the corners.
+- The length rules scale only the cascodes and the bias pmos. M_REF and
+  M_B keep the area rule of the 10 uA mirror, and the power-up parts keep
+  their own rules.
 - The block grew from 12849 um2 to 16400 um2 with the tool's sizes, and
   to 23207 um2 with the matched layout (doc/layout.rst, section 4).
 - The trim range of M_OS (1.27 times each way) was used four steps out of

@@ -64,6 +64,9 @@ doc/design_review.rst lists the review findings and the runs that cover them.
 xschem netlists the schematic into build/netlist/, and Magic runs the layout script with
 the kit's device generators into build/gds/. The layout script sources the drawing
 library tool/layout_library.tcl and writes the table of matched groups beside the GDS.
+`make rules` runs the project's own KLayout scripts for LU.b (rules/lu_b.py) and the
+wide-line spaces (rules/wide_spacing.py) on every GDS and prints their figures; a
+violation or a script that cannot run stops `make` (doc/layout.rst, section 6).
 `make views` copies the emitted views, the table and sizes.tcl into xschem/, benches/,
 layout/ and designs/DESIGN/, where they are committed; sign-off holds the committed
 copies equal to the build. `make tables-study` adds the sf and fs tables in
@@ -73,15 +76,17 @@ on the netlist of the last signoff run, both outside the sign-off flow.
 ## 3 Use
 
 Tools needed on PATH: tclsh 8.6 with tcltest, make, ngspice, xschem, Magic, Netgen,
-KLayout and `signoff`, the sign-off command. PDK_ROOT must hold ihp-sg13g2, and
-$HOME/.xschem must exist (xschem writes no netlist otherwise).
+KLayout and `signoff`, the sign-off command. PYTHON_EXE must name a Python with
+KLayout's klayout module. PDK_ROOT must hold ihp-sg13g2, and $HOME/.xschem must exist
+(xschem writes no netlist otherwise).
 
 Set-up, once per shell:
 
     export PDK=ihp-sg13g2
     mkdir -p $HOME/.xschem
 
-Build the paper's case (rgc_mirror_10u) from the tables up and sign it off:
+Build both mirrors, the paper's case rgc_mirror_10u and rgc_mirror_100u, from the
+tables up and sign them off:
 
     make
 
@@ -89,53 +94,78 @@ Run the tests (after `make`, whose products they read):
 
     make check
 
-`make` ends with `signoff run signoff/rgc_mirror_10u.toml`. Only a last line of
-SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in
-signoff/pending, and CI accepts it; SIGNOFF FAIL stops `make`.
+`make` ends with `signoff run signoff/rgc_mirror_10u.toml` and
+`signoff run signoff/rgc_mirror_100u.toml`. Only a last line of SIGNOFF PASS means
+signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending,
+and CI accepts it; SIGNOFF FAIL stops `make`.
 
 CI runs .ci/run, which installs what is missing, runs `make` and then `make check`,
-prints signoff/pending and ends with the line "N passed, N failed". At commit 9748802,
-.ci/run on a clean clone with an empty HOME took 825 s on this machine's 8 cores (make
-806 s, of which the tables 54 s, the signoff spec check 302 s and the faults 443 s), and
-ended with 387 passed, 0 failed. The gradient study (`make gradient`) is not part of CI.
+prints signoff/pending and ends with the line "N passed, N failed". The times of .ci/run
+on a clean clone of commit 61d37d2 with an empty HOME are given below. The 8-core run
+shared the machine with up to four review simulations during its first half, and the
+2-core run with other work on the remaining six cores.
+
+| cores | .ci/run | make | tables | rgc_mirror_10u spec, faults | rgc_mirror_100u spec, faults | result |
+|-------|---------|------|--------|-----------------------------|------------------------------|--------|
+| 8 | 1228 s | 1206 s | 97 s | 320 s, 323 s | 208 s, 232 s | 432 passed, 0 failed |
+| 2, `taskset -c 0,1` | 2362 s | 2337 s | 89 s | 457 s, 541 s | 701 s, 524 s | 432 passed, 0 failed |
+
+The limit is 60 minutes on two cores. `make rules`, added after commit 61d37d2, took
+7.7 s more on both layouts (8 cores), and tests/rules.test adds 28 tests. The gradient
+study (`make gradient`) is not part of CI.
 
 ## 4 Results
 
-The figures below are the worst over the five corners after extraction, from the
-report.json of `signoff run signoff/rgc_mirror_10u.toml` in `make` at commit 9748802.
-The mismatch row is the sigma of 30 samples at tt.
+The figures below are the worst over the five corners after extraction, each with its
+corner, from the report.json of `signoff run signoff/rgc_mirror_10u.toml` and
+`signoff run signoff/rgc_mirror_100u.toml` in `make` on the clean clone of commit
+61d37d2 (section 3). The mismatch row is the sigma of 30 samples at tt. Both mirrors
+meet every row.
 
-| row | limit | worst | where | state |
-|-----|-------|-------|-------|-------|
-| iout_error | at most 1 % | 0.358 % | ff_hot | met |
-| rout | at least 20 MOhm | 37.5 MOhm | ff_hot | met |
-| mismatch | at most 1 % | 0.580 % | tt | met |
-| vds_ref | 60 mV to 200 mV | 93.9 mV to 149.1 mV | ff_cold, ss_hot | met |
-| supply | at most 16 uA | 14.51 uA | ff_cold | met |
-| vos_prediction | at most 15 mV | 0.090 mV | ff_hot | met |
-| vds_ref_prediction | at most 15 mV | 0.522 mV | ff_hot | met |
-| vdsat_tracking (own) | at most 25 mV | 4.0 mV | ff_hot | met |
-| overshoot (own) | at most 10 % | 1.20 % | tt | met |
-| turnon_overshoot (own), 9 us after VDD | at most 10 % | 1.94 % | ff_cold | met |
-| early_turnon_overshoot (own), 0.2 us after VDD | at most 10 % | 1.94 % | ff_cold | met |
-| rampon_overshoot (own), reference on during the ramp | at most 10 % | 2.84 % | ff_cold | met |
-| startup (own) | at most 10 us | 4.91 us | ss_hot | met |
-| iref_first_overshoot (own), I_REF before VDD | at most 10 % | 2.95 % | ff_hot | met |
-| late_load_overshoot (own), load up 20 us after VDD | at most 10 % | 8.12 % | ff_hot | met |
-| vdd_step_overshoot (own), 1.32 V to 1.08 V and back | at most 10 % | 4.35 % | ff_cold | met |
-| settling (stretch), 5 uA to 10 uA | none | 1027 ns at tt, 1431 ns worst | ff_hot | measured |
-| settling_down (stretch), 10 uA to 5 uA | none | 2818 ns at tt, 3819 ns worst | ss_hot | measured |
+| row | limit, 10 uA | rgc_mirror_10u | limit, 100 uA | rgc_mirror_100u |
+|-----|--------------|----------------|---------------|-----------------|
+| iout_error | at most 1 % | 0.358 % ff_hot | at most 1 % | 0.366 % ff_hot |
+| rout | at least 20 MOhm | 37.5 MOhm ff_hot | at least 2 MOhm | 2.63 MOhm ff_hot |
+| mismatch | at most 1 % | 0.580 % tt | at most 1 % | 0.570 % tt |
+| vds_ref | 60 mV to 200 mV | 93.9 mV ff_cold to 149.1 mV ss_hot | 60 mV to 200 mV | 92.2 mV ss_cold to 149.0 mV ss_hot |
+| supply | at most 16 uA | 14.51 uA ff_cold | at most 160 uA | 145.5 uA ff_cold |
+| vos_prediction | at most 15 mV | 0.090 mV ff_hot | at most 15 mV | 0.108 mV ff_hot |
+| vds_ref_prediction | at most 15 mV | 0.522 mV ff_hot | at most 15 mV | 0.091 mV ss_hot |
+| vdsat_tracking (own) | at most 25 mV | 4.0 mV ff_hot | at most 25 mV | 7.9 mV ss_cold |
+| overshoot (own), I_REF step | at most 10 % | 1.20 % tt | at most 10 % | 1.11 % ss_hot |
+| turnon_overshoot (own), 9 us after VDD | at most 10 % | 1.94 % ff_cold | at most 10 % | 2.05 % ff_cold |
+| early_turnon_overshoot (own), 0.2 us after VDD | at most 10 % | 1.94 % ff_cold | at most 10 % | 2.05 % ff_cold |
+| rampon_overshoot (own), reference on during the ramp | at most 10 % | 2.84 % ff_cold | at most 10 % | 2.05 % ff_cold |
+| startup (own) | at most 10 us | 4.91 us ss_hot | at most 10 us | 0.96 us ss_cold |
+| iref_first_overshoot (own), I_REF before VDD | at most 10 % | 2.95 % ff_hot | at most 10 % | 2.75 % ff_hot |
+| late_load_overshoot (own), load up 20 us after VDD | at most 10 % | 8.12 % ff_hot | at most 10 % | 7.21 % ff_hot |
+| vdd_step_overshoot (own), 1.32 V to 1.08 V and back | at most 10 % | 4.35 % ff_cold | at most 10 % | 7.86 % ff_cold |
+| settling (stretch), step up | none | 1027 ns tt, 1431 ns ss_hot | none | 134 ns tt, 186 ns ss_hot |
+| settling_down (stretch), step down | none | 2819 ns tt, 3819 ns ss_hot | none | 183 ns tt, 254 ns ff_hot |
 
-DRC, LVS and PEX pass on the 135.08 um by 175.45 um layout (23700 um2). Every matched
-group has a centroid distance of 0.000 um, one orientation and no drawn metal over its
-gates (layout/rgc_mirror_10u.match.txt). Under a V_TH gradient of 1 mV/mm in x, I_OUT /
-I_REF moved by 0.0003 %, and by 0.025 % at 0.1 mV/um, on the layout of commit 42a0d38
-(doc/layout.rst, section 3). All ten planted faults are caught: the gco wire left out
-of the layout (lvs), a committed bench edited apart from its generator (rebuilt), the
-four sizing faults of doc/rgcsize.rst (M_B doubled and W_OS divided by 8, each in the
-sizing code and in the emitted views only), M_BO drawn mirrored (the matched-group
-check of `make gds`), and the clamp, the hold and the gcr capacitor each disabled in the
-device list (the powerup rows). The verdict is SIGNOFF PASS. The block grew from 16400 um2 with
-the matched placement, which moved the C_GO grid off the pmos rows and sends four trunks
-round the rows (doc/layout.rst, section 4). doc/rgcsize.rst, section 7, lists the known
-limits of the tool, and doc/powerup.rst, section 5, those of the power-up scheme.
+DRC, LVS and PEX pass on both layouts: 135.08 um by 175.45 um (23,700 um2) at 10 uA and
+122.98 um by 183.76 um (22,599 um2) at 100 uA. Every matched group has a centroid
+distance of 0.000 um, one orientation and no drawn metal over its gates
+(layout/NAME.match.txt). Under a V_TH gradient of 1 mV/mm in x, I_OUT / I_REF of the
+10 uA mirror moved by 0.0003 %, and by 0.025 % at 0.1 mV/um, on the layout of commit
+42a0d38 (doc/layout.rst, section 3). The same ten planted faults are caught on each
+mirror: the gco wire left out of the layout (lvs), a committed bench edited apart from
+its generator (rebuilt), the four sizing faults of doc/rgcsize.rst (M_B doubled and W_OS
+divided by 8, each in the sizing code and in the emitted views only), M_BO drawn
+mirrored (the matched-group check of `make gds`), and the clamp, the hold and the gcr
+capacitor each disabled in the device list (the power-up rows). The verdict of both is
+SIGNOFF PASS.
+
+The own rule scripts find no violation on either layout. The largest distance from N+
+active to a substrate tie is 9.075 um at 10 uA and 9.790 um at 100 uA (LU.b, limit
+20 um), and no space beside a wide line is below its limit (least covered spaces 1.300 um
+on Metal1 and 1.000 um on Metal5 on both layouts), from `make rules` on the layouts of
+commit 61d37d2, which the rule scripts leave unchanged (doc/layout.rst, section 6).
+
+The predictions of the 100 uA mirror against the extracted operating point at every
+corner are in doc/rgcsize.rst, section 5.1, and its layout in doc/layout.rst, section
+4.1. With the pmos r_ds limited, the study of the architecture's section 1.4, a review
+run on the schematic gave R_OUT of the 100 uA mirror 1.24 MOhm at ss_hot, below its
+2 MOhm limit. That study belongs to the crossing study, which stands in signoff/pending
+(doc/design_review.rst, section 7). doc/rgcsize.rst, section 7, lists the known limits
+of the tool, and doc/powerup.rst, section 5, those of the power-up scheme.
