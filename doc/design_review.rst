@@ -599,7 +599,8 @@ current ratio (51.66 um by 1 um), which kept R_OUT at 2.9 MOhm to
 3.5 MOhm and C_GO at six units, but failed iref_first_overshoot after
 extraction (36.6 % at ff_cold, 28 % at ff_hot), and a guard device that
 mended it leaked and slowed the 10 uA start-up (doc/powerup.rst,
-section 3.1). The change below is the one that was reviewed.
+section 3.1). The three passes below read and simulated the change of
+section 7.1, not these trials.
 
 7.2 Findings
 ------------
@@ -608,8 +609,9 @@ Three independent passes (ordinary operation O, limits and mode changes
 L, budgets B) each read the plan, a written proposal with the predicted
 figures, both sizes files, the rule code change and the emitted
 netlists and testbenches, and ran ngspice on the schematic netlists of
-both mirrors at the five corners. No pass ran the extracted netlists;
-the signoff runs of both mirrors did. Pass O ran the op, dc, ac and tran
+both mirrors (equal to those of commit 61d37d2) at the five corners. No
+pass ran the extracted netlists; the signoff runs of both mirrors did.
+Pass O ran the op, dc, ac and tran
 testbenches and operating points at 0.6 V and 0.35 V, pass B the supply,
 R_OUT, a 200-sample Monte Carlo at tt and the node capacitances, and pass
 L the power-up testbenches and the supply and load events listed in its

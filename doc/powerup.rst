@@ -154,7 +154,10 @@ conducts I_REF at a low gcr, as the weak-inversion one does, keeps IN
 near its final value. A guard device that pulls gco to x while IN lies far
 above x brought the moderate cascode down to 7.4 %, but it leaked in
 normal operation and slowed the 10 uA start-up, and it was dropped
-(doc/design_review.rst, section 7).
+(doc/design_review.rst, section 7). These trial figures come from
+``signoff run signoff/NAME.toml --only drc,lvs,pex,spec`` on uncommitted
+working trees before commit 61d37d2, and from a scratch harness on their
+extracted netlists, which are not in the repository.
 
 4 Attempts
 ==========

@@ -88,15 +88,15 @@ test scaling-4.2 {no power-up part of the committed 100 uA sizes is larger than 
 
 test scaling-5.1 {a design without I_AUX fails} -body {
     rgc::size_powerup [dict remove [currents 10 2 0.5] i_aux_ua] $rules $pd10
-} -returnCodes error -match glob -result "*design has no i_aux_ua*"
+} -returnCodes error -match glob -result "*the design has no key 'i_aux_ua'*"
 
 test scaling-5.2 {rules without the clamp length fail} -body {
     rgc::size_powerup [currents 10 2 0.5] [dict remove $rules clamp_l_ua_um] $pd10
-} -returnCodes error -match glob -result "*rules have no clamp_l_ua_um*"
+} -returnCodes error -match glob -result "*the rule set has no key 'clamp_l_ua_um'*"
 
 test scaling-5.3 {an M_PD without a length fails} -body {
     rgc::size_powerup [currents 10 2 0.5] $rules {w 20 nf 10 stack 1}
-} -returnCodes error -match glob -result "*M_PD has no l*"
+} -returnCodes error -match glob -result "*M_PD has no key 'l'*"
 
 test scaling-5.4 {a garbled I_REF fails} -body {
     rgc::size_powerup [currents 1O 2 0.5] $rules $pd10

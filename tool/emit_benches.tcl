@@ -401,16 +401,17 @@ proc rgc::powerup_fields {design} {
 }
 
 # Circuit part shared by the three benches: the feed mirror on its own
-# rail, the load diode on its own supply and VDD with its events
-proc rgc::powerup_circuit {fields} {
-    return [fill {
-.param vdd_at    = @LATE@
-.param vdd_ramp  = @FAST@
-.param vdd_top   = {vdd}
-.param load_at   = 1n
-.param step_at   = @NEVER@
-.param step_low  = @RAIL_LOW@
-
+# rail, the load diode on its own supply and VDD with its events. PARAMS
+# sets the starting values that differ from I_REF before VDD.
+proc rgc::powerup_circuit {fields params} {
+    set values [dict merge [dict create vdd_at @LATE@ vdd_ramp @FAST@ vdd_top "{vdd}" \
+        load_at 1n step_at @NEVER@] $params]
+    set text {}
+    foreach name {vdd_at vdd_ramp vdd_top load_at step_at} {
+        append text [format ".param %-9s = %s\n" $name [dict get $values $name]]
+    }
+    append text ".param step_low  = @RAIL_LOW@\n"
+    append text {
 vrail   rail 0   @RAIL@
 vdd     vdd  0   pwl(0 0 {vdd_at} 0 {vdd_at + vdd_ramp} {vdd_top} {step_at} {vdd_top}
 +                    {step_at + @STEPEDGE@} {step_low} {step_at + @HOLD@} {step_low}
@@ -426,20 +427,26 @@ xdut    in out vdd 0 @CELL@
 * 5 ns step limit reads the peaks within 0.2 points of a 1 ns limit at
 * ff_cold and runs four times faster.
 .option method=gear
-} $fields]
+}
+    return [fill $text $fields]
+}
+
+proc rgc::powerup_bench {design bench title note params control} {
+    set fields [powerup_fields $design]
+    set text [bench_head $design $bench $title]
+    append text [fill $note $fields]
+    append text "\n" [powerup_circuit $fields $params]
+    append text [fill $control $fields]
+    return $text
 }
 
 proc rgc::bench_powerup {design} {
-    set fields [powerup_fields $design]
-    set text [bench_head $design powerup "power-up testbench, I_REF before VDD"]
-    append text [fill {
+    return [powerup_bench $design powerup "power-up testbench, I_REF before VDD" {
 * The feed mirror sits on a rail of its own at @RAIL@ V, so I_REF can be
 * present while the block's VDD is still 0. Run 1 and 2 ramp VDD at @LATE@
 * in @FAST@ and in @RAMP@, with the load's supply up from the start. The
 * figure is the larger peak of I_OUT above I_REF.
-} $fields]
-    append text [powerup_circuit $fields]
-    append text [fill {
+} {} {
 .control
 tran 5n @FIRSTEND@ 0 5n
 let iout  = -i(vload)
@@ -458,25 +465,16 @@ print iref_first_overshoot_pct
 .endc
 
 .end
-} $fields]
-    return $text
+}]
 }
 
 proc rgc::bench_lateload {design} {
-    set fields [powerup_fields $design]
-    set text [bench_head $design lateload "power-up testbench, load after VDD"]
-    append text [fill {
+    return [powerup_bench $design lateload "power-up testbench, load after VDD" {
 * VDD ramps from 0 in @RAMP@. The supply of the load, a kit pmos diode on
 * OUT, is held at 0 until @LOADAT@ and ramps in @LOADRAMP@. The figure is the peak
 * of I_OUT above I_REF after the load's ramp starts.
-} $fields]
-    append text [powerup_circuit $fields]
-    append text [fill {
+} {vdd_at 1n vdd_ramp @RAMP@ load_at @LOADAT@} {
 .control
-alterparam vdd_at   = 1n
-alterparam vdd_ramp = @RAMP@
-alterparam load_at  = @LOADAT@
-reset
 tran 5n @LOADEND@ 0 5n
 let iout  = -i(vload)
 let after = time ge @LOADAT_V@
@@ -485,26 +483,16 @@ print late_load_overshoot_pct
 .endc
 
 .end
-} $fields]
-    return $text
+}]
 }
 
 proc rgc::bench_vddstep {design} {
-    set fields [powerup_fields $design]
-    set text [bench_head $design vddstep "supply step testbench"]
-    append text [fill {
+    return [powerup_bench $design vddstep "supply step testbench" {
 * VDD ramps from 0 to @RAIL@ V in @RAMP@, steps to @RAIL_LOW@ V at @STEPAT@ and back
 * @HOLD@ later, with @STEPEDGE@ edges, and the load is up from the start.
 * The figure is the peak of I_OUT above I_REF after the first edge.
-} $fields]
-    append text [powerup_circuit $fields]
-    append text [fill {
+} {vdd_at 1n vdd_ramp @RAMP@ vdd_top @RAIL@ step_at @STEPAT@} {
 .control
-alterparam vdd_at   = 1n
-alterparam vdd_ramp = @RAMP@
-alterparam vdd_top  = @RAIL@
-alterparam step_at  = @STEPAT@
-reset
 tran 5n @STEPEND@ 0 5n
 let iout  = -i(vload)
 let after = time ge @STEPAT_V@
@@ -513,6 +501,5 @@ print vdd_step_overshoot_pct
 .endc
 
 .end
-} $fields]
-    return $text
+}]
 }

@@ -393,26 +393,18 @@ proc rgc::current_scale {design rules} {
 # Power-up parts from the design's currents, the rules and M_PD. The
 # clamp carries I_REF and the hold switch sinks I_AUX, so their lengths
 # shrink as those currents grow. M_HP copies a fixed current from M_PD,
-# and the sense device and the gate capacitor of gcr are fixed. None grows in
-# area with I_REF while the lengths stay above the shortest one.
+# and the sense device and the gate capacitor of gcr are fixed. None
+# grows in area with I_REF while the lengths stay above the shortest one.
 # Returns role -> size.
 proc rgc::size_powerup {design rules pd} {
+    require $design {i_ref_ua i_aux_ua i_bias_ua} "power-up parts: the design"
+    require $rules {clamp_w_um clamp_l_ua_um hold_pullup_na hold_sense_um hold_switch_w_um
+        hold_switch_l_ua_um cgr_um} "power-up parts: the rule set"
+    require $pd {w l} "power-up parts: M_PD"
     foreach key {i_ref_ua i_aux_ua i_bias_ua} {
-        if {![dict exists $design $key]} {
-            fail "power-up parts: the design has no $key"
-        }
         number [dict get $design $key] "power-up parts: $key" 1e-9
     }
-    foreach key {clamp_w_um clamp_l_ua_um hold_pullup_na hold_sense_um hold_switch_w_um
-            hold_switch_l_ua_um cgr_um} {
-        if {![dict exists $rules $key]} {
-            fail "power-up parts: the rules have no $key"
-        }
-    }
     foreach key {w l} {
-        if {![dict exists $pd $key]} {
-            fail "power-up parts: M_PD has no $key"
-        }
         number [dict get $pd $key] "power-up parts: M_PD $key" 1e-9
     }
     set sizes {}
