@@ -488,10 +488,11 @@ print late_load_overshoot_pct
 
 proc rgc::bench_vddstep {design} {
     return [powerup_bench $design vddstep "supply step testbench" {
-* VDD ramps from 0 to @RAIL@ V in @RAMP@, steps to @RAIL_LOW@ V at @STEPAT@ and back
+* VDD ramps from 0 to {vdd} in @RAMP@, steps to @RAIL_LOW@ V at @STEPAT@ and back
 * @HOLD@ later, with @STEPEDGE@ edges, and the load is up from the start.
-* The figure is the peak of I_OUT above I_REF after the first edge.
-} {vdd_at 1n vdd_ramp @RAMP@ vdd_top @RAIL@ step_at @STEPAT@} {
+* The sign-off row runs it with {vdd} at @RAIL@ V. The figure is the peak
+* of I_OUT above I_REF after the first edge.
+} {vdd_at 1n vdd_ramp @RAMP@ step_at @STEPAT@} {
 .control
 tran 5n @STEPEND@ 0 5n
 let iout  = -i(vload)
