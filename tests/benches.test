@@ -26,7 +26,9 @@ proc run_bench {bench cell} {
     if {$bench in {startup powerup lateload vddstep}} {
         set includes [list feed_pmos.sp $cell]
     }
-    set head [list [lindex $lines 0] {.param vdd=1.2}]
+    # The vdd_step_overshoot row runs the vddstep bench at 1.32 V
+    set vdd [expr {$bench eq {vddstep} ? 1.32 : 1.2}]
+    set head [list [lindex $lines 0] ".param vdd=$vdd"]
     foreach name $includes {
         lappend head ".include [file join $::standins $name]"
     }
