@@ -231,3 +231,171 @@ and 61d37d2, which are not in the repository.
   No row covers it.
 * The leakages on gcr and gco are a fixed few nA, so the dc error at
   ff_hot grows as I_REF falls (0.37 % at 5 uA).
+
+6 Output hold and swing
+=======================
+
+The hold of section 1 trips at the threshold of M_HN, an absolute level
+on OUT, so it sets the low end of the output range and hunts under a
+load that cannot supply the full current. Three own rows now measure
+this on both mirrors, with testbenches emitted by rgcsize. They are
+listed below.
+
+====================== ============ ============================================================
+row                    limit        testbench
+====================== ============ ============================================================
+vout_floor             200 mV       floor: dc sweep of V_OUT from 0 V to VDD in 5 mV steps; the
+                                    lowest V_OUT above which I_OUT stays within 1 % of I_REF,
+                                    interpolated between sweep points
+starved_load_ripple    20 mV        starve: a kit pmos source on a rail of its own feeds 90 %,
+                                    50 % and 10 % of I_REF into OUT, 200 us each with a 20 ns
+                                    step limit; the largest peak-to-peak of V_OUT after 100 us
+rout_top               20 MOhm,     ac: R_OUT at V_OUT = VDD - 50 mV
+                       2 MOhm
+====================== ============ ============================================================
+
+6.1 Results with the present hold
+---------------------------------
+
+The table below gives the worst figure and its corner of each new row
+after extraction, from ``signoff run`` of both mirrors on the layouts of
+commit d5161c5, which this change leaves as they are. The runs shared
+the machine with other simulations.
+
+====================== ============ ======================== ========================
+row                    limit        rgc_mirror_10u           rgc_mirror_100u
+====================== ============ ======================== ========================
+vout_floor             200 mV       289.9 mV ss_cold         289.7 mV ss_cold
+starved_load_ripple    20 mV        861.8 mV ss_cold         575.2 mV ff_cold [1]_
+rout_top               20, 2 MOhm   21.66 MOhm ff_hot        3.75 MOhm ff_hot
+====================== ============ ======================== ========================
+
+.. [1] At ss_cold the 100 uA run stops on a time step too small while the
+   hold hunts. With reltol 5e-4 and trtol 1 the same deck reads 1010 mV
+   there, in a run outside the testbench.
+
+The floor of the 10 uA mirror reads 199.0, 156.4, 209.9, 289.9 and
+145.7 mV at tt, ss_hot, ff_cold, ss_cold and ff_hot, that of the
+100 uA mirror 201.9, 157.0, 219.7, 289.7 and 150.8 mV. R_OUT at the top
+reads 21.7 and 32.6 MOhm at ff_hot and ff_cold at 10 uA, and 3.75 and
+6.93 MOhm at 100 uA. These agree within one sweep step with the probe
+of the same layouts that asked for the rows (200, 160, 210, 290 and
+150 mV, 205, 160, 220, 290 and 155 mV, 21.7, 32.6, 3.75 and 6.93 MOhm).
+The two rows that fail stand in signoff/pending.
+
+6.2 A compliance hold that did not land
+---------------------------------------
+
+A hold whose trip follows the output's compliance was designed, sized
+by rgcsize and laid out. ``signoff run`` of the 10 uA mirror and a run
+of the spec group alone on the extracted 100 uA mirror found rows missed
+after extraction on both, so it was not committed. Its design and the
+reasons are recorded here for the next attempt.
+
+A comparator senses y against x with a pmos pair whose x side is four
+times wider, into an nmos mirror of ratio three, so its output rises
+once y falls n U_T ln 12 below x (75 mV at tt) and, with the load diode
+widened while held, falls again at n U_T ln 4 (42 mV). Because y at a
+given load current is the same whether the hold is engaged or not, the
+decision cannot hunt under a current-source load. A gain stage and three
+inverters drive the switches. While held, M_PAO and M_BO are switched
+off gco and gco is tied weakly to gcr (a 0.5 um by 83 um uA / I_REF
+device), so the output half works as a plain cascode of the reference
+half and still sinks current, and gco rises slowly at turn-on as before.
+The reference half carries the same switches, always on, and a tie cell
+whose pull-up takes its gate from x drives their gates. The hold took 23
+devices in place of four.
+
+The table below gives the worst figure of each row on the schematic of
+both mirrors and after extraction of the 10 uA mirror.
+
+========================= ========= ====================== ====================== ======================
+row                       limit     10 uA, schematic       100 uA, schematic      10 uA, extracted
+========================= ========= ====================== ====================== ======================
+vout_floor                200 mV    151.2 mV ss_hot        153.0 mV ss_hot        1080 mV ss_cold
+starved_load_ripple       20 mV     0.0005 mV              0.000001 mV            0.001 mV
+rout_top                  20, 2     60.6 MOhm ff_hot       4.17 MOhm ff_hot       61.8 MOhm ff_hot
+late_load_overshoot       10 %      8.80 % ff_cold         7.67 % ff_cold         14.30 % ff_cold
+startup                   10 us     4.88 us ss_cold        2.44 us ss_cold        11.03 us ss_cold
+iref_first_overshoot      10 %      3.38 % ff_hot          5.41 % tt              7.11 % ff_cold
+vdd_step_overshoot        10 %      5.60 % ff_cold         6.26 % ff_cold         8.13 % ff_cold
+iout_error                1 %       0.304 % ff_hot         0.346 % ff_hot         0.303 % ff_hot
+========================= ========= ====================== ====================== ======================
+
+The schematic figures come from the emitted testbenches run with
+ngspice at the five corners on the netlists that xschem wrote from the
+emitted schematics, the extracted ones from ``signoff run
+signoff/rgc_mirror_10u.toml`` on the built layout. Neither the design
+nor these runs are in the repository.
+
+The run of the spec group on the extracted 100 uA mirror (``signoff run
+signoff/rgc_mirror_100u.toml --only spec``) found no operating point at
+ss_cold (ngspice: transient op failed, time step too small), so the op,
+ac and predict testbenches gave no value there; vout_floor read 1080 mV
+at ss_cold, and the starve testbench gave no value at ff_cold and
+ss_cold. Its power-up rows were met there (late_load_overshoot 9.56 % at
+ff_hot, startup 3.00 us at ss_cold, iref_first_overshoot 8.08 % at tt).
+
+Three mechanisms set the extracted misses of the 10 uA mirror.
+
+* At the release edge M_PAO returns from triode to saturation. On the
+  schematic its gate charge pulls pb down by 14 mV, and its drain node,
+  held near VDD while cut, dumps its charge into gco. On the layout the
+  release then lifts y up to 30 mV above x for about 0.1 us, which gives
+  the late_load figure of 14.3 % at ff_cold.
+* During start-up x stays near 0.34 V for several microseconds while
+  the reference loop settles, y lags, and the output stays held until
+  about 6 us at ss_cold. It then lags x by 10 mV, so I_OUT enters its
+  1 % band only at 11.0 us.
+* Two separate switches take M_PAO and M_BO off gco. A dc solution with
+  both half open and the tie weak leaves gco floating low, y low and the
+  comparator in its linear range. Such a solution is an unstable
+  equilibrium (a transient started from it returns to the released
+  state), but the dc sweep of the floor testbench follows it from the
+  release point up to VDD at ss_cold. A slow transient ramp of V_OUT
+  reads the floor correctly (110 mV at ss_cold) when the time step is
+  bounded (100 ns at 10 uA, 32 ns at 100 uA) and reltol and trtol are
+  tightened, and aborts otherwise.
+
+The attempts that led to this design are listed below, with the figure
+that decided each. Figures are of the 10 uA schematic at the five
+corners unless stated.
+
+=============================================== ============================================================
+attempt                                         outcome
+=============================================== ============================================================
+comparator hold, gco tied strongly to gcr,      a stable dc state half engaged at ss_cold (V_OUT 1.08 V,
+M_PAO cut, no hysteresis                        I_OUT 75 %)
+hysteresis by widening the load diode           floor 100 mV to 165 mV, but 138 mV peak to peak at 90 % load
+                                                (ss_cold): the tie carries M_BO's current out of gcr and x
+                                                moves 15 mV to 20 mV with the hold
+M_BO switched off gco as well                   no ripple at any load, but turn-on up to 311 % and
+                                                iref_first up to 312 %: a strong tie makes gco follow gcr
+weak tie, 0.3 um wide, 2 um to 10 um long       2 um: turn-on 10.8 % at ff_cold; 10 um: start-up 20 us;
+                                                5 um: every power-up row within 5.6 %, late_load up to 9.0 %
+gco tied to IN instead of gcr                   held 17 mV to 38 mV under its regulated value; start-up
+                                                11.1 us at ss_cold, because y follows IN while x is high
+gco tied to both gcr and IN                     turn-on 16 % at ff_cold
+M_OSO's source moved from y to x while held     late_load 4.9 % to 8.2 %, but the C_OS charge kicks x at
+                                                each hold edge and the hold chatters on a slow V_OUT ramp
+M_PAO's drain dumped to VSS while held          late_load 6.8 % at ff_hot, but a half-engaged dc solution
+                                                at tt (iout_error 20 %)
+comparator nmos 1 um to 3 um by 2 um            at ff_hot the 3 um mirror device carried 40 nA at V_GS =
+                                                8 mV, as much as the pair delivered, and the comparator
+                                                output stayed low while held; 0.5 um to 1.5 um by 10 um
+                                                mended it
+cross-coupled tie cell for the always-on twins  with I_REF before VDD it starts in its other state
+                                                (iref_first 850 % at ss_cold); a diode tie floats (124 %)
+one switch between the amplifier and gco        partial states are safe, but turn-on 16 % and late_load 17 %
+switches at the sources of M_PAO and M_BO       power-up rows from 17 % to 66 %
+active clamp of gco above gcr, one stage        its sink conducts in normal operation (iout_error 4 % to
+                                                16 %)
+engage only while gco is above gcr              start-up within 4.6 us, but late_load 50 % to 60 % and a
+                                                half-engaged dc solution at 100 uA
+=============================================== ============================================================
+
+A next design has to keep M_PAO in saturation across the hold edges,
+take the amplifier off gco in one step or order every partial state so
+that it lifts y, keep every nmos of a 50 nA circuit narrow and long, and
+hold the output only while its loop is railed, without losing the late
+load case.

@@ -4,11 +4,13 @@
 # ------------------------------------------------------------------------
 
 namespace eval rgc {
-    variable benches {op dc ac tran startup powerup lateload vddstep}
+    variable benches {op dc ac tran startup powerup lateload vddstep floor starve}
 
     # bench conditions
     variable bench_vout       0.6
     variable bench_vstep      0.01
+    variable floor_vstep      0.005
+    variable top_offset       0.05
     variable edge_ns          1
     variable step_us          1
     variable step_window_us   5
@@ -35,6 +37,11 @@ namespace eval rgc {
     variable supply_step_us   20
     variable supply_hold_us   5
     variable supply_edge_ns   10
+
+    # starved load
+    variable starve_step_ns   20
+    variable starve_stop_us   200
+    variable starve_window_us 100
 }
 
 proc rgc::emit_benches {design sizes dir} {
@@ -155,8 +162,16 @@ print iout_error_pct
 # Output resistance
 
 proc rgc::bench_ac {design} {
+    variable top_offset
+    set fields [bench_fields $design]
+    dict set fields OFFSET $top_offset
+
     set text [bench_head $design ac "output resistance testbench"]
     append text [fill {
+* The second run moves OUT to just under the corner supply, read through
+* csparam. Every ac run solves its own operating point first.
+.csparam vtop = {vdd - @OFFSET@}
+
 vdd   vdd 0   {vdd}
 iref  vdd in  @IREF@
 vout  out 0   dc @VOUT@ ac 1
@@ -166,10 +181,18 @@ xdut  in out vdd 0 @CELL@
 ac lin 1 1 1
 let rout_mohm = 1e-6 / mag(i(vout))
 print rout_mohm
+
+* Dropping the first run's plot keeps a failed second run from reading
+* its current.
+destroy all
+alter vout dc = $&vtop
+ac lin 1 1 1
+let rout_top_mohm = 1e-6 / mag(i(vout))
+print rout_top_mohm
 .endc
 
 .end
-} [bench_fields $design]]
+} $fields]
     return $text
 }
 
@@ -503,4 +526,135 @@ print vdd_step_overshoot_pct
 
 .end
 }]
+}
+
+# ------------------------------------------------------------------------
+# Output floor
+
+proc rgc::bench_floor {design} {
+    variable floor_vstep
+    set fields [bench_fields $design]
+    dict set fields VSTEP  $floor_vstep
+    dict set fields VSHORT [expr {$floor_vstep - 1e-6}]
+
+    set text [bench_head $design floor "output floor testbench"]
+    append text [fill {
+* The sweep runs from 0 up to the corner supply, read through csparam.
+.csparam vsupply = {vdd}
+
+vdd   vdd 0   {vdd}
+iref  vdd in  @IREF@
+vout  out 0   @VOUT@
+xdut  in out vdd 0 @CELL@
+
+.control
+dc vout 0 $&vsupply @VSTEP@
+let vsweep     = v(out)
+let iout       = -i(vout)
+let index      = vector(length(vsweep))
+let last_index = length(vsweep) - 1
+
+* floor, where I_OUT last enters the 1 % band of I_REF, taken between the
+* last sample outside and the next one, the start of the sweep when no
+* sample leaves it
+let dev           = abs(iout - @IREF_V@) - 0.01 * @IREF_V@
+let last          = vecmax((index + 1) * (dev gt 0)) - 1
+let vout_floor_mv = 1e3 * vsweep[0]
+if last ge 0
+  let vout_floor_mv = 1e3 * vsweep[last]
+  if last lt last_index
+    let next          = last + 1
+    let vout_floor_mv = 1e3 * (vsweep[last] + (vsweep[next] - vsweep[last]) * dev[last] / (dev[last] - dev[next]))
+  end
+end
+
+* An output still outside at the top keeps the last sample, at least VDD,
+* which fails the row. A sweep that aborted leaves no figure, because its
+* last sample would read as a floor. Every full sweep ends less than one
+* step under the supply, on the step grid or off it, and 1 uV of slack
+* covers rounding.
+if vsweep[last_index] le ($&vsupply - @VSHORT@)
+  unlet vout_floor_mv
+end
+print vout_floor_mv
+.endc
+
+.end
+} $fields]
+    return $text
+}
+
+# ------------------------------------------------------------------------
+# Starved load
+
+# Control lines of the peak-to-peak ripple of V(OUT) in the window. A run
+# that aborted before its end leaves ripple_mv undefined.
+proc rgc::ripple_lines {fields} {
+    return [fill {let after     = time ge @TFROM_V@
+let high      = vecmax(v(out) * after + vecmin(v(out)) * (1 - after))
+let low       = vecmin(v(out) * after + vecmax(v(out)) * (1 - after))
+let ripple_mv = 1e3 * (high - low)
+if time[length(time) - 1] lt @TEND_V@
+  unlet ripple_mv
+end} $fields]
+}
+
+proc rgc::bench_starve {design} {
+    variable starve_step_ns
+    variable starve_stop_us
+    variable starve_window_us
+    set fields [powerup_fields $design]
+    set from [expr {$starve_stop_us - $starve_window_us}]
+    dict set fields TSTEP   [format %g $starve_step_ns]n
+    dict set fields TSTOP   [micro $starve_stop_us]
+    dict set fields TEND_V  [micro_value [expr {$starve_stop_us - $starve_step_ns * 1e-3 / 2}]]
+    dict set fields TFROM   [micro $from]
+    dict set fields TFROM_V [micro_value $from]
+    dict set fields RIPPLE  [ripple_lines $fields]
+
+    set text [bench_head $design starve "starved load testbench"]
+    append text [fill {
+* A kit pmos source on a rail of its own feeds OUT with less than I_REF,
+* 90 % in the first run, 50 % in the second and 10 % in the third. VDD
+* ramps from 0 in every run. The figure is the largest peak-to-peak
+* ripple of V(OUT) from @TFROM@ on.
+.param frac = 0.9
+
+vdd     vdd  0   pwl(0 0 @RAMP@ {vdd})
+vrail   rail 0   {vdd}
+iref    vdd  in  @IREF@
+iload   pg   0   {frac * @IREF_V@}
+xmlref  pg   pg  rail rail sg13_lv_pmos @LOAD@
+xmlout  out  pg  rail rail sg13_lv_pmos @LOAD@
+xdut    in out vdd 0 @CELL@
+
+.option method=gear
+
+.control
+tran @TSTEP@ @TSTOP@ 0 @TSTEP@
+@RIPPLE@
+set ripple_90 = "$&ripple_mv"
+
+alterparam frac = 0.5
+reset
+tran @TSTEP@ @TSTOP@ 0 @TSTEP@
+@RIPPLE@
+set ripple_50 = "$&ripple_mv"
+
+alterparam frac = 0.1
+reset
+tran @TSTEP@ @TSTOP@ 0 @TSTEP@
+@RIPPLE@
+
+* The larger of two values is taken as (a + b + |a - b|) / 2 rather than
+* with if, so a run without a value leaves no figure instead of being
+* skipped.
+let larger                 = ($ripple_90 + $ripple_50 + abs($ripple_90 - $ripple_50)) / 2
+let starved_load_ripple_mv = (larger + ripple_mv + abs(larger - ripple_mv)) / 2
+print starved_load_ripple_mv
+.endc
+
+.end
+} $fields]
+    return $text
 }

@@ -1,0 +1,11 @@
+* ------------------------------------------------------------------------
+* starve_early.sp
+* Stand-in cell: 30 mV ripple that ends at 99 us
+* ------------------------------------------------------------------------
+
+* OUT is held at 0.6 V with a 1 MHz ripple of 30 mV peak to peak in every
+* run, which ends at 99 us, before the window opens. The figure is 0 mV.
+.subckt case_mirror in out vdd vss
+rin       in     vss   50k
+bhold     out    vss   v = 0.6 + 15m * sin(6.283185307e6 * time) * (time < 99u)
+.ends

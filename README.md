@@ -42,8 +42,8 @@ The mirrors are listed below.
 
 | cell | I_REF | I_AUX | I_OS | sizes | state |
 |------|-------|-------|------|-------|-------|
-| rgc_mirror_10u  | 10 uA  | 2 uA  | 50 nA | `rgcsize size` (doc/rgcsize.rst) | laid out, SIGNOFF PASS (section 4) |
-| rgc_mirror_100u | 100 uA | 20 uA | 0.5 uA | `rgcsize size`, the same rules (doc/rgcsize.rst, section 5.1) | laid out, SIGNOFF PASS (section 4) |
+| rgc_mirror_10u  | 10 uA  | 2 uA  | 50 nA | `rgcsize size` (doc/rgcsize.rst) | laid out, SIGNOFF OPEN: two output hold rows pending (section 4) |
+| rgc_mirror_100u | 100 uA | 20 uA | 0.5 uA | `rgcsize size`, the same rules (doc/rgcsize.rst, section 5.1) | laid out, SIGNOFF OPEN: two output hold rows pending (section 4) |
 
 The specification and the corners are in signoff/NAME.limits.toml, copied unchanged
 from the project's locked set. Open items, each with its reason, are in signoff/pending.
@@ -57,7 +57,7 @@ doc/design_review.rst lists the review findings and the runs that cover them.
 |-------|--------|
 | `rgcsize tables` | gm/ID tables of both devices at the five corners, from ngspice sweeps, in build/tables/ |
 | `rgcsize size DESIGN` | sizes and the predicted operating point of every corner, build/views/DESIGN/sizes.tcl |
-| `rgcsize emit DESIGN` | xschem schematic and symbol, ngspice testbenches (op, dc, ac, tran, startup, powerup, lateload, vddstep) and a Magic Tcl layout script, in build/views/DESIGN/ |
+| `rgcsize emit DESIGN` | xschem schematic and symbol, ngspice testbenches (op, dc, ac, tran, startup, powerup, lateload, vddstep, floor, starve) and a Magic Tcl layout script, in build/views/DESIGN/ |
 | `rgcsize check DESIGN` | prediction errors against an operating point of a netlist; the predict testbench of signoff |
 | `rgcsize match DESIGN` | checks the table of matched groups that the layout script writes (centroid distance, orientation, metal over the gates) |
 
@@ -119,8 +119,11 @@ study (`make gradient`) is not part of CI.
 The figures below are the worst over the five corners after extraction, each with its
 corner, from the report.json of `signoff run signoff/rgc_mirror_10u.toml` and
 `signoff run signoff/rgc_mirror_100u.toml` in `make` on the clean clone of commit
-61d37d2 (section 3). The mismatch row is the sigma of 30 samples at tt. Both mirrors
-meet every row.
+61d37d2 (section 3), and for the three output hold rows from the signoff runs of the
+same layouts in this change (Power-up and supply events, section 6.1). The mismatch row is the
+sigma of 30 samples at tt. Both mirrors meet every row but vout_floor and
+starved_load_ripple: the present hold trips at a device threshold on OUT and hunts
+under a starved load, and both rows stand in signoff/pending.
 
 | row | limit, 10 uA | rgc_mirror_10u | limit, 100 uA | rgc_mirror_100u |
 |-----|--------------|----------------|---------------|-----------------|
@@ -140,6 +143,9 @@ meet every row.
 | iref_first_overshoot (own), I_REF before VDD | at most 10 % | 2.95 % ff_hot | at most 10 % | 2.75 % ff_hot |
 | late_load_overshoot (own), load up 20 us after VDD | at most 10 % | 8.12 % ff_hot | at most 10 % | 7.21 % ff_hot |
 | vdd_step_overshoot (own), 1.32 V to 1.08 V and back | at most 10 % | 4.35 % ff_cold | at most 10 % | 7.86 % ff_cold |
+| vout_floor (own), from a sweep that starts at 0 V | at most 200 mV | 289.9 mV ss_cold, pending | at most 200 mV | 289.7 mV ss_cold, pending |
+| starved_load_ripple (own), 90 %, 50 %, 10 % load | at most 20 mV | 861.8 mV ss_cold, pending | at most 20 mV | 575.2 mV ff_cold, pending; no figure at ss_cold |
+| rout_top (own), R_OUT at VDD - 50 mV | at least 20 MOhm | 21.66 MOhm ff_hot | at least 2 MOhm | 3.75 MOhm ff_hot |
 | settling (stretch), step up | none | 1027 ns tt, 1431 ns ss_hot | none | 134 ns tt, 186 ns ss_hot |
 | settling_down (stretch), step down | none | 2819 ns tt, 3819 ns ss_hot | none | 183 ns tt, 254 ns ff_hot |
 
@@ -154,7 +160,7 @@ its generator (rebuilt), the four sizing faults of doc/rgcsize.rst (M_B doubled 
 divided by 8, each in the sizing code and in the emitted views only), M_BO drawn
 mirrored (the matched-group check of `make gds`), and the clamp, the hold and the gcr
 capacitor each disabled in the device list (the power-up rows). The verdict of both is
-SIGNOFF PASS.
+SIGNOFF OPEN, with vout_floor and starved_load_ripple pending.
 
 The own rule scripts find no violation on either layout. The largest distance from N+
 active to a substrate tie is 9.075 um at 10 uA and 9.790 um at 100 uA (LU.b, limit
