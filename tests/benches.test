@@ -197,6 +197,12 @@ foreach {bench cell figure} {
     starve  starve_abort_first.sp   starved_load_ripple_mv
     starve  starve_abort_middle.sp  starved_load_ripple_mv
     starve  starve_abort_last.sp    starved_load_ripple_mv
+    dc      floor_abort.sp          iout_error_pct
+    tran    time_abort.sp           settle_ns
+    startup time_abort.sp           startup_us
+    powerup time_abort.sp           iref_first_overshoot_pct
+    lateload time_abort.sp          late_load_overshoot_pct
+    vddstep time_abort.sp           vdd_step_overshoot_pct
 } {
     test benches-6.[incr number] "$bench bench on [file rootname $cell] prints no $figure" -body {
         lassign [run_bench $bench $cell] status output figures
