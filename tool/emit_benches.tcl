@@ -20,6 +20,8 @@ namespace eval rgc {
     variable turnon_step_us   10
     variable turnon_window_us 10
     variable early_wait_us    0.2
+    variable startup_limit_ns 10
+    variable turnon_limit_ns  5
 
     # pmos mirror that feeds IN in the startup bench
     variable feed_l           2
@@ -37,6 +39,7 @@ namespace eval rgc {
     variable supply_step_us   20
     variable supply_hold_us   5
     variable supply_edge_ns   10
+    variable event_limit_ns   5
 
     # starved load
     variable starve_step_ns   20
@@ -89,6 +92,19 @@ proc rgc::overshoot_lines {name peak iref} {
     return "let $name = 100 * ($peak - $iref) / $iref\nif $name lt 0\n  let $name = 0\nend"
 }
 
+# Control-section form of the end time of a transient run, half a step
+# limit before its stop time
+proc rgc::end_value {stop_us limit_ns} {
+    return [micro_value [expr {$stop_us - $limit_ns * 1e-3 / 2}]]
+}
+
+# Control lines that unset the vectors NAMES when the run stopped before
+# END. ngspice carries on after a transient that aborts, and its last
+# sample would otherwise read as a figure.
+proc rgc::short_run_lines {end names} {
+    return "if time\[length(time) - 1\] lt $end\n  unlet $names\nend"
+}
+
 proc rgc::bench_fields {design} {
     variable bench_vout
     set i_ref [dict get $design i_ref_ua]
@@ -133,7 +149,8 @@ proc rgc::bench_dc {design} {
     variable bench_vstep
     set fields [bench_fields $design]
     dict set fields VMIN  [dict get $design vout_min]
-    dict set fields VSTEP $bench_vstep
+    dict set fields VSTEP  $bench_vstep
+    dict set fields VSHORT [format %g [expr {$bench_vstep - 1e-6}]]
 
     set text [bench_head $design dc "output sweep testbench"]
     append text [fill {
@@ -148,8 +165,15 @@ xdut  in out vdd 0 @CELL@
 
 .control
 dc vout @VMIN@ $&vsupply @VSTEP@
+let vsweep         = v(out)
 let iout           = -i(vout)
 let iout_error_pct = 100 * vecmax(abs(iout - @IREF_V@)) / @IREF_V@
+
+* A sweep that aborted leaves no figure. Every full sweep ends less than
+* one step under the supply, and 1 uV of slack covers rounding.
+if vsweep[length(vsweep) - 1] le ($&vsupply - @VSHORT@)
+  unlet iout_error_pct
+end
 print iout_error_pct
 .endc
 
@@ -213,6 +237,8 @@ proc rgc::bench_tran {design} {
     dict set fields TDOWN_V [micro_value $down]
     dict set fields TLATE_V [micro_value [expr {$down - 0.1}]]
     dict set fields TSTOP   [micro [expr {$down + $down_window_us}]]
+    dict set fields TRAN_SHORT [short_run_lines [end_value [expr {$down + $down_window_us}] 5] \
+        {settle_ns settle_down_ns overshoot_pct}]
 
     set text [bench_head $design tran "reference step testbench"]
     append text [fill {
@@ -268,6 +294,7 @@ end
 let late          = (time ge @TLATE_V@) * up
 let final         = mean(iout * late) / mean(late)
 let overshoot_pct = 100 * (vecmax(iout * up) - final) / @ISTEP_V@
+@TRAN_SHORT@
 print settle_ns settle_down_ns overshoot_pct
 .endc
 
@@ -286,6 +313,8 @@ proc rgc::bench_startup {design} {
     variable turnon_step_us
     variable turnon_window_us
     variable early_wait_us
+    variable startup_limit_ns
+    variable turnon_limit_ns
     variable feed_l
     variable feed_ua_per_um
     variable wf_max
@@ -294,23 +323,36 @@ proc rgc::bench_startup {design} {
     set width [expr {[dict get $design i_ref_ua] / $feed_ua_per_um}]
     set fingers [expr {int(ceil($width / $wf_max))}]
 
+    set early       [expr {$ramp_us + $early_wait_us}]
+    set turnon_stop [expr {$turnon_step_us + $turnon_window_us}]
+    set early_stop  [expr {$early + $turnon_window_us}]
+
     set fields [bench_fields $design]
     dict set fields EDGE     [format %g $edge_ns]n
     dict set fields RAMP     [micro $ramp_us]
     dict set fields TSTEP    [micro $turnon_step_us]
     dict set fields TSTEP_V  [micro_value $turnon_step_us]
     dict set fields TSTOP    [micro $startup_stop_us]
-    dict set fields TTURNON  [micro [expr {$turnon_step_us + $turnon_window_us}]]
+    dict set fields TTURNON  [micro $turnon_stop]
     dict set fields TSTOP_US $startup_stop_us
-    set early [expr {$ramp_us + $early_wait_us}]
     dict set fields TEARLY   [micro $early]
     dict set fields TEARLY_V [micro_value $early]
-    dict set fields TEARLYEND [micro [expr {$early + $turnon_window_us}]]
+    dict set fields TEARLYEND [micro $early_stop]
     dict set fields FEED     "w=[micro $width] l=[micro $feed_l] ng=$fingers m=1"
     set iref [dict get $fields IREF_V]
     dict set fields RAMPON   [overshoot_lines rampon_overshoot_pct {vecmax(iout)} $iref]
     dict set fields TURNON   [overshoot_lines turnon_overshoot_pct {vecmax(iout * after)} $iref]
     dict set fields EARLY    [overshoot_lines early_turnon_overshoot_pct {vecmax(iout * after)} $iref]
+
+    # step limits and end-time guards of the three runs
+    dict set fields RAMPLIMIT    [format %g $startup_limit_ns]n
+    dict set fields TURNLIMIT    [format %g $turnon_limit_ns]n
+    dict set fields RAMPON_SHORT [short_run_lines [end_value $startup_stop_us $startup_limit_ns] \
+        {startup_us rampon_overshoot_pct}]
+    dict set fields TURNON_SHORT [short_run_lines [end_value $turnon_stop $turnon_limit_ns] \
+        turnon_overshoot_pct]
+    dict set fields EARLY_SHORT  [short_run_lines [end_value $early_stop $turnon_limit_ns] \
+        early_turnon_overshoot_pct]
 
     set text [bench_head $design startup "start-up testbench"]
     append text [fill {
@@ -335,7 +377,7 @@ xdut    in out vdd 0 @CELL@
 .option method=gear
 
 .control
-tran 10n @TSTOP@ 0 10n
+tran @RAMPLIMIT@ @TSTOP@ 0 @RAMPLIMIT@
 let iout       = -i(vout)
 let final      = iout[length(iout) - 1]
 let outside    = abs(iout - final) gt (0.01 * final)
@@ -347,22 +389,25 @@ if final lt (0.5 * @IREF_V@)
   let startup_us = @TSTOP_US@
 end
 @RAMPON@
+@RAMPON_SHORT@
 print startup_us rampon_overshoot_pct
 
 alterparam iref_start = 0
 reset
-tran 5n @TTURNON@ 0 5n
+tran @TURNLIMIT@ @TTURNON@ 0 @TURNLIMIT@
 let iout                 = -i(vout)
 let after                = time ge @TSTEP_V@
 @TURNON@
+@TURNON_SHORT@
 print turnon_overshoot_pct
 
 alterparam iref_delay = @TEARLY@
 reset
-tran 5n @TEARLYEND@ 0 5n
+tran @TURNLIMIT@ @TEARLYEND@ 0 @TURNLIMIT@
 let iout                       = -i(vout)
 let after                      = time ge @TEARLY_V@
 @EARLY@
+@EARLY_SHORT@
 print early_turnon_overshoot_pct
 .endc
 
@@ -392,9 +437,14 @@ proc rgc::powerup_fields {design} {
     variable supply_step_us
     variable supply_hold_us
     variable supply_edge_ns
+    variable event_limit_ns
 
     set width [expr {[dict get $design i_ref_ua] / $feed_ua_per_um}]
     set fingers [expr {int(ceil($width / $wf_max))}]
+
+    set first_stop [expr {$late_vdd_us + $event_window_us}]
+    set load_stop  [expr {$load_at_us + $event_window_us}]
+    set step_stop  [expr {$supply_step_us + $event_window_us}]
 
     set fields [bench_fields $design]
     dict set fields FEED      "w=[micro $width] l=[micro $feed_l] ng=$fingers m=1"
@@ -404,21 +454,30 @@ proc rgc::powerup_fields {design} {
     dict set fields LATE      [micro $late_vdd_us]
     dict set fields FAST      [format %g $fast_ramp_ns]n
     dict set fields RAMP      [micro $ramp_us]
-    dict set fields FIRSTEND  [micro [expr {$late_vdd_us + $event_window_us}]]
+    dict set fields FIRSTEND  [micro $first_stop]
     dict set fields LOADAT    [micro $load_at_us]
     dict set fields LOADAT_V  [micro_value $load_at_us]
     dict set fields LOADRAMP  [micro $load_ramp_us]
-    dict set fields LOADEND   [micro [expr {$load_at_us + $event_window_us}]]
+    dict set fields LOADEND   [micro $load_stop]
     dict set fields STEPAT    [micro $supply_step_us]
     dict set fields STEPAT_V  [micro_value $supply_step_us]
     dict set fields HOLD      [micro $supply_hold_us]
     dict set fields STEPEDGE  [format %g $supply_edge_ns]n
-    dict set fields STEPEND   [micro [expr {$supply_step_us + $event_window_us}]]
+    dict set fields STEPEND   [micro $step_stop]
     dict set fields NEVER     1
     set iref [dict get $fields IREF_V]
-    dict set fields PEAK_FIRST [overshoot_lines iref_first_overshoot_pct {vecmax(iout)} $iref]
+    dict set fields PEAK_SLOW [overshoot_lines slow_pct {vecmax(iout)} $iref]
     dict set fields PEAK_LATE [overshoot_lines late_load_overshoot_pct {vecmax(iout * after)} $iref]
     dict set fields PEAK_STEP [overshoot_lines vdd_step_overshoot_pct {vecmax(iout * after)} $iref]
+
+    # step limit and end-time guards of the runs
+    dict set fields LIMIT      [format %g $event_limit_ns]n
+    dict set fields FAST_SHORT [short_run_lines [end_value $first_stop $event_limit_ns] first]
+    dict set fields SLOW_SHORT [short_run_lines [end_value $first_stop $event_limit_ns] slow_pct]
+    dict set fields LATE_SHORT [short_run_lines [end_value $load_stop $event_limit_ns] \
+        late_load_overshoot_pct]
+    dict set fields STEP_SHORT [short_run_lines [end_value $step_stop $event_limit_ns] \
+        vdd_step_overshoot_pct]
 
     return $fields
 }
@@ -471,19 +530,22 @@ proc rgc::bench_powerup {design} {
 * figure is the larger peak of I_OUT above I_REF.
 } {} {
 .control
-tran 5n @FIRSTEND@ 0 5n
+tran @LIMIT@ @FIRSTEND@ 0 @LIMIT@
 let iout  = -i(vload)
 let first = 100 * (vecmax(iout) - @IREF_V@) / @IREF_V@
+@FAST_SHORT@
 set fast_pct = "$&first"
 
 alterparam vdd_ramp = @RAMP@
 reset
-tran 5n @FIRSTEND@ 0 5n
+tran @LIMIT@ @FIRSTEND@ 0 @LIMIT@
 let iout  = -i(vload)
-@PEAK_FIRST@
-if $fast_pct gt iref_first_overshoot_pct
-  let iref_first_overshoot_pct = $fast_pct
-end
+@PEAK_SLOW@
+@SLOW_SHORT@
+
+* The larger peak is taken as (a + b + |a - b|) / 2 rather than with if,
+* so a run without a value leaves no figure instead of being skipped.
+let iref_first_overshoot_pct = ($fast_pct + slow_pct + abs($fast_pct - slow_pct)) / 2
 print iref_first_overshoot_pct
 .endc
 
@@ -498,10 +560,11 @@ proc rgc::bench_lateload {design} {
 * of I_OUT above I_REF after the load's ramp starts.
 } {vdd_at 1n vdd_ramp @RAMP@ load_at @LOADAT@} {
 .control
-tran 5n @LOADEND@ 0 5n
+tran @LIMIT@ @LOADEND@ 0 @LIMIT@
 let iout  = -i(vload)
 let after = time ge @LOADAT_V@
 @PEAK_LATE@
+@LATE_SHORT@
 print late_load_overshoot_pct
 .endc
 
@@ -517,10 +580,11 @@ proc rgc::bench_vddstep {design} {
 * of I_OUT above I_REF after the first edge.
 } {vdd_at 1n vdd_ramp @RAMP@ step_at @STEPAT@} {
 .control
-tran 5n @STEPEND@ 0 5n
+tran @LIMIT@ @STEPEND@ 0 @LIMIT@
 let iout  = -i(vload)
 let after = time ge @STEPAT_V@
 @PEAK_STEP@
+@STEP_SHORT@
 print vdd_step_overshoot_pct
 .endc
 
