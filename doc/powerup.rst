@@ -8,32 +8,35 @@ Power-up and supply events
 Four parts order the two loops of the mirror at power-up and on supply
 events. C_GO, on the output cascode gate gco alone, makes the output loop
 slower than the reference loop, so the reference loop closes first when
-I_REF turns on from zero (doc/design_review.rst, section 3). The clamp
+I_REF turns on from zero (Design review findings, section 3). The clamp
 M_CLAMP, an nmos diode from IN to gcr, lets the reference half regulate IN
-while VDD is still off. The hold circuit keeps gco at VSS while OUT lies
-below its range, so the output loop closes from below when the load
-arrives. M_CGR, an nmos used as a gate capacitor on gcr, keeps gcr and x
-from following a fast VDD edge. The parts are listed below with their
-sizes in rgc_mirror_10u.
+while VDD is still off. The output hold clamps gco to a diode near its
+regulated level once y has fallen well below x, so gco cannot rail while
+OUT lies below its compliance and the output still sinks current
+(section 6.3). M_CGR, an nmos used as a gate capacitor on gcr, keeps gcr
+and x from following a fast VDD edge. The parts are listed below with
+their sizes in rgc_mirror_10u.
 
 ========== ======================= ======================= ==========================================
 device     nets (d g s b)          W / L (um)              function
 ========== ======================= ======================= ==========================================
 M_CLAMP    IN IN gcr VSS           1 / 5                   holds IN near 0.5 V to 0.65 V while VDD is 0
-M_HP       hold pb VDD VDD         2 / 2.5                 pulls hold up with about 50 nA
-M_HN       hold OUT VSS VSS        1 / 4                   pulls hold down once OUT passes its trip level
-M_HSO      gco hold VSS VSS        0.5 / 2                 holds gco at VSS while hold is high
-M_HSR      gcr VSS VSS VSS         0.5 / 2                 off twin of M_HSO, so both gates leak alike
+M_HSEN     hsense gbr y VSS        2 / 7.15, stack of 3    senses y against x through V_OS of gbr
+M_HTW      x gbo x VSS             4.29 / 10               loads gbo as M_HSEN loads gbr
+M_HP       hsense pb VDD VDD       7.2 / 2.5               pulls hsense up with about 180 nA
+M_HIN      hold hsense VSS VSS     0.3 / 10, stack of 3    slow pull-down of hold (release)
+M_HIP      hold hsense VDD VDD     0.3 / 2                 pull-up of hold (engage)
+M_HC       VSS hold VSS VSS        5 / 5                   gate capacitance on hold
+M_HS       gco hold hz VSS         1 / 1                   clamps gco to hz while hold is high
+M_HD       hz hz VSS VSS           2.04 / 1.75             diode near the regulated gco at I_AUX
 M_CGR      VSS gcr VSS VSS         20 / 10, 2 fingers      gate capacitance on gcr
 C_GO       gco VSS                 six 28 um units         slows gco against gcr (7.1 pF)
 ========== ======================= ======================= ==========================================
 
-The size stage sizes the parts by rule and keeps their widths, so none
-grows in area with I_REF. The clamp carries I_REF, so its length is
-50 um uA / I_REF. M_HSO sinks I_AUX, so its length is 4 um uA / I_AUX.
-M_HP copies 50 nA from M_PD, with L = 2.5 um, or a longer L at 0.3 um
-width where that would be narrower. M_HN (1 um by 4 um) and M_CGR
-(20 um by 10 um) are fixed. The C_GO rule is unchanged.
+The size stage sizes the parts by rule, and none grows in area with
+I_REF. The clamp carries I_REF, so its length is 50 um uA / I_REF. The
+rules of the hold parts are given in section 6.3. M_CGR (20 um by 10 um)
+is fixed, and the C_GO rule is unchanged.
 
 2 Operation
 ===========
@@ -46,13 +49,13 @@ so the I_AUX sources never drive tens of uA into the cascode gates while
 IN is high. In normal operation gcr lies 31 mV to 51 mV above IN, so the
 clamp only leaks (2.4 nA from gcr into IN at ff_hot).
 
-While OUT is low, M_HN is off, M_HP pulls hold up and M_HSO holds gco at
-VSS, so M_CASO is off and gco cannot run to VDD. Without it, gco rails
-while OUT is at 0, and when the load arrives y follows OUT up through
-M_CASO until M_BO has pulled gco down. M_OUT sits at the edge of
-saturation by design, so y 0.15 V above x gives +60 % or more. With the
-hold, gco charges from VSS through M_PAO once OUT passes the trip level,
-and I_OUT approaches its value from below.
+While OUT is low, y follows it down, M_HSEN outruns M_HP and hold rises,
+so M_HS clamps gco to M_HD near its regulated level and gco cannot run
+to VDD. Without the clamp, gco rails while OUT is at 0, and when the load
+arrives y follows OUT up through M_CASO until M_BO has pulled gco down.
+M_OUT sits at the edge of saturation by design, so y 0.15 V above x gives
++60 % or more. With the clamp, y rises only to about x as the load
+arrives, and the clamp lets go over about a microsecond (section 6.3).
 
 When VDD falls by 0.24 V in 10 ns, pb lags, I_AUX drops for a while and
 the cascode gates dip. x follows gcr down, IN cannot follow (it carries
@@ -61,10 +64,6 @@ carries more, while y is held by C_GO. The gate capacitance of M_CGR
 (about 200 um2 of gate) halves the dip of gcr. It is small beside C_GO,
 so gco still rises later than gcr at turn-on.
 
-The trip level on the
-schematic is 0.05 V (ff_hot) to 0.28 V (ss_cold), or 0.29 V at ss_cold
-with three sigma of mismatch on M_HN, below the 0.35 V floor of the
-output range. Below it the output drops out.
 
 3 Results
 =========
@@ -209,10 +208,10 @@ dip and power cycle) come from the review runs of doc/design_review.rst,
 sections 6 and 7, on scratch copies of the schematics of commits 33a1df7
 and 61d37d2, which are not in the repository.
 
-* The output drops out below the trip level of M_HN (0.05 V to 0.28 V).
-  A load that holds OUT near that level sets the hold chattering with
-  periods of 0.3 us to 1.3 us (ss_cold, slow load ramp). I_OUT settles
-  once OUT is back in range.
+* With the hold of commit 33a1df7 the output dropped out below the trip
+  level of M_HN (0.05 V to 0.28 V), and a load that held OUT near that
+  level set the hold chattering. Section 6.3 gives the hold that replaced
+  it.
 * A dip of VDD to 0.7 V with 10 ns edges gives +35 % at ff_cold, as it
   did before the change. No row covers it. With M_CGR the review of
   doc/design_review.rst, section 7, read at most 6.4 % at 10 uA and
@@ -235,11 +234,13 @@ and 61d37d2, which are not in the repository.
 6 Output hold and swing
 =======================
 
-The hold of section 1 trips at the threshold of M_HN, an absolute level
-on OUT, so it sets the low end of the output range and hunts under a
-load that cannot supply the full current. Three own rows now measure
-this on both mirrors, with testbenches emitted by rgcsize. They are
-listed below.
+The hold of commit d5161c5 (M_HP, M_HN with its gate on OUT, M_HSO and
+its twin M_HSR) tripped at the threshold of M_HN, an absolute level on
+OUT, so it set the low end of the output range and hunted under a load
+that cannot supply the full current. Three own rows measure this on both
+mirrors, with testbenches emitted by rgcsize. They are listed below.
+Sections 6.1 and 6.2 record that hold and a first replacement that did
+not land, and section 6.3 the compliance hold that replaced it.
 
 ====================== ============ ============================================================
 row                    limit        testbench
@@ -399,3 +400,123 @@ take the amplifier off gco in one step or order every partial state so
 that it lifts y, keep every nmos of a 50 nA circuit narrow and long, and
 hold the output only while its loop is railed, without losing the late
 load case.
+
+6.3 Compliance hold
+-------------------
+
+The hold compares y with x and clamps gco while the output has run out
+of headroom. M_HSEN is a stack from gbr to y, scaled from the M_OS stack
+so that it carries 20 nA at y = x. Because gbr lies one V_OS above x, its
+current grows as exp((x - y) / n U_T) when y falls, and it outruns the
+pull-up M_HP (180 nA copied from M_PD) once
+
+    x - y > n U_T ln(I_HP / I_HSEN(y = x)),
+
+which is n U_T ln 9 by rule. hsense then falls, the inverter M_HIP and
+M_HIN raises hold, and M_HS clamps gco to the diode M_HD. M_HD is M_CAS at
+the same length with W/L scaled to I_AUX and divided by six, so its V_GS
+at I_AUX lies within about 20 mV of the regulated gco at every corner.
+The output amplifier stays on gco, and the clamp only sinks, so gco
+cannot rail while OUT is low and the output works as a plain cascode
+that still sinks current. The parts and their nets are in the table of
+section 1.
+
+The decision depends on y alone at a given x, and y at a given load
+current is the same whether the clamp is engaged or not, so a starved
+load cannot make the hold hunt. The trip lies well below the y at which
+the mirror still carries 90 % of I_REF (x - 20 mV to x - 30 mV). No gate
+of the hold sits on OUT.
+
+Two details follow from the review of this change (Design review
+findings, section 9). The pull-down of hold is M_HIN, a 0.3 um by 30 um
+stack, into the gate capacitance of M_HC, so the clamp lets go over
+about a microsecond. When the load arrives, y rises to x faster than gbo
+follows through C_OS, and a clamp that let go at once gave 9.8 % to
+12.1 % of late-load overshoot at 10 uA. M_HTW, a device of the gate area
+of M_HSEN from gbo to x, loads the output offset generator as M_HSEN
+loads the reference one, so both start alike. Without it start-up took
+up to 11.0 us.
+
+The sizing rules are listed below (rule names of rgcsize). None grows in
+area with I_REF.
+
+===================== ========= ===================================================
+rule                  value     part
+===================== ========= ===================================================
+hold_sense_na         20        M_HSEN at y = x: W/L of the M_OS stack times
+                                20 nA / I_OS, 2 um wide (hold_sense_w_um)
+hold_trip_ratio       9         M_HP at the length of M_PD, W/L of M_PD times
+                                9 x 20 nA / I_BIAS
+hold_switch_um2       1         M_HS, 1 um2 of gate at W/L = I_AUX / 2 uA
+                                (hold_switch_ua)
+hold_diode_ratio      6         M_HD at the length of M_CAS, W/L of M_CAS times
+                                I_AUX / I_REF / 6
+hold_inverter_um      0.3 2     M_HIP
+hold_release_um       0.3 30    M_HIN, a stack of three 10 um segments
+hold_cap_um           5 5       M_HC
+===================== ========= ===================================================
+
+M_HTW takes the gate area of M_HSEN at a length of 10 um. In
+rgc_mirror_100u M_HSEN is two segments of 2 um by 8.1 um, M_HTW 3.24 um
+by 10 um, M_HP 2.28 um by 0.8 um, M_HS 3.16 um by 0.3 um and M_HD
+6.45 um by 0.55 um.
+
+The trip level is compared below with the hand calculation above. n U_T
+is taken as one over the largest gm/ID of a 2 um by 8 um nmos in the
+tables of rgcsize at V_DS 1.2 V, I_HP as 180 nA, and I_HSEN(y = x) from
+an operating point at V_OUT 0.6 V. The simulated figure is x - y where
+hold crosses VDD / 2 in a dc sweep of V_OUT from 0 V in 0.5 mV steps.
+Both come from runs of the schematic netlists of this change with a
+scratch testbench that is not in the repository.
+
+======== ======== ============== ============== ============== ============== ==============
+corner   n U_T    I_HSEN 10 uA   10 uA, hand    10 uA, sim     100 uA, hand   100 uA, sim
+======== ======== ============== ============== ============== ============== ==============
+tt       31.4 mV  12.5 nA        83.8 mV        101.9 mV       69.3 mV        91.4 mV
+ss_hot   42.5 mV  13.7 nA        109.5 mV       133.2 mV       89.5 mV        114.1 mV
+ff_cold  24.5 mV  12.1 nA        66.1 mV        79.9 mV        56.5 mV        77.8 mV
+ss_cold  24.5 mV  10.1 nA        70.6 mV        88.7 mV        50.4 mV        70.6 mV
+ff_hot   44.8 mV  17.1 nA        105.5 mV       119.3 mV       96.2 mV        116.8 mV
+======== ======== ============== ============== ============== ============== ==============
+
+I_HSEN(y = x) of the 100 uA mirror reads 19.8, 21.9, 17.9, 23.0 and
+21.0 nA in the same order. The simulated trip lies 14 mV to 24 mV further
+below x than the hand calculation at every corner, and the cause of that
+offset was not traced. The comparison therefore catches a factor of 2 in
+n U_T and a swapped sense of the comparison, but not a factor of 2 in
+one of the two currents, which moves the trip by only n U_T ln 2 (17 mV
+to 31 mV).
+
+The attempts that led to this design are listed below with the figure
+that decided each. They ran on edited copies of the schematic netlists
+of commit ff77868 with the emitted testbenches at the five corners and a
+scratch harness that is not in the repository. Figures are of the 10 uA
+mirror unless stated.
+
+=============================================== ============================================================
+attempt                                         outcome
+=============================================== ============================================================
+sense as a copy of M_BO on gbo, amplifier moved half-engaged dc states: I_OUT 45 % at V_OUT 0.6 V in the
+onto its own node and switched to gco, that     floor sweep at tt, and 63 % at the operating point at
+node pulled to VSS while held, gco tied to gcr  ss_cold
+the same, the amplifier node left to rise       floor 94 mV to 152 mV, but late load 12.7 % at ff_cold
+while held
+the same, the amplifier node held by a          late load 9.8 % at ff_hot
+switched diode
+and a delayed release                           every row met, late load 8.5 % at ff_cold, but at 100 uA a
+                                                half-engaged operating point at ss_cold (I_OUT 69 %)
+hysteresis on the sense instead of the delay    late load 8.9 % at ff_hot; a stronger hysteresis stayed
+                                                held (floor 1080 mV)
+a second tie from gco to IN                     turn-on 67 % at ff_cold
+a clamp that copies M_REF and M_CASR at I_AUX,  start-up 11.8 us at ss_cold (finding H1)
+the gbo sense, no switch on the amplifier
+that clamp and a tie to gcr                     iref_first 28.5 % and early turn-on 61.6 % at ff_cold
+sense from gbr to y, 0.6 um wide, the copied    every row met at 10 uA, but at 100 uA the clamp held y below
+clamp                                           the trip with OUT at VDD (floor 1200 mV at tt, finding H7)
+plain diode clamp, 0.6 um sense at 5 nA         late load 53.6 % at ss_cold, where the hold never engaged
+                                                (finding H2)
+2 um sense at 20 nA, clamp released at once     late load 12.1 % at ff_hot and start-up 11.0 us at ss_cold
+                                                (findings H3 and H4)
+2 um sense at 5 nA with its twin                start-up 14.0 us at ss_cold (finding H5)
+2 um sense at 20 nA, twin, slow release         adopted
+=============================================== ============================================================

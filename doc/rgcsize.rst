@@ -146,10 +146,15 @@ cgo_ratio            10               C_GO over the capacitance of gcr
 cgo_wiring_pf        0.1              wiring on gcr added to the devices
 clamp_w_um           1                width of M_CLAMP
 clamp_l_ua_um        50               length of M_CLAMP times I_REF in uA
-hold_pullup_na       50               current that M_HP copies from M_PD
-hold_sense_um        1 4              W and L of M_HN
-hold_switch_w_um     0.5              width of M_HSO and M_HSR
-hold_switch_l_ua_um  4                their length times I_AUX in uA
+hold_sense_na        20               current of M_HSEN at y = x, from M_OS and I_OS
+hold_sense_w_um      2                width of M_HSEN
+hold_trip_ratio      9                current of M_HP over that of M_HSEN at y = x
+hold_inverter_um     0.3 2            W and L of M_HIP
+hold_release_um      0.3 30           W and L of M_HIN, a stack past 10 um
+hold_cap_um          5 5              W and L of M_HC
+hold_switch_um2      1                gate area of M_HS
+hold_switch_ua       2                I_AUX per unit W/L of M_HS
+hold_diode_ratio     6                W/L of M_CAS times I_AUX / I_REF over that of M_HD
 cgr_um               20 10 2          W, L and fingers of M_CGR
 bias_variants        2                stack counts of M_BIAS swept each side
 bias_tolerance       0.1              I_BIAS error that one finger of M_BIAS may leave

@@ -50,8 +50,8 @@ proc lay::main {} {
     lay::unit M_BIAS_5 sg13_lv_nmos {w 6.89 l 6.15 nf 1 botc 0} {D bias_4 G IN S bias_5} 0
     lay::unit M_BIAS_6 sg13_lv_nmos {w 6.89 l 6.15 nf 1 botc 0} {D bias_5 G IN S VSS} 0
     lay::unit M_CGR_F1 sg13_lv_nmos {w 10 l 10 nf 1 botc 0} {D VSS G gcr S VSS} 0
-    lay::unit M_HSR sg13_lv_nmos {w 0.5 l 2 nf 1 botc 0} {D gcr G VSS S VSS} 0
     lay::unit M_CLAMP sg13_lv_nmos {w 1 l 5 nf 1 botc 0} {D IN G IN S gcr} 0
+    lay::unit M_HTW sg13_lv_nmos {w 4.29 l 10 nf 1 botc 0} {D x G gbo S x} 0
     lay::unit M_CASR sg13_lv_nmos {w 8.75 l 1.75 nf 7 botc 0} {D IN G gcr S x} 0
     lay::unit M_DUMMY_5 sg13_lv_nmos {w 2.76 l 6.15 nf 1 botc 0} {D VSS G VSS S VSS} 0
     lay::unit M_BR_F1 sg13_lv_nmos {w 2.76 l 6.15 nf 1 botc 0} {D gcr G gbr S VSS} 0
@@ -60,8 +60,15 @@ proc lay::main {} {
     lay::unit M_BR_F2 sg13_lv_nmos {w 2.76 l 6.15 nf 1 botc 0} {D gcr G gbr S VSS} 0
     lay::unit M_DUMMY_6 sg13_lv_nmos {w 2.76 l 6.15 nf 1 botc 0} {D VSS G VSS S VSS} 0
     lay::unit M_CASO sg13_lv_nmos {w 8.75 l 1.75 nf 7 botc 0} {D OUT G gco S y} 0
-    lay::unit M_HN sg13_lv_nmos {w 1 l 4 nf 1 botc 0} {D hold G OUT S VSS} 0
-    lay::unit M_HSO sg13_lv_nmos {w 0.5 l 2 nf 1 botc 0} {D gco G hold S VSS} 0
+    lay::unit M_HSEN_1 sg13_lv_nmos {w 2 l 7.15 nf 1 botc 0} {D hsense G gbr S hsen_1} 0
+    lay::unit M_HSEN_2 sg13_lv_nmos {w 2 l 7.15 nf 1 botc 0} {D hsen_1 G gbr S hsen_2} 0
+    lay::unit M_HSEN_3 sg13_lv_nmos {w 2 l 7.15 nf 1 botc 0} {D hsen_2 G gbr S y} 0
+    lay::unit M_HC sg13_lv_nmos {w 5 l 5 nf 1 botc 0} {D VSS G hold S VSS} 0
+    lay::unit M_HS sg13_lv_nmos {w 1.58 l 1.6 nf 1 botc 0} {D gco G hold S hz} 0
+    lay::unit M_HD sg13_lv_nmos {w 2.04 l 1.75 nf 1 botc 0} {D hz G hz S VSS} 0
+    lay::unit M_HIN_1 sg13_lv_nmos {w 0.3 l 10 nf 1 botc 0} {D hold G hsense S hin_1} 0
+    lay::unit M_HIN_2 sg13_lv_nmos {w 0.3 l 10 nf 1 botc 0} {D hin_1 G hsense S hin_2} 0
+    lay::unit M_HIN_3 sg13_lv_nmos {w 0.3 l 10 nf 1 botc 0} {D hin_2 G hsense S VSS} 0
     lay::unit M_CGR_F2 sg13_lv_nmos {w 10 l 10 nf 1 botc 0} {D VSS G gcr S VSS} 0
     lay::unit M_DUMMY_9 sg13_lv_pmos {w 2 l 2.5 nf 1 botc 0} {D VDD G VDD S VDD} 0
     lay::unit M_PAR_P1 sg13_lv_pmos {w 2 l 2.5 nf 10 botc 0} {D gcr G pb S VDD} 0
@@ -70,26 +77,26 @@ proc lay::main {} {
     lay::unit M_PAR_P2 sg13_lv_pmos {w 2 l 2.5 nf 10 botc 0} {D gcr G pb S VDD} 0
     lay::unit M_DUMMY_10 sg13_lv_pmos {w 2 l 2.5 nf 1 botc 0} {D VDD G VDD S VDD} 0
     lay::unit M_DUMMY_7 sg13_lv_pmos {w 2 l 2.5 nf 1 botc 0} {D VDD G VDD S VDD} 0
+    lay::unit M_PSO_3 sg13_lv_pmos {w 2 l 2.5 nf 4 botc 0} {D pso_2 G pb S pso_3} 0
+    lay::unit M_PSR_3 sg13_lv_pmos {w 2 l 2.5 nf 4 botc 0} {D psr_2 G pb S psr_3} 0
     lay::unit M_PSO_1 sg13_lv_pmos {w 2 l 2.5 nf 4 botc 0} {D gbo G pb S pso_1} 0
     lay::unit M_PSR_1 sg13_lv_pmos {w 2 l 2.5 nf 4 botc 0} {D gbr G pb S psr_1} 0
     lay::unit M_PD sg13_lv_pmos {w 2 l 2.5 nf 10 botc 0} {D pb G pb S VDD} 0
     lay::unit M_PSR_2 sg13_lv_pmos {w 2 l 2.5 nf 4 botc 0} {D psr_1 G pb S psr_2} 0
     lay::unit M_PSO_2 sg13_lv_pmos {w 2 l 2.5 nf 4 botc 0} {D pso_1 G pb S pso_2} 0
+    lay::unit M_PSR_4 sg13_lv_pmos {w 2 l 2.5 nf 4 botc 0} {D psr_3 G pb S VDD} 0
+    lay::unit M_PSO_4 sg13_lv_pmos {w 2 l 2.5 nf 4 botc 0} {D pso_3 G pb S VDD} 0
     lay::unit M_DUMMY_8 sg13_lv_pmos {w 2 l 2.5 nf 1 botc 0} {D VDD G VDD S VDD} 0
+    lay::unit M_HP sg13_lv_pmos {w 7.2 l 2.5 nf 1 botc 0} {D hsense G pb S VDD} 0
+    lay::unit M_HIP sg13_lv_pmos {w 0.3 l 2 nf 1 botc 0} {D hold G hsense S VDD} 0
     lay::unit M_DUMMY_11 sg13_lv_pmos {w 2 l 2.5 nf 1 botc 0} {D VDD G VDD S VDD} 0
     lay::unit M_PAO_P3 sg13_lv_pmos {w 2 l 2.5 nf 10 botc 0} {D gco G pb S VDD} 0
     lay::unit M_PAR_P3 sg13_lv_pmos {w 2 l 2.5 nf 10 botc 0} {D gcr G pb S VDD} 0
     lay::unit M_PAR_P4 sg13_lv_pmos {w 2 l 2.5 nf 10 botc 0} {D gcr G pb S VDD} 0
     lay::unit M_PAO_P4 sg13_lv_pmos {w 2 l 2.5 nf 10 botc 0} {D gco G pb S VDD} 0
     lay::unit M_DUMMY_12 sg13_lv_pmos {w 2 l 2.5 nf 1 botc 0} {D VDD G VDD S VDD} 0
-    lay::unit M_HP sg13_lv_pmos {w 2 l 2.5 nf 1 botc 0} {D hold G pb S VDD} 0
-    lay::unit M_DUMMY_13 sg13_lv_pmos {w 2 l 2.5 nf 1 botc 0} {D VDD G VDD S VDD} 0
-    lay::unit M_PSR_3 sg13_lv_pmos {w 2 l 2.5 nf 4 botc 0} {D psr_2 G pb S psr_3} 0
-    lay::unit M_PSO_3 sg13_lv_pmos {w 2 l 2.5 nf 4 botc 0} {D pso_2 G pb S pso_3} 0
-    lay::unit M_PSO_4 sg13_lv_pmos {w 2 l 2.5 nf 4 botc 0} {D pso_3 G pb S VDD} 0
-    lay::unit M_PSR_4 sg13_lv_pmos {w 2 l 2.5 nf 4 botc 0} {D psr_3 G pb S VDD} 0
-    lay::unit M_DUMMY_14 sg13_lv_pmos {w 2 l 2.5 nf 1 botc 0} {D VDD G VDD S VDD} 0
-    lay::unit M_DUMMY_15 sg13_lv_pmos {w 2 l 2.5 nf 1 botc 0} {D VDD G VDD S VDD} 0
+    lay::unit M_DUMMY_13 sg13_lv_pmos {w 0.3 l 2 nf 1 botc 0} {D VDD G VDD S VDD} 0
+    lay::unit M_DUMMY_14 sg13_lv_pmos {w 7.2 l 2.5 nf 1 botc 0} {D VDD G VDD S VDD} 0
     lay::unit C_OSR_1 cap_cmim {w 20 l 20} {PLUS gbr MINUS x} 0
     lay::unit C_OSR_2 cap_cmim {w 20 l 20} {PLUS gbr MINUS x} 0
     lay::unit C_OSO_1 cap_cmim {w 20 l 20} {PLUS gbo MINUS y} 1
@@ -104,11 +111,10 @@ proc lay::main {} {
     # Rows, bottom up
     lay::row nmos {M_DUMMY_1 M_REF_F1 M_OUT_F1 M_OUT_F2 M_REF_F2 M_OUT_F3 M_REF_F3 M_REF_F4 M_OUT_F4 M_DUMMY_2}
     lay::row nmos {M_BIAS_1 M_BIAS_2 M_BIAS_3 M_DUMMY_3 M_OSR_1_F1 M_OSO_1_F1 M_OSO_2_F1 M_OSR_2_F1 M_OSO_3_F1 M_OSR_3_F1 M_OSR_4_F1 M_OSO_4_F1 M_DUMMY_4 M_BIAS_4 M_BIAS_5 M_BIAS_6}
-    lay::row nmos {M_CGR_F1 M_HSR M_CLAMP M_CASR M_DUMMY_5 M_BR_F1 M_BO_F1 M_BO_F2 M_BR_F2 M_DUMMY_6 M_CASO M_HN M_HSO M_CGR_F2}
+    lay::row nmos {M_CGR_F1 M_CLAMP M_HTW M_CASR M_DUMMY_5 M_BR_F1 M_BO_F1 M_BO_F2 M_BR_F2 M_DUMMY_6 M_CASO M_HSEN_1 M_HSEN_2 M_HSEN_3 M_HC M_HS M_HD M_HIN_1 M_HIN_2 M_HIN_3 M_CGR_F2}
     lay::row pmos {M_DUMMY_9 M_PAR_P1 M_PAO_P1 M_PAO_P2 M_PAR_P2 M_DUMMY_10}
-    lay::row pmos {M_DUMMY_7 M_PSO_1 M_PSR_1 M_PD M_PSR_2 M_PSO_2 M_DUMMY_8}
-    lay::row pmos {M_DUMMY_11 M_PAO_P3 M_PAR_P3 M_PAR_P4 M_PAO_P4 M_DUMMY_12}
-    lay::row pmos {M_HP M_DUMMY_13 M_PSR_3 M_PSO_3 M_PSO_4 M_PSR_4 M_DUMMY_14 M_DUMMY_15}
+    lay::row pmos {M_DUMMY_7 M_PSO_3 M_PSR_3 M_PSO_1 M_PSR_1 M_PD M_PSR_2 M_PSO_2 M_PSR_4 M_PSO_4 M_DUMMY_8}
+    lay::row pmos {M_HP M_HIP M_DUMMY_11 M_PAO_P3 M_PAR_P3 M_PAR_P4 M_PAO_P4 M_DUMMY_12 M_DUMMY_13 M_DUMMY_14}
     lay::caprow {C_OSR_1 C_OSR_2} {C_OSO_1 C_OSO_2}
     lay::capgrid {C_GO_1 C_GO_2 C_GO_3 C_GO_4 C_GO_5 C_GO_6}
 
@@ -131,7 +137,7 @@ proc lay::main {} {
     lay::group b M_BR {M_BR_F1 M_BR_F2} M_BO {M_BO_F1 M_BO_F2}
     lay::group os M_OSR {M_OSR_1_F1 M_OSR_2_F1 M_OSR_3_F1 M_OSR_4_F1} M_OSO {M_OSO_1_F1 M_OSO_2_F1 M_OSO_3_F1 M_OSO_4_F1}
     lay::group pa M_PAR {M_PAR_P1 M_PAR_P2 M_PAR_P3 M_PAR_P4} M_PAO {M_PAO_P1 M_PAO_P2 M_PAO_P3 M_PAO_P4}
-    lay::group ps M_PSR {M_PSR_1 M_PSR_2 M_PSR_3 M_PSR_4} M_PSO {M_PSO_1 M_PSO_2 M_PSO_3 M_PSO_4}
+    lay::group ps M_PSR {M_PSR_3 M_PSR_1 M_PSR_2 M_PSR_4} M_PSO {M_PSO_3 M_PSO_1 M_PSO_2 M_PSO_4}
 
     # Placement and taps
     lay::plan
@@ -146,7 +152,13 @@ proc lay::main {} {
     lay::wire bias_5
     lay::wire gbo
     lay::wire gbr
+    lay::wire hin_1
+    lay::wire hin_2
     lay::wire hold
+    lay::wire hsen_1
+    lay::wire hsen_2
+    lay::wire hsense
+    lay::wire hz
     lay::wire IN
     lay::wire oso_1
     lay::wire oso_2

@@ -32,27 +32,39 @@ test design-1.2 {device list of the case} -body {
                   M_OUT M_CASO M_BO M_OSO_1 M_OSO_2 M_PAO C_OSO_1 C_OSO_2
                   M_BIAS_1 M_BIAS_2 M_BIAS_3 M_BIAS_4 M_BIAS_5 M_BIAS_6 M_PD
                   M_PSR_1 M_PSR_2 M_PSO_1 M_PSO_2 C_GO_1 C_GO_2 C_GO_3 C_GO_4 C_GO_5
-                  M_CLAMP M_HP M_HN M_HSO M_HSR M_CGR}]
+                  M_CLAMP M_HSEN_1 M_HSEN_2 M_HSEN_3 M_HTW M_HP M_HIN_1 M_HIN_2 M_HIN_3
+                  M_HIP M_HC M_HS M_HD M_CGR}]
 
 test design-1.6 {the power-up parts sit on their nets} -body {
     set pins {}
     foreach device [rgc::instances [load_texts $design_text $sizes_text]] {
-        if {[dict get $device name] in {M_CLAMP M_HP M_HN M_HSO M_HSR}} {
+        if {[dict get $device name] in {M_CLAMP M_HSEN_1 M_HSEN_3 M_HTW M_HP M_HIN_1 M_HIP M_HC M_HS M_HD}} {
             lappend pins [dict get $device name] [dict get $device pins]
         }
     }
     set pins
-} -result {M_CLAMP {IN IN gcr VSS} M_HP {hold pb VDD VDD} M_HN {hold OUT VSS VSS} M_HSO {gco hold VSS VSS} M_HSR {gcr VSS VSS VSS}}
+} -result {M_CLAMP {IN IN gcr VSS} M_HSEN_1 {hsense gbr hsen_1 VSS} M_HSEN_3 {hsen_2 gbr y VSS} M_HTW {x gbo x VSS} M_HP {hsense pb VDD VDD} M_HIN_1 {hold hsense hin_1 VSS} M_HIP {hold hsense VDD VDD} M_HC {VSS hold VSS VSS} M_HS {gco hold hz VSS} M_HD {hz hz VSS VSS}}
 
-test design-1.7 {the twins on gcr and gco take one size} -body {
-    set sizes {}
+test design-1.8 {the twin on gbo has the gate area of the sense stack on gbr} -body {
+    set area {hsen 0.0 htw 0.0}
     foreach device [rgc::instances [load_texts $design_text $sizes_text]] {
-        if {[dict get $device name] in {M_HSO M_HSR}} {
-            lappend sizes [list [dict get $device w] [dict get $device l] [dict get $device nf]]
+        set role [dict get $device role]
+        if {$role in {hsen htw}} {
+            dict set area $role [expr {[dict get $area $role] + [dict get $device w] * [dict get $device l]}]
         }
     }
-    expr {[llength $sizes] == 2 && [lindex $sizes 0] eq [lindex $sizes 1]}
+    expr {abs([dict get $area hsen] - [dict get $area htw]) < 0.01 * [dict get $area hsen]}
 } -result 1
+
+test design-1.7 {no gate of the hold sits on OUT} -body {
+    set gates {}
+    foreach device [rgc::instances [load_texts $design_text $sizes_text]] {
+        if {[string match M_H* [dict get $device name]] && [lindex [dict get $device pins] 1] eq {OUT}} {
+            lappend gates [dict get $device name]
+        }
+    }
+    set gates
+} -result {}
 
 test design-1.5 {the gco capacitor sits on the output side alone} -body {
     set pins {}

@@ -41,9 +41,14 @@ namespace eval rgc {
     # Power-up parts, sized by rule and never swept
     variable powerup_roles {
         clamp nmos
+        hsen  nmos
         hp    pmos
-        hn    nmos
+        hin   nmos
+        hip   pmos
         hs    nmos
+        hd    nmos
+        hc    nmos
+        htw   nmos
         cgr   nmos
     }
     variable fet_keys {w l nf stack}
@@ -282,15 +287,23 @@ proc rgc::instances {sizes} {
     lappend list {*}[stack $sizes pd   M_PD   pb pb VDD VDD]
 
     # Power-up parts. The clamp lets the reference half hold IN while VDD
-    # is still off. While OUT lies below its range, hold stays high and
-    # M_HSO keeps gco at VSS, so the output loop closes from below when
-    # the load arrives. M_HSR is the off twin of M_HSO, so both cascode
-    # gates leak alike.
-    lappend list {*}[stack $sizes clamp M_CLAMP IN   IN   gcr VSS]
-    lappend list {*}[stack $sizes hp    M_HP    hold pb   VDD VDD]
-    lappend list {*}[stack $sizes hn    M_HN    hold OUT  VSS VSS]
-    lappend list {*}[stack $sizes hs    M_HSO   gco  hold VSS VSS]
-    lappend list {*}[stack $sizes hs    M_HSR   gcr  VSS  VSS VSS]
+    # is still off. M_HSEN, a scaled copy of the M_OS stack from gbr to y,
+    # outruns M_HP once y falls about n U_T ln 9 below x, and hold rises.
+    # M_HS then clamps gco to the diode M_HD, which sits near the regulated
+    # gco at I_AUX, so gco never rails while OUT is low and the output
+    # still sinks current. The pull-down of hold is long and loaded by
+    # M_HC, so the clamp lets go over about a microsecond while gbo
+    # recovers. M_HTW loads gbo from x as M_HSEN loads gbr from y, so both
+    # offset generators start alike.
+    lappend list {*}[stack $sizes clamp M_CLAMP IN     IN     gcr VSS]
+    lappend list {*}[stack $sizes hsen  M_HSEN  hsense gbr    y   VSS]
+    lappend list {*}[stack $sizes htw   M_HTW   x      gbo    x   VSS]
+    lappend list {*}[stack $sizes hp    M_HP    hsense pb     VDD VDD]
+    lappend list {*}[stack $sizes hin   M_HIN   hold   hsense VSS VSS]
+    lappend list {*}[stack $sizes hip   M_HIP   hold   hsense VDD VDD]
+    lappend list {*}[stack $sizes hc    M_HC    VSS    hold   VSS VSS]
+    lappend list {*}[stack $sizes hs    M_HS    gco    hold   hz  VSS]
+    lappend list {*}[stack $sizes hd    M_HD    hz     hz     VSS VSS]
 
     # Gate capacitance on gcr, so a fast VDD edge moves gcr and x less
     lappend list {*}[stack $sizes cgr   M_CGR   VSS  gcr  VSS VSS]

@@ -211,7 +211,6 @@ proc rgc::layout_floorplan {sizes} {
     set half_r {}
     set half_o {}
     foreach name [dict keys $named] {
-        if {[string match M_HS* $name]} continue
         if {[regexp {^(M_[A-Z]+|C_OS)R(_\d+)?$} $name -> stem tail]} {
             lappend half_r $name
             lappend half_o ${stem}O$tail
@@ -242,22 +241,31 @@ proc rgc::layout_floorplan {sizes} {
     lappend rows [list nmos [concat [lrange $bias 0 [expr {$split - 1}]] $group \
         [lrange $bias $split end]]]
 
-    # M_B pair between the cascodes, the power-up parts outside them with
-    # the twins M_HSR and M_HSO at equal places, and the fingers of the
-    # gcr capacitor at the two ends
+    # M_B pair between the cascodes, the clamp and M_HTW beside M_CASR,
+    # the other hold parts beside M_CASO, and the fingers of the gcr
+    # capacitor at the two ends
     set pair [layout_abba [layout_fingers [dict get $named M_BR]] \
         [layout_fingers [dict get $named M_BO]]]
     set capacitor [layout_fingers [dict get $named M_CGR]]
     set half [expr {[llength $capacitor] / 2}]
+    set hold {}
+    foreach name [lsort -dictionary [dict get $roles hsen]] {
+        lappend hold {*}[layout_parts [dict get $named $name]]
+    }
+    foreach name {M_HC M_HS M_HD} {
+        lappend hold {*}[layout_parts [dict get $named $name]]
+    }
+    foreach name [lsort -dictionary [dict get $roles hin]] {
+        lappend hold {*}[layout_parts [dict get $named $name]]
+    }
     set row [concat \
         [lrange $capacitor 0 [expr {$half - 1}]] \
-        [layout_parts [dict get $named M_HSR]] \
         [layout_parts [dict get $named M_CLAMP]] \
+        [layout_parts [dict get $named M_HTW]] \
         [layout_parts [dict get $named M_CASR]] \
         [layout_framed $pair [dict get $named M_BR] dummies] \
         [layout_parts [dict get $named M_CASO]] \
-        [layout_parts [dict get $named M_HN]] \
-        [layout_parts [dict get $named M_HSO]] \
+        $hold \
         [lrange $capacitor $half end]]
     lappend rows [list nmos $row]
 
@@ -319,11 +327,14 @@ proc rgc::layout_floorplan {sizes} {
         lappend rows [list pmos [layout_framed $row $edge_ps dummies]]
     }
 
-    # M_HP at one end of the last pmos row, a dummy of its size at the other
+    # M_HP and M_HIP at one end of the last pmos row, dummies of their
+    # sizes at the other
     set last [lindex $rows end 1]
-    set hold [dict get $named M_HP]
-    lset rows end 1 [concat [layout_parts $hold] $last \
-        [list [layout_dummy M_DUMMY_[incr dummies] $hold]]]
+    set pullup [dict get $named M_HP]
+    set inverter [dict get $named M_HIP]
+    lset rows end 1 [concat [layout_parts $pullup] [layout_parts $inverter] $last \
+        [list [layout_dummy M_DUMMY_[incr dummies] $inverter] \
+              [layout_dummy M_DUMMY_[incr dummies] $pullup]]]
 
     # MIM units, first unit of each half next to the axis
     set caps_r {}

@@ -14,7 +14,7 @@ namespace eval rgc {
     }
 
     # rows of the drawing, top to bottom
-    variable schematic_rows {pd pa ps cas b os cos cgo ref bias clamp hp hn hs cgr}
+    variable schematic_rows {pd pa ps cas b os cos cgo ref bias clamp hsen htw hp hin hip hc hs hd cgr}
 
     variable cell_pins {
         IN  {devices/ipin.sym  in}

@@ -30,10 +30,15 @@ namespace eval rgc {
         cgo_wiring_pf       0.1
         clamp_w_um          1
         clamp_l_ua_um       50
-        hold_pullup_na      50
-        hold_sense_um       {1 4}
-        hold_switch_w_um    0.5
-        hold_switch_l_ua_um 4
+        hold_sense_na       20
+        hold_sense_w_um     2
+        hold_trip_ratio     9
+        hold_inverter_um    {0.3 2}
+        hold_release_um     {0.3 30}
+        hold_cap_um         {5 5}
+        hold_switch_um2     2.5
+        hold_switch_ua      2
+        hold_diode_ratio    6
         cgr_um              {20 10 2}
         bias_variants       2
         bias_tolerance      0.1
@@ -376,7 +381,7 @@ proc rgc::size_rest {design rules ref} {
     dict set sizes cgo [mim_units [expr {[dict get $rules cgo_ratio] \
         * ($gcr + 1e-12 * [dict get $rules cgo_wiring_pf])}] [dict get $rules cgo_unit_um]]
 
-    set sizes [dict merge $sizes [size_powerup $design $rules [dict get $sizes pd]]]
+    set sizes [dict merge $sizes [size_powerup $design $rules $sizes]]
 
     return [list $sizes $est $misses]
 }
@@ -390,33 +395,83 @@ proc rgc::current_scale {design rules} {
     return [expr {sqrt($current / double($rule))}]
 }
 
-# Power-up parts from the design's currents, the rules and M_PD. The
-# clamp carries I_REF and the hold switch sinks I_AUX, so their lengths
-# shrink as those currents grow. M_HP copies a fixed current from M_PD,
-# and the sense device and the gate capacitor of gcr are fixed. None
-# grows in area with I_REF while the lengths stay above the shortest one.
+# Power-up parts from the design's currents, the rules and the sized
+# M_PD, M_OS and M_CAS. The clamp carries I_REF, so its length shrinks as
+# I_REF grows. M_HSEN is the M_OS stack scaled to a fixed current at
+# y = x, and M_HP sources hold_trip_ratio times that current from M_PD,
+# so the hold trips at y = x - n U_T ln(hold_trip_ratio). M_HTW has the
+# gate area of M_HSEN. M_HS keeps its area and takes W/L from I_AUX, and
+# M_HD is M_CAS at the same length with W/L scaled to I_AUX and divided
+# by hold_diode_ratio, so its V_GS at I_AUX lies near the regulated gco.
+# The inverter and M_HC are fixed. No part grows in area with I_REF.
 # Returns role -> size.
-proc rgc::size_powerup {design rules pd} {
-    require $design {i_ref_ua i_aux_ua i_bias_ua} "power-up parts: the design"
-    require $rules {clamp_w_um clamp_l_ua_um hold_pullup_na hold_sense_um hold_switch_w_um
-        hold_switch_l_ua_um cgr_um} "power-up parts: the rule set"
-    require $pd {w l} "power-up parts: M_PD"
-    foreach key {i_ref_ua i_aux_ua i_bias_ua} {
+proc rgc::size_powerup {design rules parts} {
+    require $design {i_ref_ua i_aux_ua i_os_ua i_bias_ua} "power-up parts: the design"
+    require $rules {clamp_w_um clamp_l_ua_um hold_sense_na hold_sense_w_um hold_trip_ratio
+        hold_inverter_um hold_release_um hold_cap_um hold_switch_um2 hold_switch_ua
+        hold_diode_ratio cgr_um} \
+        "power-up parts: the rule set"
+    require $parts {pd os cas} "power-up parts: the sizes"
+    foreach key {i_ref_ua i_aux_ua i_os_ua i_bias_ua} {
         number [dict get $design $key] "power-up parts: $key" 1e-9
     }
-    foreach key {w l} {
-        number [dict get $pd $key] "power-up parts: M_PD $key" 1e-9
+    foreach role {pd os cas} label {M_PD M_OS M_CAS} {
+        require [dict get $parts $role] {w l stack} "power-up parts: $label"
+        foreach key {w l stack} {
+            number [dict get $parts $role $key] "power-up parts: $label $key" 1e-9
+        }
     }
+    foreach key {hold_sense_na hold_sense_w_um hold_trip_ratio hold_switch_um2
+        hold_switch_ua hold_diode_ratio} {
+        number [dict get $rules $key] "power-up parts: rule $key" 1e-9
+    }
+    set pd  [dict get $parts pd]
+    set os  [dict get $parts os]
+    set cas [dict get $parts cas]
     set sizes {}
+
     dict set sizes clamp [powerup_fet [dict get $rules clamp_w_um] \
         [expr {double([dict get $rules clamp_l_ua_um]) / [dict get $design i_ref_ua]}]]
-    dict set sizes hs [powerup_fet [dict get $rules hold_switch_w_um] \
-        [expr {double([dict get $rules hold_switch_l_ua_um]) / [dict get $design i_aux_ua]}]]
-    lassign [dict get $rules hold_sense_um] w l
-    dict set sizes hn [powerup_fet $w $l]
-    set ratio [expr {[dict get $pd w] / [dict get $pd l] * 1e-3 * [dict get $rules hold_pullup_na] \
-        / [dict get $design i_bias_ua]}]
+
+    # sense stack and its pull-up
+    set sense_ua [expr {1e-3 * [dict get $rules hold_sense_na]}]
+    set os_ratio [expr {[dict get $os w] / ([dict get $os l] * [dict get $os stack])}]
+    set ratio [expr {$os_ratio * $sense_ua / [dict get $design i_os_ua]}]
+    set w [dict get $rules hold_sense_w_um]
+    set sense [powerup_fet $w [expr {$w / $ratio}]]
+    dict set sizes hsen $sense
+
+    # twin of the sense gate area on gbo, one device at the longest length
+    set area [expr {[dict get $sense w] * [dict get $sense l] * [dict get $sense stack]}]
+    variable l_max
+    variable wf_max
+    set l [expr {min($l_max, $area / [dict get $rules hold_sense_w_um])}]
+    set twin [powerup_fet [expr {$area / $l}] $l]
+    set fingers [expr {int(ceil([dict get $twin w] / $wf_max - 1e-9))}]
+    if {$fingers > 1} {
+        set twin [fet [dict get $twin w] [dict get $twin l] $fingers [dict get $twin stack]]
+    }
+    dict set sizes htw $twin
+    set ratio [expr {[dict get $pd w] / [dict get $pd l] * [dict get $rules hold_trip_ratio] \
+        * $sense_ua / [dict get $design i_bias_ua]}]
     dict set sizes hp [powerup_fet [expr {$ratio * [dict get $pd l]}] [dict get $pd l]]
+
+    # inverter with a slow pull-down into M_HC
+    lassign [dict get $rules hold_inverter_um] w l
+    dict set sizes hip [powerup_fet $w $l]
+    lassign [dict get $rules hold_release_um] w l
+    dict set sizes hin [powerup_fet $w $l]
+    lassign [dict get $rules hold_cap_um] w l
+    dict set sizes hc [powerup_fet $w $l]
+
+    # switch of fixed area, and the diode
+    set ratio [expr {double([dict get $design i_aux_ua]) / [dict get $rules hold_switch_ua]}]
+    set area [dict get $rules hold_switch_um2]
+    dict set sizes hs [powerup_fet [expr {sqrt($area * $ratio)}] [expr {sqrt($area / $ratio)}]]
+    set ratio [expr {[dict get $cas w] / ([dict get $cas l] * [dict get $cas stack]) \
+        * [dict get $design i_aux_ua] / [dict get $design i_ref_ua] / [dict get $rules hold_diode_ratio]}]
+    dict set sizes hd [powerup_fet [expr {$ratio * [dict get $cas l]}] [dict get $cas l]]
+
     lassign [dict get $rules cgr_um] w l fingers
     dict set sizes cgr [fet $w $l $fingers]
     return $sizes

@@ -27,7 +27,7 @@ namespace eval rgc {
         sigma_pct      3
         sigma_vxy_mv   3
     }
-    variable device_order {ref cas b os bias pd pa ps clamp hp hn hs cgr}
+    variable device_order {ref cas b os bias pd pa ps clamp hsen htw hp hin hip hc hs hd cgr}
 }
 
 # ------------------------------------------------------------------------

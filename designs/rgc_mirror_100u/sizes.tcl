@@ -33,9 +33,14 @@ pd      {w 63.2    l 0.8    nf 10  stack 1}
 pa      {w 252.8   l 0.8    nf 40  stack 1}
 ps      {w 25.28   l 0.8    nf 4   stack 4}
 clamp   {w 1       l 0.5    nf 1   stack 1}
-hp      {w 0.63    l 0.8    nf 1   stack 1}
-hn      {w 1       l 4      nf 1   stack 1}
-hs      {w 0.5     l 0.2    nf 1   stack 1}
+hsen    {w 2       l 8.1    nf 1   stack 2}
+htw     {w 3.24    l 10     nf 1   stack 1}
+hp      {w 2.28    l 0.8    nf 1   stack 1}
+hin     {w 0.3     l 10     nf 1   stack 3}
+hip     {w 0.3     l 2      nf 1   stack 1}
+hc      {w 5       l 5      nf 1   stack 1}
+hs      {w 5       l 0.5    nf 1   stack 1}
+hd      {w 6.45    l 0.55   nf 1   stack 1}
 cgr     {w 20      l 10     nf 2   stack 1}
 cos     {w 26      l 26     units 2}
 cgo     {w 28      l 28     units 8}

@@ -16,8 +16,9 @@ from a pmos mirror biased by M_BIAS, a stack of M_REF's finger on the mirror gat
 block is a two-pin current copier. A MIM capacitor C_GO on the output cascode gate alone
 makes the output loop slower than the reference loop, so when I_REF turns on from zero
 the reference loop closes before M_OUT conducts. An nmos diode from IN to gcr lets the
-reference half hold IN while VDD is still off, a hold circuit keeps gco at VSS while OUT
-is below its range, and a gate capacitor on gcr keeps x still on a fast VDD edge. I_OUT
+reference half hold IN while VDD is still off, an output hold clamps gco to a diode near
+its regulated level once y has fallen well below x, so gco cannot rail while OUT is below
+its compliance, and a gate capacitor on gcr keeps x still on a fast VDD edge. I_OUT
 then stays within 8.2 % of I_REF after extraction in every power-up order and supply
 event of the testbenches, at 10 uA and at 100 uA (section 4, doc/powerup.rst).
 
