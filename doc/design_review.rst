@@ -801,18 +801,19 @@ H7   medium   A clamp diode that copies M_REF and  M_HD is a plain diode, whose 
               it held y below the trip with OUT at
               1.2 V (floor 1200 mV at tt).
 H8   low      M_HSEN draws 10 nA to 23 nA from y   Kept, inside the iout_error budget   Row iout_error; crosscheck.test cases
-              at y = x, which lowers I_OUT by      (0.19 % at ff_hot after extraction). crosscheck-3.1 and crosscheck-3.2 stand as
-              about 0.1 % at 10 uA. The tool's                                          listed misses.
+              at y = x, which lowers I_OUT by      (0.222 % at ff_hot after             crosscheck-3.1 and crosscheck-3.2 stand as
+              about 0.1 % at 10 uA. The tool's     extraction).                         listed misses.
               prediction of I_OUT / I_REF leaves
               it out.
-H9   low      The trip must lie below the V_OUT    The trip lies 80 mV to 133 mV below  Own row starved_load_ripple at 90 %, 50 % and
-              where a starved load parks OUT (x -  x on the schematic, and y at a given 10 % load.
+H9   low      The trip must lie below the V_OUT    The trip lies below that point, and  Own row starved_load_ripple at 90 %, 50 % and
+              where a starved load parks OUT (x -  y at a given                         10 % load.
               20 to 30 mV), or the hold hunts.     load current does not depend on the
-                                                   hold.
-H10  low      M_HP adds about 0.18 uA to the       Kept.                                Row supply.
-              supply at 10 uA (1.8 uA at 100 uA
-              would follow a copy of M_PA; the
-              rule copies M_PD instead).
+                                                   hold. On the schematic it lies 71 mV
+                                                   to 133 mV below x.
+H10  low      M_HP sources up to 180 nA at both    Kept. While OUT is in range it       Row supply.
+              currents, against the 0.3 uA that    passes only the current of M_HSEN
+              the power-up parts may draw.         (10 nA to 23 nA), and 180 nA only
+                                                   while the hold is engaged.
 ==== ======== ==================================== ==================================== ============================================
 
 No case of VDD dipping below its range or of I_REF interrupted was run

@@ -520,3 +520,47 @@ plain diode clamp, 0.6 um sense at 5 nA         late load 53.6 % at ss_cold, whe
 2 um sense at 5 nA with its twin                start-up 14.0 us at ss_cold (finding H5)
 2 um sense at 20 nA, twin, slow release         adopted
 =============================================== ============================================================
+
+6.4 Results with the compliance hold
+------------------------------------
+
+The table below gives the worst figure and its corner of each new row,
+and of late_load_overshoot, after extraction, before the change (the
+present hold, section 6.1) and after it. The after figures come from
+``make signoff`` on the working tree that was committed as e19cb48, run
+while the machine also ran other simulations. Both mirrors end in
+SIGNOFF PASS.
+
+====================== ============ ===================== ===================== ===================== =====================
+row                    limit        10 uA, before         10 uA, after          100 uA, before        100 uA, after
+====================== ============ ===================== ===================== ===================== =====================
+vout_floor             200 mV       289.9 mV ss_cold      154.4 mV ss_hot       289.7 mV ss_cold      155.7 mV ss_hot
+starved_load_ripple    20 mV        861.8 mV ss_cold      0.0001 mV ff_cold     575.2 mV ff_cold      0.00001 mV ss_cold
+rout_top               20, 2 MOhm   21.66 MOhm ff_hot     59.53 MOhm ff_hot     3.75 MOhm ff_hot      4.14 MOhm ff_hot
+late_load_overshoot    10 %         8.12 % ff_hot         8.58 % ff_hot         7.21 % ff_hot         4.24 % ff_cold
+====================== ============ ===================== ===================== ===================== =====================
+
+The floor of the 10 uA mirror now reads 117.6, 154.4, 94.6, 97.0 and
+151.2 mV at tt, ss_hot, ff_cold, ss_cold and ff_hot, that of the 100 uA
+mirror 118.5, 155.7, 95.8, 95.8 and 152.8 mV. These lie within 3 mV of
+the study copy with the hold off that asked for the rows (120, 155, 95,
+100 and 150 mV at 10 uA), so the hold no longer sets the swing. R_OUT at
+VDD - 50 mV is 59.5 MOhm to 145 MOhm at 10 uA and 4.14 MOhm to
+8.28 MOhm at 100 uA, as no gate of the hold sits on OUT.
+
+Every other row stays met. Against the signoff runs of commit 61d37d2
+(section 3.1) the rows moved as follows: iout_error 0.222 % (10 uA) and
+0.247 % (100 uA) at ff_hot against 0.358 % and 0.366 %, startup 5.52 us
+at ss_hot against 4.91 us (10 uA), vdd_step_overshoot 6.69 % against
+4.35 % at ff_cold (10 uA), and mismatch 0.715 % and 0.661 % at tt
+against 0.580 % and 0.570 %. The mismatch figure is the sigma of 30
+samples, whose draw changes with the device list, and this change did
+not separate that from a change of the circuit. The supply is 14.49 uA
+and 145.5 uA at ff_cold. The block grew to 27,951 um2 at 10 uA and
+29,798 um2 at 100 uA, against 23,700 um2 and 22,599 um2, because the
+hold parts lengthen the row of the cascodes.
+
+Two faults guard the hold on both mirrors. hold_at_threshold puts back
+a hold with the sense gate on OUT and gco pulled to VSS, which trips at a
+device threshold, and vout_floor catches it. hold_disabled ties the gate
+of M_HS to VSS, and late_load_overshoot catches it.

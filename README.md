@@ -43,8 +43,8 @@ The mirrors are listed below.
 
 | cell | I_REF | I_AUX | I_OS | sizes | state |
 |------|-------|-------|------|-------|-------|
-| rgc_mirror_10u  | 10 uA  | 2 uA  | 50 nA | `rgcsize size` (doc/rgcsize.rst) | laid out, SIGNOFF OPEN: two output hold rows pending (section 4) |
-| rgc_mirror_100u | 100 uA | 20 uA | 0.5 uA | `rgcsize size`, the same rules (doc/rgcsize.rst, section 5.1) | laid out, SIGNOFF OPEN: two output hold rows pending (section 4) |
+| rgc_mirror_10u  | 10 uA  | 2 uA  | 50 nA | `rgcsize size` (doc/rgcsize.rst) | laid out, SIGNOFF PASS (section 4) |
+| rgc_mirror_100u | 100 uA | 20 uA | 0.5 uA | `rgcsize size`, the same rules (doc/rgcsize.rst, section 5.1) | laid out, SIGNOFF PASS (section 4) |
 
 The specification and the corners are in signoff/NAME.limits.toml, copied unchanged
 from the project's locked set. Open items, each with its reason, are in signoff/pending.
@@ -118,50 +118,48 @@ study (`make gradient`) is not part of CI.
 ## 4 Results
 
 The figures below are the worst over the five corners after extraction, each with its
-corner, from the report.json of `signoff run signoff/rgc_mirror_10u.toml` and
-`signoff run signoff/rgc_mirror_100u.toml` in `make` on the clean clone of commit
-61d37d2 (section 3), and for the three output hold rows from the signoff runs of the
-same layouts in this change (Power-up and supply events, section 6.1). The mismatch row is the
-sigma of 30 samples at tt. Both mirrors meet every row but vout_floor and
-starved_load_ripple: the present hold trips at a device threshold on OUT and hunts
-under a starved load, and both rows stand in signoff/pending.
+corner, from `make signoff` (both `signoff run` configurations) on the working tree that
+was committed as e19cb48, which carries the compliance hold (Power-up and supply events,
+section 6.3). The mismatch row is the sigma of 30 samples at tt. Both mirrors meet every
+row and end in SIGNOFF PASS.
 
 | row | limit, 10 uA | rgc_mirror_10u | limit, 100 uA | rgc_mirror_100u |
 |-----|--------------|----------------|---------------|-----------------|
-| iout_error | at most 1 % | 0.358 % ff_hot | at most 1 % | 0.366 % ff_hot |
-| rout | at least 20 MOhm | 37.5 MOhm ff_hot | at least 2 MOhm | 2.63 MOhm ff_hot |
-| mismatch | at most 1 % | 0.580 % tt | at most 1 % | 0.570 % tt |
-| vds_ref | 60 mV to 200 mV | 93.9 mV ff_cold to 149.1 mV ss_hot | 60 mV to 200 mV | 92.2 mV ss_cold to 149.0 mV ss_hot |
-| supply | at most 16 uA | 14.51 uA ff_cold | at most 160 uA | 145.5 uA ff_cold |
-| vos_prediction | at most 15 mV | 0.090 mV ff_hot | at most 15 mV | 0.108 mV ff_hot |
-| vds_ref_prediction | at most 15 mV | 0.522 mV ff_hot | at most 15 mV | 0.091 mV ss_hot |
-| vdsat_tracking (own) | at most 25 mV | 4.0 mV ff_hot | at most 25 mV | 7.9 mV ss_cold |
-| overshoot (own), I_REF step | at most 10 % | 1.20 % tt | at most 10 % | 1.11 % ss_hot |
-| turnon_overshoot (own), 9 us after VDD | at most 10 % | 1.94 % ff_cold | at most 10 % | 2.05 % ff_cold |
-| early_turnon_overshoot (own), 0.2 us after VDD | at most 10 % | 1.94 % ff_cold | at most 10 % | 2.05 % ff_cold |
-| rampon_overshoot (own), reference on during the ramp | at most 10 % | 2.84 % ff_cold | at most 10 % | 2.05 % ff_cold |
-| startup (own) | at most 10 us | 4.91 us ss_hot | at most 10 us | 0.96 us ss_cold |
-| iref_first_overshoot (own), I_REF before VDD | at most 10 % | 2.95 % ff_hot | at most 10 % | 2.75 % ff_hot |
-| late_load_overshoot (own), load up 20 us after VDD | at most 10 % | 8.12 % ff_hot | at most 10 % | 7.21 % ff_hot |
-| vdd_step_overshoot (own), 1.32 V to 1.08 V and back | at most 10 % | 4.35 % ff_cold | at most 10 % | 7.86 % ff_cold |
-| vout_floor (own), from a sweep that starts at 0 V | at most 200 mV | 289.9 mV ss_cold, pending | at most 200 mV | 289.7 mV ss_cold, pending |
-| starved_load_ripple (own), 90 %, 50 %, 10 % load | at most 20 mV | 861.8 mV ss_cold, pending | at most 20 mV | 575.2 mV ff_cold, pending; no figure at ss_cold |
-| rout_top (own), R_OUT at VDD - 50 mV | at least 20 MOhm | 21.66 MOhm ff_hot | at least 2 MOhm | 3.75 MOhm ff_hot |
-| settling (stretch), step up | none | 1027 ns tt, 1431 ns ss_hot | none | 134 ns tt, 186 ns ss_hot |
-| settling_down (stretch), step down | none | 2819 ns tt, 3819 ns ss_hot | none | 183 ns tt, 254 ns ff_hot |
+| iout_error | at most 1 % | 0.222 % ff_hot | at most 1 % | 0.247 % ff_hot |
+| rout | at least 20 MOhm | 42.3 MOhm ff_hot | at least 2 MOhm | 2.60 MOhm ff_hot |
+| mismatch | at most 1 % | 0.715 % tt | at most 1 % | 0.661 % tt |
+| vds_ref | 60 mV to 200 mV | 93.9 mV ff_cold to 149.2 mV ss_hot | 60 mV to 200 mV | 92.2 mV ss_cold to 149.0 mV ss_hot |
+| supply | at most 16 uA | 14.49 uA ff_cold | at most 160 uA | 145.5 uA ff_cold |
+| vos_prediction | at most 15 mV | 0.088 mV ff_hot | at most 15 mV | 0.107 mV ff_hot |
+| vds_ref_prediction | at most 15 mV | 0.140 mV ff_hot | at most 15 mV | 0.091 mV ss_hot |
+| vdsat_tracking (own) | at most 25 mV | 3.5 mV ff_hot | at most 25 mV | 7.9 mV ss_cold |
+| overshoot (own), I_REF step | at most 10 % | 1.48 % ss_cold | at most 10 % | 1.31 % ss_hot |
+| turnon_overshoot (own), 9 us after VDD | at most 10 % | 1.87 % ff_cold | at most 10 % | 2.63 % ff_hot |
+| early_turnon_overshoot (own), 0.2 us after VDD | at most 10 % | 1.87 % ff_cold | at most 10 % | 3.22 % ff_hot |
+| rampon_overshoot (own), reference on during the ramp | at most 10 % | 3.92 % ff_cold | at most 10 % | 2.10 % ff_hot |
+| startup (own) | at most 10 us | 5.52 us ss_hot | at most 10 us | 0.97 us ss_cold |
+| iref_first_overshoot (own), I_REF before VDD | at most 10 % | 3.93 % ff_hot | at most 10 % | 3.75 % ff_hot |
+| late_load_overshoot (own), load up 20 us after VDD | at most 10 % | 8.58 % ff_hot | at most 10 % | 4.24 % ff_cold |
+| vdd_step_overshoot (own), 1.32 V to 1.08 V and back | at most 10 % | 6.69 % ff_cold | at most 10 % | 7.87 % ff_cold |
+| vout_floor (own), from a sweep that starts at 0 V | at most 200 mV | 154.4 mV ss_hot | at most 200 mV | 155.7 mV ss_hot |
+| starved_load_ripple (own), 90 %, 50 %, 10 % load | at most 20 mV | 0.0001 mV ff_cold | at most 20 mV | 0.00001 mV ss_cold |
+| rout_top (own), R_OUT at VDD - 50 mV | at least 20 MOhm | 59.5 MOhm ff_hot | at least 2 MOhm | 4.14 MOhm ff_hot |
+| settling (stretch), step up | none | 1111 ns tt, 1608 ns ff_hot | none | 138 ns tt, 192 ns ss_hot |
+| settling_down (stretch), step down | none | 3896 ns tt, 5331 ns ss_hot | none | 415 ns tt, 575 ns ss_hot |
 
-DRC, LVS and PEX pass on both layouts: 135.08 um by 175.45 um (23,700 um2) at 10 uA and
-122.98 um by 183.76 um (22,599 um2) at 100 uA. Every matched group has a centroid
-distance of 0.000 um, one orientation and no drawn metal over its gates
+DRC, LVS and PEX pass on both layouts: 27,951 um2 at 10 uA and 29,798 um2 at 100 uA
+(the figure of signoff), larger than the 23,700 um2 and 22,599 um2 of commit 61d37d2
+because the hold parts lengthen the row of the cascodes. Every matched group has a
+centroid distance of 0.000 um, one orientation and no drawn metal over its gates
 (layout/NAME.match.txt). Under a V_TH gradient of 1 mV/mm in x, I_OUT / I_REF of the
 10 uA mirror moved by 0.0003 %, and by 0.025 % at 0.1 mV/um, on the layout of commit
-42a0d38 (doc/layout.rst, section 3). The same ten planted faults are caught on each
+42a0d38 (doc/layout.rst, section 3). The same eleven planted faults are caught on each
 mirror: the gco wire left out of the layout (lvs), a committed bench edited apart from
 its generator (rebuilt), the four sizing faults of doc/rgcsize.rst (M_B doubled and W_OS
 divided by 8, each in the sizing code and in the emitted views only), M_BO drawn
-mirrored (the matched-group check of `make gds`), and the clamp, the hold and the gcr
-capacitor each disabled in the device list (the power-up rows). The verdict of both is
-SIGNOFF OPEN, with vout_floor and starved_load_ripple pending.
+mirrored (the matched-group check of `make gds`), the clamp, the hold and the gcr
+capacitor each disabled in the device list (the power-up rows), and a hold that trips at
+a device threshold on OUT (vout_floor).
 
 The own rule scripts find no violation on either layout. The largest distance from N+
 active to a substrate tie is 9.075 um at 10 uA and 9.790 um at 100 uA (LU.b, limit
