@@ -415,7 +415,11 @@ pull-up M_HP (180 nA copied from M_PD) once
 which is n U_T ln 9 by rule. hsense then falls, the inverter M_HIP and
 M_HIN raises hold, and M_HS clamps gco to the diode M_HD. M_HD is M_CAS at
 the same length with W/L scaled to I_AUX and divided by six, so its V_GS
-at I_AUX lies within about 20 mV of the regulated gco at every corner.
+at I_AUX lies near the regulated gco. With OUT at 0 V the held gco lies
+2 mV above to 8 mV below the regulated gco at V_OUT 0.6 V in the 10 uA
+mirror, and 5 mV to 23 mV below it in the 100 uA mirror, over the five
+corners (operating points of the schematic netlists in a scratch run),
+so y rises only to about x when the load arrives.
 The output amplifier stays on gco, and the clamp only sinks, so gco
 cannot rail while OUT is low and the output works as a plain cascode
 that still sinks current. The parts and their nets are in the table of
