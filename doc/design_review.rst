@@ -741,7 +741,7 @@ M_OS stack to 20 nA at y = x, pulls hsense down against M_HP (180 nA from
 M_PD) once y falls below x by about n U_T ln 9. The inverter M_HIP and
 M_HIN then raises hold, and M_HS clamps gco to the diode M_HD, which sits
 near the regulated gco at I_AUX. The pull-down of hold is a long stack
-loaded by M_HC, so the clamp lets go over about a microsecond. M_HTW, a
+loaded by M_HC, so the clamp lets go some 0.3 us late. M_HTW, a
 device of the gate area of M_HSEN from gbo to x, loads the output offset
 generator as M_HSEN loads the reference one. Power-up and supply events,
 section 6.3, describes the design and its results.
@@ -778,7 +778,7 @@ H2   high     A 0.6 um wide sense carries 0.26 of  M_HSEN is 2 um wide, where th
 H3   high     Released at once, the output loop    The pull-down of hold is M_HIN, a    Own row late_load_overshoot.
               drives gco up after the load         0.3 um by 30 um stack, into M_HC
               arrives, because y has jumped to x   (5 um by 5 um), so the clamp lets
-              faster than gbo follows through      go over about 1 us.
+              faster than gbo follows through      go 0.3 us to 0.4 us late.
               C_OS (gbo - y 34 mV against 81 mV):
               late load 9.8 % to 12.1 % (10 uA).
 H4   high     A sense stack on gbr alone slows     M_HTW, of the gate area of M_HSEN,   Own row startup; design.test case design-1.8

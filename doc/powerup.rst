@@ -55,7 +55,7 @@ to VDD. Without the clamp, gco rails while OUT is at 0, and when the load
 arrives y follows OUT up through M_CASO until M_BO has pulled gco down.
 M_OUT sits at the edge of saturation by design, so y 0.15 V above x gives
 +60 % or more. With the clamp, y rises only to about x as the load
-arrives, and the clamp lets go over about a microsecond (section 6.3).
+arrives, and the clamp lets go some 0.3 us later (section 6.3).
 
 When VDD falls by 0.24 V in 10 ns, pb lags, I_AUX drops for a while and
 the cascode gates dip. x follows gcr down, IN cannot follow (it carries
@@ -433,8 +433,10 @@ of the hold sits on OUT.
 
 Two details follow from the review of this change (Design review
 findings, section 9). The pull-down of hold is M_HIN, a 0.3 um by 30 um
-stack, into the gate capacitance of M_HC, so the clamp lets go over
-about a microsecond. When the load arrives, y rises to x faster than gbo
+stack, into the gate capacitance of M_HC, so hold falls through VDD / 2
+0.3 us to 0.4 us after hsense has risen (late-load runs of the 10 uA
+schematic at tt, ss_cold and ff_hot in a scratch run). When the load
+arrives, y rises to x faster than gbo
 follows through C_OS, and a clamp that let go at once gave 9.8 % to
 12.1 % of late-load overshoot at 10 uA. M_HTW, a device of the gate area
 of M_HSEN from gbo to x, loads the output offset generator as M_HSEN

@@ -292,9 +292,9 @@ proc rgc::instances {sizes} {
     # M_HS then clamps gco to the diode M_HD, which sits near the regulated
     # gco at I_AUX, so gco never rails while OUT is low and the output
     # still sinks current. The pull-down of hold is long and loaded by
-    # M_HC, so the clamp lets go over about a microsecond while gbo
-    # recovers. M_HTW loads gbo from x as M_HSEN loads gbr from y, so both
-    # offset generators start alike.
+    # M_HC, so the clamp lets go some 0.3 us late while gbo recovers.
+    # M_HTW loads gbo from x as M_HSEN loads gbr from y, so both offset
+    # generators start alike.
     lappend list {*}[stack $sizes clamp M_CLAMP IN     IN     gcr VSS]
     lappend list {*}[stack $sizes hsen  M_HSEN  hsense gbr    y   VSS]
     lappend list {*}[stack $sizes htw   M_HTW   x      gbo    x   VSS]
