@@ -19,7 +19,7 @@ the reference loop closes before M_OUT conducts. An nmos diode from IN to gcr le
 reference half hold IN while VDD is still off, an output hold clamps gco to a diode near
 its regulated level once y has fallen well below x, so gco cannot rail while OUT is below
 its compliance, and a gate capacitor on gcr keeps x still on a fast VDD edge. I_OUT
-then stays within 8.2 % of I_REF after extraction in every power-up order and supply
+then stays within 8.6 % of I_REF after extraction in every power-up order and supply
 event of the testbenches, at 10 uA and at 100 uA (section 4, doc/powerup.rst).
 
 The 100 uA mirror comes from the same rules. Its cascodes and bias pmos keep the gate
