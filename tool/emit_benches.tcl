@@ -15,6 +15,7 @@ namespace eval rgc {
     variable step_us          1
     variable step_window_us   5
     variable down_window_us   10
+    variable tran_limit_ns    5
     variable ramp_us          1
     variable startup_stop_us  20
     variable turnon_step_us   10
@@ -98,6 +99,12 @@ proc rgc::end_value {stop_us limit_ns} {
     return [micro_value [expr {$stop_us - $limit_ns * 1e-3 / 2}]]
 }
 
+# Control-section form of one sweep step less 1 uV: a full sweep ends
+# less than that under the supply
+proc rgc::sweep_slack {step} {
+    return [format %g [expr {$step - 1e-6}]]
+}
+
 # Control lines that unset the vectors NAMES when the run stopped before
 # END. ngspice carries on after a transient that aborts, and its last
 # sample would otherwise read as a figure.
@@ -150,7 +157,7 @@ proc rgc::bench_dc {design} {
     set fields [bench_fields $design]
     dict set fields VMIN  [dict get $design vout_min]
     dict set fields VSTEP  $bench_vstep
-    dict set fields VSHORT [format %g [expr {$bench_vstep - 1e-6}]]
+    dict set fields VSHORT [sweep_slack $bench_vstep]
 
     set text [bench_head $design dc "output sweep testbench"]
     append text [fill {
@@ -224,6 +231,7 @@ print rout_top_mohm
 # Reference step
 
 proc rgc::bench_tran {design} {
+    variable tran_limit_ns
     variable edge_ns
     variable step_us
     variable step_window_us
@@ -237,7 +245,8 @@ proc rgc::bench_tran {design} {
     dict set fields TDOWN_V [micro_value $down]
     dict set fields TLATE_V [micro_value [expr {$down - 0.1}]]
     dict set fields TSTOP   [micro [expr {$down + $down_window_us}]]
-    dict set fields TRAN_SHORT [short_run_lines [end_value [expr {$down + $down_window_us}] 5] \
+    dict set fields LIMIT   [format %g $tran_limit_ns]n
+    dict set fields TRAN_SHORT [short_run_lines [end_value [expr {$down + $down_window_us}] $tran_limit_ns] \
         {settle_ns settle_down_ns overshoot_pct}]
 
     set text [bench_head $design tran "reference step testbench"]
@@ -254,7 +263,7 @@ xdut  in out vdd 0 @CELL@
 .option method=gear
 
 .control
-tran 5n @TSTOP@ 0 5n
+tran @LIMIT@ @TSTOP@ 0 @LIMIT@
 let iout = -i(vout)
 let up   = (time ge @TSTEP_V@) * (time lt @TDOWN_V@)
 let down = time ge @TDOWN_V@
@@ -599,7 +608,7 @@ proc rgc::bench_floor {design} {
     variable floor_vstep
     set fields [bench_fields $design]
     dict set fields VSTEP  $floor_vstep
-    dict set fields VSHORT [expr {$floor_vstep - 1e-6}]
+    dict set fields VSHORT [sweep_slack $floor_vstep]
 
     set text [bench_head $design floor "output floor testbench"]
     append text [fill {
@@ -658,9 +667,7 @@ proc rgc::ripple_lines {fields} {
 let high      = vecmax(v(out) * after + vecmin(v(out)) * (1 - after))
 let low       = vecmin(v(out) * after + vecmax(v(out)) * (1 - after))
 let ripple_mv = 1e3 * (high - low)
-if time[length(time) - 1] lt @TEND_V@
-  unlet ripple_mv
-end} $fields]
+@RIPPLE_SHORT@} $fields]
 }
 
 proc rgc::bench_starve {design} {
@@ -671,7 +678,7 @@ proc rgc::bench_starve {design} {
     set from [expr {$starve_stop_us - $starve_window_us}]
     dict set fields TSTEP   [format %g $starve_step_ns]n
     dict set fields TSTOP   [micro $starve_stop_us]
-    dict set fields TEND_V  [micro_value [expr {$starve_stop_us - $starve_step_ns * 1e-3 / 2}]]
+    dict set fields RIPPLE_SHORT [short_run_lines [end_value $starve_stop_us $starve_step_ns] ripple_mv]
     dict set fields TFROM   [micro $from]
     dict set fields TFROM_V [micro_value $from]
     dict set fields RIPPLE  [ripple_lines $fields]
