@@ -781,8 +781,8 @@ H3   high     Released at once, the output loop    The pull-down of hold is M_HI
               faster than gbo follows through      go 0.3 us to 0.4 us late.
               C_OS (gbo - y 34 mV against 81 mV):
               late load 9.8 % to 12.1 % (10 uA).
-H4   high     A sense stack on gbr alone slows     M_HTW, of the gate area of M_HSEN,   Own row startup; design.test case design-1.8
-              the reference offset generator       from gbo to x.                       (equal gate areas).
+H4   high     A sense stack on gbr alone slows     M_HTW, of the gate area of M_HSEN,   Own row startup; scaling.test case scaling-4.5
+              the reference offset generator       from gbo to x.                       (equal gate areas in the committed sizes).
               against the output one: start-up
               8.2 us to 11.0 us (10 uA).
 H5   medium   A 5 nA sense takes 172 um2 of gate   20 nA at y = x (43 um2 at 10 uA).    Own row startup; scaling.test cases

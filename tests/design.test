@@ -45,17 +45,6 @@ test design-1.6 {the power-up parts sit on their nets} -body {
     set pins
 } -result {M_CLAMP {IN IN gcr VSS} M_HSEN_1 {hsense gbr hsen_1 VSS} M_HSEN_3 {hsen_2 gbr y VSS} M_HTW {x gbo x VSS} M_HP {hsense pb VDD VDD} M_HIN_1 {hold hsense hin_1 VSS} M_HIP {hold hsense VDD VDD} M_HC {VSS hold VSS VSS} M_HS {gco hold hz VSS} M_HD {hz hz VSS VSS}}
 
-test design-1.8 {the twin on gbo has the gate area of the sense stack on gbr} -body {
-    set area {hsen 0.0 htw 0.0}
-    foreach device [rgc::instances [load_texts $design_text $sizes_text]] {
-        set role [dict get $device role]
-        if {$role in {hsen htw}} {
-            dict set area $role [expr {[dict get $area $role] + [dict get $device w] * [dict get $device l]}]
-        }
-    }
-    expr {abs([dict get $area hsen] - [dict get $area htw]) < 0.01 * [dict get $area hsen]}
-} -result 1
-
 test design-1.7 {no gate of the hold sits on OUT} -body {
     set gates {}
     foreach device [rgc::instances [load_texts $design_text $sizes_text]] {

@@ -116,6 +116,19 @@ test scaling-4.4 {a twin wider than 10 um takes fingers of at most 10 um} -body 
          [part [currents 10 2 0.5] htw {os {w 0.78 l 6 nf 1 stack 4}}]
 } -result {{w 7.52 l 10 nf 1 stack 1} {w 30.72 l 10 nf 4 stack 1}}
 
+test scaling-4.5 {in the committed sizes of both mirrors the twin has the gate area of the sense stack} -body {
+    set off {}
+    foreach design {rgc_mirror_10u rgc_mirror_100u} {
+        set sizes [rgc::read_dict_file [file join $root designs $design sizes.tcl] sizes]
+        set sense [area [dict get $sizes hsen]]
+        set twin  [area [dict get $sizes htw]]
+        if {abs($sense - $twin) > 0.01 * $sense} {
+            lappend off $design $sense $twin
+        }
+    }
+    set off
+} -result {}
+
 # ---------------------------------------------------------------- missing and garbled inputs
 
 test scaling-5.1 {a design without I_AUX fails} -body {
