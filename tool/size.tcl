@@ -406,10 +406,11 @@ proc rgc::current_scale {design rules} {
 # The inverter and M_HC are fixed. No part grows in area with I_REF.
 # Returns role -> size.
 proc rgc::size_powerup {design rules parts} {
+    variable l_max
     require $design {i_ref_ua i_aux_ua i_os_ua i_bias_ua} "power-up parts: the design"
     require $rules {clamp_w_um clamp_l_ua_um hold_sense_na hold_sense_w_um hold_trip_ratio
         hold_inverter_um hold_release_um hold_cap_um hold_switch_um2 hold_switch_ua
-        hold_diode_ratio cgr_um} \
+        hold_diode_ratio cgr_um finger_max_um} \
         "power-up parts: the rule set"
     require $parts {pd os cas} "power-up parts: the sizes"
     foreach key {i_ref_ua i_aux_ua i_os_ua i_bias_ua} {
@@ -440,21 +441,15 @@ proc rgc::size_powerup {design rules parts} {
     set w [dict get $rules hold_sense_w_um]
     set sense [powerup_fet $w [expr {$w / $ratio}]]
     dict set sizes hsen $sense
-
-    # twin of the sense gate area on gbo, one device at the longest length
-    set area [expr {[dict get $sense w] * [dict get $sense l] * [dict get $sense stack]}]
-    variable l_max
-    variable wf_max
-    set l [expr {min($l_max, $area / [dict get $rules hold_sense_w_um])}]
-    set twin [powerup_fet [expr {$area / $l}] $l]
-    set fingers [expr {int(ceil([dict get $twin w] / $wf_max - 1e-9))}]
-    if {$fingers > 1} {
-        set twin [fet [dict get $twin w] [dict get $twin l] $fingers [dict get $twin stack]]
-    }
-    dict set sizes htw $twin
     set ratio [expr {[dict get $pd w] / [dict get $pd l] * [dict get $rules hold_trip_ratio] \
         * $sense_ua / [dict get $design i_bias_ua]}]
     dict set sizes hp [powerup_fet [expr {$ratio * [dict get $pd l]}] [dict get $pd l]]
+
+    # twin of the sense gate area on gbo, at the longest length
+    set area [expr {[dict get $sense w] * [dict get $sense l] * [dict get $sense stack]}]
+    set l [expr {min($l_max, $area / $w)}]
+    set w [expr {$area / $l}]
+    dict set sizes htw [fet $w $l [any_fingers $w $rules]]
 
     # inverter with a slow pull-down into M_HC
     lassign [dict get $rules hold_inverter_um] w l
