@@ -753,8 +753,9 @@ One reviewing pass hunted faults in ordinary operation, at limits and
 mode changes (power-up orders, late load, starved loads, start-up), and
 against the budgets (supply, dc error, R_OUT, area). It ran the emitted
 testbenches with ngspice at the five corners on edited copies of the
-schematic netlists of both mirrors, with a scratch harness that is not
-in the repository. The pass ran alongside the design work on this
+schematic netlists of both mirrors of commit ff77868, and on the netlists
+of the working tree as the design grew, with a scratch harness that is
+not in the repository. The pass ran alongside the design work on this
 schematic rather than ahead of it, so the rule that a change of the
 architecture is reviewed before design work was again not kept in full.
 The findings and what was done with each are listed below.

@@ -27,7 +27,7 @@ M_HP       hsense pb VDD VDD       7.2 / 2.5               pulls hsense up with 
 M_HIN      hold hsense VSS VSS     0.3 / 10, stack of 3    slow pull-down of hold (release)
 M_HIP      hold hsense VDD VDD     0.3 / 2                 pull-up of hold (engage)
 M_HC       VSS hold VSS VSS        5 / 5                   gate capacitance on hold
-M_HS       gco hold hz VSS         1 / 1                   clamps gco to hz while hold is high
+M_HS       gco hold hz VSS         1.58 / 1.6              clamps gco to hz while hold is high
 M_HD       hz hz VSS VSS           2.04 / 1.75             diode near the regulated gco at I_AUX
 M_CGR      VSS gcr VSS VSS         20 / 10, 2 fingers      gate capacitance on gcr
 C_GO       gco VSS                 six 28 um units         slows gco against gcr (7.1 pF)
@@ -418,7 +418,8 @@ the same length with W/L scaled to I_AUX and divided by six, so its V_GS
 at I_AUX lies near the regulated gco. With OUT at 0 V the held gco lies
 2 mV above to 8 mV below the regulated gco at V_OUT 0.6 V in the 10 uA
 mirror, and 5 mV to 23 mV below it in the 100 uA mirror, over the five
-corners (operating points of the schematic netlists in a scratch run),
+corners (operating points of the netlists that ``make netlist`` writes
+at commit e19cb48, in a scratch run),
 so y rises only to about x when the load arrives.
 The output amplifier stays on gco, and the clamp only sinks, so gco
 cannot rail while OUT is low and the output works as a plain cascode
@@ -434,8 +435,9 @@ of the hold sits on OUT.
 Two details follow from the review of this change (Design review
 findings, section 9). The pull-down of hold is M_HIN, a 0.3 um by 30 um
 stack, into the gate capacitance of M_HC, so hold falls through VDD / 2
-0.3 us to 0.4 us after hsense has risen (late-load runs of the 10 uA
-schematic at tt, ss_cold and ff_hot in a scratch run). When the load
+0.3 us to 0.4 us after hsense has risen (the late-load testbench on the
+10 uA netlist of commit e19cb48 at tt, ss_cold and ff_hot, in a scratch
+run that wrote the node waveforms). When the load
 arrives, y rises to x faster than gbo
 follows through C_OS, and a clamp that let go at once gave 9.8 % to
 12.1 % of late-load overshoot at 10 uA. M_HTW, a device of the gate area
@@ -453,7 +455,7 @@ hold_sense_na         20        M_HSEN at y = x: W/L of the M_OS stack times
                                 20 nA / I_OS, 2 um wide (hold_sense_w_um)
 hold_trip_ratio       9         M_HP at the length of M_PD, W/L of M_PD times
                                 9 x 20 nA / I_BIAS
-hold_switch_um2       1         M_HS, 1 um2 of gate at W/L = I_AUX / 2 uA
+hold_switch_um2       2.5       M_HS, 2.5 um2 of gate at W/L = I_AUX / 2 uA
                                 (hold_switch_ua)
 hold_diode_ratio      6         M_HD at the length of M_CAS, W/L of M_CAS times
                                 I_AUX / I_REF / 6
@@ -464,29 +466,30 @@ hold_cap_um           5 5       M_HC
 
 M_HTW takes the gate area of M_HSEN at a length of 10 um. In
 rgc_mirror_100u M_HSEN is two segments of 2 um by 8.1 um, M_HTW 3.24 um
-by 10 um, M_HP 2.28 um by 0.8 um, M_HS 3.16 um by 0.3 um and M_HD
+by 10 um, M_HP 2.28 um by 0.8 um, M_HS 5 um by 0.5 um and M_HD
 6.45 um by 0.55 um.
 
 The trip level is compared below with the hand calculation above. n U_T
 is taken as one over the largest gm/ID of a 2 um by 8 um nmos in the
-tables of rgcsize at V_DS 1.2 V, I_HP as 180 nA, and I_HSEN(y = x) from
-an operating point at V_OUT 0.6 V. The simulated figure is x - y where
-hold crosses VDD / 2 in a dc sweep of V_OUT from 0 V in 0.5 mV steps.
-Both come from runs of the schematic netlists of this change with a
-scratch testbench that is not in the repository.
+tables of rgcsize at their largest V_DS (``make tables``), I_HP as
+180 nA, and I_HSEN(y = x) from an operating point at V_OUT 0.6 V. The
+simulated figure is x - y where hold crosses VDD / 2 in a dc sweep of
+V_OUT from 0 V in 0.5 mV steps. Both ran with ngspice on the netlists
+that ``make netlist`` writes at commit 33cc0e1 (the same as at e19cb48),
+with scratch testbenches that are not in the repository.
 
 ======== ======== ============== ============== ============== ============== ==============
 corner   n U_T    I_HSEN 10 uA   10 uA, hand    10 uA, sim     100 uA, hand   100 uA, sim
 ======== ======== ============== ============== ============== ============== ==============
-tt       31.4 mV  12.5 nA        83.8 mV        101.9 mV       69.3 mV        91.4 mV
-ss_hot   42.5 mV  13.7 nA        109.5 mV       133.2 mV       89.5 mV        114.1 mV
+tt       31.4 mV  12.5 nA        83.8 mV        101.9 mV       69.3 mV        91.5 mV
+ss_hot   42.5 mV  13.7 nA        109.5 mV       133.2 mV       89.5 mV        114.4 mV
 ff_cold  24.5 mV  12.1 nA        66.1 mV        79.9 mV        56.5 mV        77.8 mV
 ss_cold  24.5 mV  10.1 nA        70.6 mV        88.7 mV        50.4 mV        70.6 mV
-ff_hot   44.8 mV  17.1 nA        105.5 mV       119.3 mV       96.2 mV        116.8 mV
+ff_hot   44.8 mV  17.2 nA        105.2 mV       119.3 mV       96.0 mV        116.8 mV
 ======== ======== ============== ============== ============== ============== ==============
 
 I_HSEN(y = x) of the 100 uA mirror reads 19.8, 21.9, 17.9, 23.0 and
-21.0 nA in the same order. The simulated trip lies 14 mV to 24 mV further
+21.1 nA in the same order. The simulated trip lies 14 mV to 24 mV further
 below x than the hand calculation at every corner, and the cause of that
 offset was not traced. The comparison therefore catches a factor of 2 in
 n U_T and a swapped sense of the comparison, but not a factor of 2 in
@@ -494,9 +497,11 @@ one of the two currents, which moves the trip by only n U_T ln 2 (17 mV
 to 31 mV).
 
 The attempts that led to this design are listed below with the figure
-that decided each. They ran on edited copies of the schematic netlists
-of commit ff77868 with the emitted testbenches at the five corners and a
-scratch harness that is not in the repository. Figures are of the 10 uA
+that decided each. They ran with ngspice at the five corners, with the
+emitted testbenches of commit ff77868, on edited copies of its schematic
+netlists and, from the 2 um sense on, on the netlists that ``make
+netlist`` wrote from the working tree, through a scratch harness that is
+not in the repository. Figures are of the 10 uA
 mirror unless stated.
 
 =============================================== ============================================================

@@ -152,7 +152,7 @@ hold_trip_ratio      9                current of M_HP over that of M_HSEN at y =
 hold_inverter_um     0.3 2            W and L of M_HIP
 hold_release_um      0.3 30           W and L of M_HIN, a stack past 10 um
 hold_cap_um          5 5              W and L of M_HC
-hold_switch_um2      1                gate area of M_HS
+hold_switch_um2      2.5              gate area of M_HS
 hold_switch_ua       2                I_AUX per unit W/L of M_HS
 hold_diode_ratio     6                W/L of M_CAS times I_AUX / I_REF over that of M_HD
 cgr_um               20 10 2          W, L and fingers of M_CGR
