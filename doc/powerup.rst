@@ -499,9 +499,9 @@ to 31 mV).
 The attempts that led to this design are listed below with the figure
 that decided each. They ran with ngspice at the five corners, with the
 emitted testbenches of commit ff77868, on edited copies of its schematic
-netlists and, from the 2 um sense on, on the netlists that ``make
-netlist`` wrote from the working tree, through a scratch harness that is
-not in the repository. Figures are of the 10 uA
+netlists and, from the plain diode clamp on, on the netlists that ``make
+netlist`` wrote from the working tree and edited copies of them, through
+a scratch harness that is not in the repository. Figures are of the 10 uA
 mirror unless stated.
 
 =============================================== ============================================================
