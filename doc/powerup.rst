@@ -70,11 +70,13 @@ so gco still rises later than gcr at turn-on.
 
 The powerup testbench feeds IN from a kit pmos mirror on a rail of its
 own at 1.32 V and measures the peak of I_OUT above 10 uA in four runs:
-VDD ramping in 10 ns and in 1 us, 5 us after I_REF (the larger of the two
-is reported), the supply of a kit pmos load diode on OUT ramping in 1 us,
-20 us after VDD, and VDD stepping from 1.32 V to 1.08 V and back with
-10 ns edges. The table below gives the worst figure of each row over the
-five corners after extraction, before and after the change. Before is
+VDD ramping in 10 ns and in 1 us, 5 us after I_REF, into a kit pmos load
+diode whose supply is up before VDD (the larger of the two is reported),
+the supply of that load diode ramping in 1 us, 20 us after VDD, and VDD
+stepping from 1.32 V to 1.08 V and back with 10 ns edges, after VDD and
+the diode's supply have risen together. The table below gives the worst
+figure of each row over the five corners after extraction, before and
+after the change. Before is
 ``signoff run signoff/rgc_mirror_10u.toml --only spec`` on the layout of
 commit 0269414 with the new testbench emitted into the working tree (not
 committed in that state), after is the signoff run of ``make`` at commit
@@ -225,6 +227,10 @@ and 61d37d2, which are not in the repository.
   100 uA, and a 1 ms ramp 13.6 % at ff_cold at 10 uA (schematic). At VDD
   0.2 V to 0.4 V both loops are open and M_OUT copies M_REF in triode
   with y a few mV above x. The rows cover ramps of 10 ns and 1 us only.
+* A pmos diode load on VDD itself holds OUT below the compliance while
+  VDD rises, and the power-up overshoot then exceeds the bound of the
+  rows. It fails at 100 uA with I_REF on before a 1 us ramp. No row
+  covers it.
 * An interruption of I_REF of 20 ns to 50 ns gives up to 21.5 % at
   100 uA, and one of 0.2 us to 0.5 us up to 39.7 % at 10 uA (schematic).
   No row covers it.

@@ -20,7 +20,11 @@ reference half hold IN while VDD is still off, an output hold clamps gco to a di
 its regulated level once y has fallen well below x, so gco cannot rail while OUT is below
 its compliance, and a gate capacitor on gcr keeps x still on a fast VDD edge. I_OUT
 then stays within 8.6 % of I_REF after extraction in every power-up order and supply
-event of the testbenches, at 10 uA and at 100 uA (section 4, doc/powerup.rst).
+event of the testbenches, at 10 uA and at 100 uA (section 4, doc/powerup.rst). Their
+load on OUT is a voltage source or a pmos diode on a supply of its own, and in the
+testbench of I_REF before VDD that supply is up before VDD. With a pmos diode load on
+VDD itself, OUT rises with VDD and this bound fails (100 uA, I_REF on before a 1 us
+ramp).
 
 The 100 uA mirror comes from the same rules. Its cascodes and bias pmos keep the gate
 areas of the 10 uA mirror at ten times W/L, with shorter channels, so the node
@@ -144,8 +148,11 @@ row and end in SIGNOFF PASS.
 | vout_floor (own), from a sweep that starts at 0 V | at most 200 mV | 154.4 mV ss_hot | at most 200 mV | 155.7 mV ss_hot |
 | starved_load_ripple (own), 90 %, 50 %, 10 % load | at most 20 mV | 0.0001 mV ff_cold | at most 20 mV | 0.00001 mV ss_cold |
 | rout_top (own), R_OUT at VDD - 50 mV | at least 20 MOhm | 59.5 MOhm ff_hot | at least 2 MOhm | 4.14 MOhm ff_hot |
-| settling (stretch), step up | none | 1111 ns tt, 1608 ns ff_hot | none | 138 ns tt, 192 ns ss_hot |
-| settling_down (stretch), step down | none | 3896 ns tt, 5331 ns ss_hot | none | 415 ns tt, 575 ns ss_hot |
+| settling (stretch), step up, 1 % band around the nominal current | none | 1111 ns tt, 1608 ns ff_hot | none | 138 ns tt, 192 ns ss_hot |
+| settling_down (stretch), step down, 1 % band around the nominal current | none | 3896 ns tt, 5331 ns ss_hot | none | 415 ns tt, 575 ns ss_hot |
+
+I_OUT reaches its final value only after the testbench's window, so against that value
+the step up of rgc_mirror_10u at ff_hot settles later than the figure given.
 
 DRC, LVS and PEX pass on both layouts: 27,951 um2 at 10 uA and 29,798 um2 at 100 uA
 (the figure of signoff), larger than the 23,700 um2 and 22,599 um2 of commit 61d37d2
