@@ -229,8 +229,8 @@ and 61d37d2, which are not in the repository.
   with y a few mV above x. The rows cover ramps of 10 ns and 1 us only.
 * A pmos diode load on VDD itself holds OUT below the compliance while
   VDD rises, and the power-up overshoot then exceeds the bound of the
-  rows. It fails at 100 uA with I_REF on before a 1 us ramp. No row
-  covers it.
+  rows. It fails at 100 uA with I_REF on before a 1 us ramp (after
+  extraction). No row covers it.
 * An interruption of I_REF of 20 ns to 50 ns gives up to 21.5 % at
   100 uA, and one of 0.2 us to 0.5 us up to 39.7 % at 10 uA (schematic).
   No row covers it.
